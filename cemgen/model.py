@@ -1,0 +1,77 @@
+"""Circuit data model shared by the network builder, the checker and the layout."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+VDD = "VDD"
+VSS = "VSS"
+RAILS = (VDD, VSS)
+
+# STAGE KINDS
+COMPLEMENTARY = "complementary"
+TRISTATE = "tristate"      # later issue
+PASS = "pass"              # later issue
+STORAGE = "storage"        # later issue
+STAGE_KINDS = (COMPLEMENTARY, TRISTATE, PASS, STORAGE)
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str          # MN0, MP0, ... unique in the cell
+    kind: str          # "nmos" or "pmos"
+    drain: str
+    gate: str
+    source: str
+    w: float           # um, whole device; fingers are the layout's business
+    l: float           # um
+    stage: str         # output net of the stage it belongs to
+    role: str          # "pull_down", "pull_up"; later "pass", "keeper"
+
+    @property
+    def model(self) -> str:
+        return "sg13_lv_nmos" if self.kind == "nmos" else "sg13_lv_pmos"
+
+    @property
+    def body(self) -> str:
+        return VSS if self.kind == "nmos" else VDD
+
+
+@dataclass
+class Stage:
+    out: str
+    kind: str                      # one of STAGE_KINDS
+    half: str                      # "lower" or "upper"
+    inputs: list[str]              # gate nets, first seen first
+    devices: list[Device] = field(default_factory=list)
+    drive: float = 1.0
+    float_when: str = ""           # tri-state stages: when the output may float
+
+
+@dataclass
+class Circuit:
+    name: str
+    inputs: list[str]
+    outputs: list[str]
+    function: dict[str, str]       # output -> expression, from the spec
+    stages: list[Stage]
+    source: str = ""               # spec file it came from
+
+    @property
+    def ports(self) -> list[str]:
+        return [*self.inputs, *self.outputs, VDD, VSS]
+
+    def devices(self) -> list[Device]:
+        return [d for s in self.stages for d in s.devices]
+
+    def nets(self) -> list[str]:
+        seen: dict[str, None] = {p: None for p in self.ports}
+        for d in self.devices():
+            for n in (d.drain, d.gate, d.source):
+                seen.setdefault(n, None)
+        return list(seen)
+
+    def stage_of(self, net: str) -> Stage | None:
+        for s in self.stages:
+            if s.out == net:
+                return s
+        return None

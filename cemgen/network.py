@@ -1,0 +1,232 @@
+"""Series-parallel networks, duals, input order, first sizing and SPICE subcircuits."""
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+
+from . import boolean, files, model, spec as specmod
+from .boolean import And, Name, Not, Or
+from .spec import SpecError
+
+L_UM = 0.13
+GRID_UM = 0.005
+
+
+class NetworkError(SpecError):
+    pass
+
+
+# SERIES-PARALLEL NETWORKS
+# Series items run from the output (first) to the rail (last).
+
+
+@dataclass(frozen=True)
+class Leaf:
+    name: str
+
+
+@dataclass(frozen=True)
+class Series:
+    items: tuple
+
+
+@dataclass(frozen=True)
+class Parallel:
+    items: tuple
+
+
+Net = Leaf | Series | Parallel
+
+
+def network(e: boolean.Expr) -> Net:
+    """Conduction network of an expression: & in series, | in parallel."""
+    if isinstance(e, Name):
+        return Leaf(e.name)
+    if isinstance(e, Not):
+        raise ValueError(f"'!' in {boolean.fmt(e)}: a complementary network takes plain names")
+    cls = Series if isinstance(e, And) else Parallel
+    items: list[Net] = []
+    for a in e.args:
+        n = network(a)
+        items.extend(n.items if isinstance(n, cls) else [n])
+    return cls(tuple(items))
+
+
+def dual(n: Net) -> Net:
+    if isinstance(n, Leaf):
+        return n
+    cls = Parallel if isinstance(n, Series) else Series
+    return cls(tuple(dual(i) for i in n.items))
+
+
+def leaves(n: Net) -> list[str]:
+    if isinstance(n, Leaf):
+        return [n.name]
+    return [x for i in n.items for x in leaves(i)]
+
+
+def depth(n: Net) -> int:
+    """Devices on the longest series path."""
+    if isinstance(n, Leaf):
+        return 1
+    ds = [depth(i) for i in n.items]
+    return sum(ds) if isinstance(n, Series) else max(ds)
+
+
+def stacks(n: Net, extra: int = 0) -> list[int]:
+    """k of each leaf, in leaf order: devices on the longest path through it."""
+    if isinstance(n, Leaf):
+        return [1 + extra]
+    if isinstance(n, Parallel):
+        return [k for i in n.items for k in stacks(i, extra)]
+    ds = [depth(i) for i in n.items]
+    total = sum(ds)
+    return [k for i, d in zip(n.items, ds) for k in stacks(i, extra + total - d)]
+
+
+def arrange(n: Net, order: list[str]) -> Net:
+    """Late inputs nearest the output in every series chain; the rest keep spec order."""
+    if isinstance(n, Leaf):
+        return n
+    items = [arrange(i, order) for i in n.items]
+    if isinstance(n, Series) and order:
+        def rank(item):
+            hits = [order.index(x) for x in leaves(item) if x in order]
+            return min(hits) if hits else len(order)
+        items = sorted(items, key=rank)          # stable: unlisted keep spec order
+    return type(n)(tuple(items))
+
+
+# SIZING
+
+
+def width(k: int, w_ref: float, drive: float) -> float:
+    """W = k * W_ref * drive on the 5 nm grid."""
+    steps = math.floor(k * w_ref * drive / GRID_UM + 0.5 + 1e-9)
+    return round(steps * GRID_UM, 3)
+
+
+# DEVICES
+
+
+def devices(n: Net, kind: str, out: str, rail: str, w_ref: float, drive: float,
+            first: int, role: str) -> list[model.Device]:
+    """Devices of one network, walked from the output to the rail."""
+    prefix = "MN" if kind == "nmos" else "MP"
+    inner = f"{out}_{'n' if kind == 'nmos' else 'p'}"
+    ks = iter(stacks(n))
+    made: list[model.Device] = []
+    nets = [0]
+
+    def walk(x: Net, top: str, bottom: str):
+        if isinstance(x, Leaf):
+            made.append(model.Device(name=f"{prefix}{first + len(made)}", kind=kind, drain=top,
+                                     gate=x.name, source=bottom, w=width(next(ks), w_ref, drive),
+                                     l=L_UM, stage=out, role=role))
+        elif isinstance(x, Parallel):
+            for i in x.items:
+                walk(i, top, bottom)
+        else:
+            node = top
+            for j, i in enumerate(x.items):
+                if j == len(x.items) - 1:
+                    nxt = bottom
+                else:
+                    nxt = f"{inner}{nets[0]}"
+                    nets[0] += 1
+                walk(i, node, nxt)
+                node = nxt
+
+    walk(n, out, rail)
+    return made
+
+
+def complementary(out: str, half: str, drive: float, pdn: Net, pun: Net, wn_ref: float, wp_ref: float,
+                  first_n: int = 0, first_p: int = 0) -> model.Stage:
+    ins = list(dict.fromkeys(leaves(pdn) + leaves(pun)))
+    devs = devices(pdn, "nmos", out, model.VSS, wn_ref, drive, first_n, "pull_down")
+    devs += devices(pun, "pmos", out, model.VDD, wp_ref, drive, first_p, "pull_up")
+    return model.Stage(out=out, kind=model.COMPLEMENTARY, half=half, inputs=ins, devices=devs, drive=drive)
+
+
+def pull_down(s: specmod.StageSpec, path) -> Net:
+    key = f"{s.key}.pull_down"
+    if boolean.has_not(s.pull_down):
+        raise NetworkError(path, key, "expected names joined by & and | only; '!' is not allowed in a "
+                                      f"complementary pull-down, got {boolean.fmt(s.pull_down)}")
+    return network(s.pull_down)
+
+
+def build(sp: specmod.Spec) -> model.Circuit:
+    stages: list[model.Stage] = []
+    nn = npp = 0
+    for s in sp.stages:
+        if s.kind != model.COMPLEMENTARY:
+            raise NetworkError(sp.path, s.key, f"{s.kind} stages are not supported yet; "
+                                               "expected a complementary stage (pull_down alone)")
+        drive = s.drive if s.drive is not None else sp.sizing.drive
+        pdn = arrange(pull_down(s, sp.path), s.order)
+        pun = dual(pdn)
+        pun = arrange(pun, s.order)
+        st = complementary(s.out, s.half, drive, pdn, pun, sp.sizing.wn_ref, sp.sizing.wp_ref, nn, npp)
+        nn += sum(d.kind == "nmos" for d in st.devices)
+        npp += sum(d.kind == "pmos" for d in st.devices)
+        stages.append(st)
+    c = model.Circuit(name=sp.name, inputs=list(sp.inputs), outputs=list(sp.outputs),
+                      function={o: boolean.fmt(e) for o, e in sp.function.items()},
+                      stages=stages, source=sp.source)
+    _check_names(c, sp)
+    return c
+
+
+def _check_names(c: model.Circuit, sp: specmod.Spec):
+    """An inner stack net must not take a signal's name."""
+    signals = set(c.ports) | {s.out for s in c.stages}
+    for s in sp.stages:
+        for d in c.stage_of(s.out).devices:
+            for n in (d.drain, d.source):
+                if n not in (s.out, model.VDD, model.VSS) and n in signals:
+                    raise NetworkError(sp.path, f"{s.key}.out", f"expected names apart from the inner nets "
+                                                                f"{s.out}_n<i> and {s.out}_p<i>, {n} is taken")
+
+
+# SPICE
+
+
+def um(x: float) -> str:
+    return f"{x:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+def spice(c: model.Circuit) -> str:
+    lines = [f"* {c.name} generated by cemgen.network from {c.source}",
+             f".subckt {c.name} {' '.join(c.ports)}"]
+    for d in c.devices():
+        lines.append(f"X{d.name} {d.drain} {d.gate} {d.source} {d.body} {d.model} w={um(d.w)} l={um(d.l)}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+# CLI
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m cemgen.network", description="cell spec to SPICE subcircuit")
+    ap.add_argument("spec")
+    ap.add_argument("-o", "--output", help="SPICE file to write (default: standard output)")
+    a = ap.parse_args(argv)
+    try:
+        text = spice(build(specmod.load(a.spec)))
+        if a.output:
+            files.write(a.output, text)
+        else:
+            sys.stdout.write(text)
+    except (SpecError, ValueError) as e:
+        print(f"cemgen.network: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

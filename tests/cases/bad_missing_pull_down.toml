@@ -1,0 +1,16 @@
+name = "t_bad"
+about = "deliberately broken spec: a stage with no pull_down"
+kit = "ihp-sg13g2"
+inputs = ["A", "B"]
+outputs = ["Y"]
+function.Y = "!(A&B)"
+reference = "none"
+
+[[stage]]
+out = "Y"
+half = "lower"
+
+[sizing]
+wn_ref = 0.5
+wp_ref = 0.7
+drive = 1
