@@ -48,18 +48,25 @@ def tcl(drawn: Drawn, ports: list[str]) -> str:
 
 
 def rcfile() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MagicError("PDK_ROOT is not set; it must hold ihp-sg13g2")
+    rc = Path(root) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+    if not rc.exists():
+        raise MagicError(f"{rc} is missing")
+    return rc
 
 
 def run(script: Path, outdir: Path, name: str, timeout: int = 300) -> str:
     """Run one drawing script; fail unless the .mag is new and the log is clean."""
+    rc = rcfile()
     outdir.mkdir(parents=True, exist_ok=True)
     mag = outdir / f"{name}.mag"
     log = outdir / f"{name}.magic.log"
     for stale in (mag, log):
         if stale.exists():
             stale.unlink()
-    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), str(script.resolve())]
+    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script.resolve())]
     try:
         with open(os.devnull) as devnull:
             p = subprocess.run(cmd, cwd=outdir, stdin=devnull, capture_output=True, text=True,

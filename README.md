@@ -1,0 +1,93 @@
+# cemgen
+
+cemgen generates double-height latch-array and register-file cells for IHP SG13G2. We write one TOML
+spec per cell. The generator builds the cell's transistor network from it: the pull-down comes from the
+output-low condition and the pull-up is its dual. A switch-level checker tries every input state on that
+network. The generator then orders the device columns so that diffusion is shared, plans the Metal1
+tracks, and writes a Magic Tcl script that Magic 8.3 runs in batch. A LEF abstract and a functional
+Verilog model come from the same build. The cells are for library maintainers who need small register
+files that take less area than flip-flops and muxes from sg13g2_stdcell. A cell only counts once it is
+clean in the kit's DRC and LVS, works after extraction, abuts kit cells, and routes in a real block.
+
+## Set-up
+
+| command | what it does |
+|---|---|
+| `make cells` | builds the library: netlists, Magic layouts, LEF and Verilog in build/, the switch-level check, and `signoff extract` |
+| `make check` | passes the tests: pytest, `make cells`, then `signoff run signoff/cemgen.toml`, which must end in SIGNOFF PASS or SIGNOFF OPEN; it then prints signoff/pending |
+
+`make update-views` copies the built LEF and Verilog into lef/ and verilog/ for a commit. `make clean`
+removes build/.
+
+The project needs these tools on PATH, with `PDK_ROOT` pointing at a folder that holds ihp-sg13g2:
+- `signoff`, the project's tested sign-off command (`signoff help`). Only a run whose last line is
+  SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+- Magic 8.3, KLayout, netgen and ngspice, which signoff and the generator call.
+- Python 3.11 with pytest, GNU make, patch and awk. .ci/run installs the Debian and Python packages.
+
+## Template
+
+Every cell uses these numbers.
+
+| item | value |
+|---|---|
+| cell height | 7.56 um, two rows of 3.78 um |
+| site | `cemgen_dh`, CLASS CORE, SIZE 0.48 BY 7.56, SYMMETRY X Y, in lef/cemgen_dh.lef |
+| cell width | a multiple of 0.48 um |
+| rails | Metal1, 0.44 um wide, across the full width; VSS centred on y = 0 and y = 7.56, VDD centred on y = 3.78 |
+| NWell | one band from y = 1.75 to y = 5.81 um around the VDD rail, extended 0.24 um past both sides |
+| devices | sg13_lv_nmos and sg13_lv_pmos with l = 0.13 um; NMOS next to the VSS rails, PMOS next to the VDD rail |
+| ties | ptap under each VSS rail and ntap under the VDD rail, as the kit's cells tie them (no tap cell) |
+| pins | Metal1 pins on y = 0.42·k, Metal2 pins centred on x = 0.48·k; only the rails touch the cell sides |
+| rows in a block | `initialize_floorplan -site CoreSite -additional_sites cemgen_dh`; a double-height row sits on a pair of kit rows, R0 below and MX above, so the core starts with VSS at its bottom |
+
+The lower half is drawn like a kit row and the upper half is its mirror. Rules that the generator keeps:
+- pFET Activ near a side starts 0.15 um from it, or 0.56 um or more away. An end node within 0.18 um of a
+  side carries a 0.12 um Activ tab, so the pSD that Magic grows stays level with a kit neighbour's.
+- Metal2 stays 0.5 um or more from each rail's centre line. A gate net that must reach the other half
+  crosses the VDD rail in GatPoly, through a gap in the ntap strip.
+- nFETs start 0.33 um from the ptap Activ and pFETs end 0.33 um from the ntap Activ (pSD.i, pSD.j).
+
+## Cells
+
+Bit 0 of a two-bit cell is in the lower half and bit 1 is in the upper half. In the ROM cell
+cem_rom4_1_pPPPP, the leftmost digit of the pattern is BL0, and 1 means that the bit's drain contact is
+present, so that bit reads 0 while WL is 1.
+
+| cell | release | function | built | size (um) | kit twin, area (um²) |
+|---|---|---|---|---|---|
+| cem_a22oi_rd_1 | 1 | Y = !(A1&A2 \| B1&B2) | yes | 2.88 x 7.56 = 21.77 | sg13g2_a22oi_1, 10.89 |
+| cem_wdrv_2 | 1 | X = A, write-bitline driver | yes | 2.40 x 7.56 = 18.14 | sg13g2_buf_2, 9.07 |
+| cem_wlbuf_4 | 1 | X = A, word-line buffer | yes | 2.88 x 7.56 = 21.77 | sg13g2_buf_4, 14.52 |
+| cem_lat2_1, cem_lat2rd_1 | 1 | two latches; with read drivers | no | | |
+| cem_lat2rd_2, cem_wldec2_1, cem_a22oi_rd_2, cem_wdrv_4 | 2 | | no | | |
+| cem_rom4_1_p1010, cem_camb_1 | 3 | | no | | |
+
+The sizes are the areas that signoff's lvs reported in `make check` on commit 7e0c1d4 (2026-12-20).
+The three built cells pass signoff's drc, abutment (beside sg13g2_nand2_1, sg13g2_dfrbpq_1,
+sg13g2_inv_1 and sg13g2_fill_1), lvs, pex, lef, original and logic at both corners. Their delays are
+not measured yet, because the delay bench comes in a later issue. Each still takes more area than its
+kit twin; the buffers leave part of a half empty.
+
+## Layout
+
+- Every stage sits in one half, given in its spec. Each half has an nFET row beside its VSS rail, a
+  pFET row beside the VDD rail, and a Metal1 channel between them.
+- Device widths are split into equal fingers. The columns are ordered, with source and drain flipped,
+  so that as few diffusion breaks as possible are needed.
+- In the channel, each net gets a Metal1 trunk on one track, with branches from its contact columns.
+  A net in one row only may run on Metal2 over that row.
+- A gate net that is driven in the other half, or a pin that has no room in its own half, crosses the
+  VDD rail in GatPoly.
+- build/layout/NAME.txt prints each cell's plan.
+
+## Repository
+
+| path | contents |
+|---|---|
+| cemgen/ | spec, boolean, network, switch (checker), layout, magic, lef, verilog, views (the `make views` driver) |
+| cells/ | one TOML spec per cell |
+| lef/, verilog/ | committed views, generated, held to the build by signoff's `[[rebuilt]]` |
+| signoff/ | cemgen.limits.toml (the locked specification), cemgen.toml, pending |
+| tests/ | pytest; cases/ holds our inputs, faults/ the planted-fault patches |
+| doc/ | design_review.rst and run records in doc/runs/ |
