@@ -28,10 +28,6 @@ CUT_ENC = 70             # Cnt.c, Cnt.d
 GATE_L = 130
 ENDCAP = 180             # Gat.c
 POLY_ACT = 70            # Gat.d
-PC_ACT = 140             # Cnt.e
-M1_SP = 180              # M1.b
-M1_AREA = 90000          # M1.d, nm^2 / 1000 (0.09 um^2 as nm^2 / 1e3)
-SIDE_ACT = 105           # half of Act.b, so that cells abut
 
 # COLUMN GRID
 PITCH = 255              # node centre to gate centre: 80 + 110 (Cnt.f) + 65
@@ -282,7 +278,6 @@ class Drawn:
     width: int
     rects: list[Rect] = field(default_factory=list)
     labels: list[tuple[str, str, int, int]] = field(default_factory=list)  # net, layer, x, y
-    report: list[str] = field(default_factory=list)
 
 
 # CHANNEL ROUTING
@@ -374,7 +369,6 @@ class Need:
     local: list[Group]       # groups of this half with their gate contact here
     exported: list[Group]    # groups of this half whose gate contact is in the other half
     arrivals: list[tuple[str, int]]   # net, column: poly from the other half
-    lone_ok: set[str]        # nets that may end as a single terminal (cell pins)
     cmin: int
     cmax: int
 
@@ -605,11 +599,7 @@ def _groups(half: Half) -> list[Group]:
 
 def _contacted(circuit: Circuit, halves: dict[str, Half]) -> dict[str, set[tuple[str, int]]]:
     """A node is contacted unless it is an inner net met only by its two fingers."""
-    uses: dict[str, int] = {}
     gates = {d.gate for d in circuit.devices()}
-    for d in circuit.devices():
-        for n in (d.drain, d.source):
-            uses[n] = uses.get(n, 0) + 1
     # each finger adds two terminals; count terminals per net over all fingers
     term: dict[str, int] = {}
     for h in halves.values():
@@ -660,7 +650,7 @@ def _needs(circuit: Circuit, halves: dict[str, Half], contacted, groups: list[Gr
             for row, net in (("n", nd.n), ("p", nd.p)):
                 if net is not None and net not in RAILS and (row, nd.col) in contacted[name]:
                     terms.append(Term(net, row, nd.col))
-        needs[name] = Need(terms, [], [], [], set(circuit.inputs) | set(circuit.outputs), 0, cmax)
+        needs[name] = Need(terms, [], [], [], 0, cmax)
     for g in groups:
         if g.pc_half == g.home:
             needs[g.home].local.append(g)
@@ -670,8 +660,10 @@ def _needs(circuit: Circuit, halves: dict[str, Half], contacted, groups: list[Gr
     return needs
 
 
-def plan_cell(circuit: Circuit, opts: dict | None = None) -> Plan:
-    opts = opts or {}
+def plan_cell(circuit: Circuit, given: dict | None = None) -> Plan:
+    if given:
+        # a spec's own [layout] plan is not read yet: refuse it rather than ignore it
+        raise LayoutError(f"{circuit.name}: a [layout] table in the spec is not supported yet")
     names = ("lower", "upper")
     devs = {h: _stage_devices(circuit, h) for h in names}
     drained = {h: {n for d in devs[h] for n in (d.drain, d.source)} for h in names}
@@ -762,7 +754,7 @@ def _try_place(circuit, halves, drained, cmax) -> Plan | None:
                 break
             routes[h] = r
         else:
-            width = _width(halves, routes, cmax)
+            width = _width(cmax)
             return Plan(circuit, halves, routes, gs, contacted, cmax, width)
     return None
 
@@ -781,7 +773,7 @@ def _can_cross(home: Half, far: Half, c: int, net: str) -> bool:
     return True
 
 
-def _width(halves, routes, cmax) -> int:
+def _width(cmax: int) -> int:
     right = col_x(cmax) + NODE_HW + PSIDE
     return -(-right // SITE_W) * SITE_W
 
@@ -814,7 +806,7 @@ def draw(plan: Plan) -> Drawn:
     return out
 
 
-def _node_rows(plan, half):
+def _node_rows(half):
     for nd in half.nodes():
         for row, net, hs in (("n", nd.n, nd.n_h), ("p", nd.p, nd.p_h)):
             if net is not None:
@@ -834,7 +826,7 @@ def _draw_half(plan: Plan, half: Half, route: Route, rects: list[Rect], out: Dra
             rects.append(Rect(layer, xg - PITCH, y1, xg + PITCH, y2, ""))
     _pfet_sides(plan, half, rects)
     strips: dict[tuple[str, int], list[int]] = {}
-    for nd, row, net, hs in _node_rows(plan, half):
+    for nd, row, net, hs in _node_rows(half):
         xc = col_x(nd.col)
         layer = "ndiff" if row == "n" else "pdiff"
         h_l, h_r = hs
@@ -884,7 +876,7 @@ def _draw_half(plan: Plan, half: Half, route: Route, rects: list[Rect], out: Dra
         x1, x2 = col_x(cols[0]) - VIA // 2 - 50, col_x(cols[-1]) + VIA // 2 + 50
         rects.append(Rect("metal2", x1, y - M2_W // 2, x2, y + M2_W // 2, net))
     for (row, c), (y1, y2) in strips.items():
-        nd_net = next(n for nd, rw, n, _ in _node_rows(plan, half) if rw == row and nd.col == c)
+        nd_net = next(n for nd, rw, n, _ in _node_rows(half) if rw == row and nd.col == c)
         xc = col_x(c)
         rects.append(Rect("metal1", xc - STRIP_HW, y1, xc + STRIP_HW, y2, nd_net))
     # TRUNKS AND PADS

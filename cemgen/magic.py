@@ -40,7 +40,8 @@ def tcl(drawn: Drawn, ports: list[str]) -> str:
     for net, layer, x, y in drawn.labels:
         idx = ports.index(net) + 1
         lines.append(f"box {um(x)} {um(y)} {um(x)} {um(y)}; label {net} c {layer}; port make {idx}")
-    bb = f"0 0 {drawn.width // 5} {CELL_H // 5}"
+    # Magic reads the property in the current units (microns here) and saves it in its own
+    bb = f"0 0 {um(drawn.width)} {um(CELL_H)}"
     lines += [f"property FIXED_BBOX {{{bb}}}", f"box 0 0 {um(drawn.width)} {um(CELL_H)}",
               f"save {name}", "drc on", "drc check", "drc catchup",
               f'puts "CEMGEN DRC [drc list count total]"', f'puts "{MARKER} {name}"', "quit -noprompt", ""]

@@ -129,3 +129,9 @@ def test_writers_leave_committed_views(tmp_path):
     assert "cem_wdrv_2" in out
     assert (tmp_path / "build" / "views" / "lef" / "cem_wdrv_2.lef").exists()
     assert {d: digest(ROOT / d) for d in ("lef", "verilog")} == before
+
+
+def test_given_layout_refused():
+    sp = spec.load(ROOT / "cells" / "cem_wdrv_2.toml")
+    with pytest.raises(LayoutError, match="not supported"):
+        layout.plan_cell(network.build(sp), {"lower": ["A_N"]})
