@@ -16,3 +16,26 @@ def write(path: str | Path, text: str) -> Path:
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(text, encoding="utf-8", newline="\n")
     return p
+
+
+def spec_cli(argv, prog: str, about: str, render) -> int:
+    """python3 -m PROG SPEC [-o FILE]: render(spec) to FILE or standard output."""
+    import argparse
+    import sys
+
+    from . import spec as specmod
+
+    ap = argparse.ArgumentParser(prog=f"python3 -m {prog}", description=about)
+    ap.add_argument("spec")
+    ap.add_argument("-o", "--output", help="file to write (default: standard output)")
+    a = ap.parse_args(argv)
+    try:
+        text = render(specmod.load(a.spec))
+        if a.output:
+            write(a.output, text)
+        else:
+            sys.stdout.write(text)
+    except ValueError as e:          # SpecError, NetworkError and refused paths
+        print(f"{prog}: {e}", file=sys.stderr)
+        return 1
+    return 0

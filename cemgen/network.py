@@ -1,7 +1,6 @@
 """Series-parallel networks, duals, input order, first sizing and SPICE subcircuits."""
 from __future__ import annotations
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -212,20 +211,7 @@ def spice(c: model.Circuit) -> str:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python3 -m cemgen.network", description="cell spec to SPICE subcircuit")
-    ap.add_argument("spec")
-    ap.add_argument("-o", "--output", help="SPICE file to write (default: standard output)")
-    a = ap.parse_args(argv)
-    try:
-        text = spice(build(specmod.load(a.spec)))
-        if a.output:
-            files.write(a.output, text)
-        else:
-            sys.stdout.write(text)
-    except (SpecError, ValueError) as e:
-        print(f"cemgen.network: {e}", file=sys.stderr)
-        return 1
-    return 0
+    return files.spec_cli(argv, "cemgen.network", "cell spec to SPICE subcircuit", lambda sp: spice(build(sp)))
 
 
 if __name__ == "__main__":

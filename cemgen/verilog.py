@@ -1,11 +1,9 @@
 """Functional Verilog model of a cell, written from the spec's function only."""
 from __future__ import annotations
 
-import argparse
 import sys
 
 from . import boolean, files, spec as specmod
-from .spec import SpecError
 
 # Same timescale as the kit's sg13g2_stdcell.v, so mixed netlists agree.
 TIMESCALE = "`timescale 1ns/10ps"
@@ -27,20 +25,7 @@ def verilog(sp: specmod.Spec) -> str:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python3 -m cemgen.verilog", description="cell spec to Verilog model")
-    ap.add_argument("spec")
-    ap.add_argument("-o", "--output", help="Verilog file to write (default: standard output)")
-    a = ap.parse_args(argv)
-    try:
-        text = verilog(specmod.load(a.spec))
-        if a.output:
-            files.write(a.output, text)
-        else:
-            sys.stdout.write(text)
-    except (SpecError, ValueError) as e:
-        print(f"cemgen.verilog: {e}", file=sys.stderr)
-        return 1
-    return 0
+    return files.spec_cli(argv, "cemgen.verilog", "cell spec to Verilog model", verilog)
 
 
 if __name__ == "__main__":
