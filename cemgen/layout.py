@@ -39,8 +39,10 @@ P_TOP = 3300             # pFET at 330 from the ntap Activ (pSD.i + pSD.d1)
 N_MAX_TOP = NW_LO - 310  # NW.d
 P_MIN_BOT = NW_LO + 430  # NW.c, plus the 120 of a side tab
 PTAB = 120               # pFET Activ tab at a side: pSD grown by Magic ends level with a kit cell's
-TRACK0 = 220             # first channel track above the nFET tops
-TRACK_PITCH = 340        # 160 wide Metal1 + 180
+TRACK0 = 230             # least channel track centre above the nFET tops (below the pFET bottoms)
+TRACK_PITCH = 420        # the Metal1 tracks of the tech LEF: channel tracks lie on y = 0.42 k
+TRACK_HW = 120           # channel Metal1 0.24 um high: room for a Via1 landing, 0.18 um to the next
+EMPTY_TRACKS = (520, 3260)   # a half with no devices: 0.18 um from the rails
 PSIDE_NEAR = (105, 180)  # pFET Activ beside a side (design review O3)
 PSIDE = 150              # our choice in that range: Magic's pSD then ends 0.03 um past the side,
                          # inside the ntap's own 0.03 um, and never bridges the VDD rail
@@ -240,18 +242,16 @@ class Half:
 
     def n_top(self) -> int:
         hs = [s.n.w for s in self.slots if s.n]
-        return N_BOT + max(hs) if hs else N_BOT - TRACK0    # empty row: first track at 480
+        return N_BOT + max(hs) if hs else EMPTY_TRACKS[0] - TRACK0
 
     def p_bot(self) -> int:
         hs = [s.p.w for s in self.slots if s.p]
-        return P_TOP - max(hs) if hs else P_TOP + TRACK0
+        return P_TOP - max(hs) if hs else EMPTY_TRACKS[1] + TRACK0
 
     def tracks(self) -> list[int]:
-        ys, y = [], self.n_top() + TRACK0
-        while y <= self.p_bot() - TRACK0:
-            ys.append(y)
-            y += TRACK_PITCH
-        return ys
+        lo, hi = self.n_top() + TRACK0, self.p_bot() - TRACK0
+        first = -(-lo // TRACK_PITCH) * TRACK_PITCH
+        return list(range(first, hi + 1, TRACK_PITCH))
 
     def span(self) -> tuple[int, int]:
         return self.shift, self.shift + 2 * len(self.slots)
@@ -371,11 +371,24 @@ class Need:
     arrivals: list[tuple[str, int]]   # net, column: poly from the other half
     cmin: int
     cmax: int
+    pins: set[str] = field(default_factory=set)
 
 
 def pad_shapes(c: int, t: int) -> list[list[tuple[int, int]]]:
     """Metal1 over a lone gate contact, large enough for M1.d."""
-    return [[(c - 1, t), (c, t), (c + 1, t)], [(c, t), (c, t + 1)], [(c, t - 1), (c, t)]]
+    return [[(c + d, t) for d in range(-1, 2)], [(c + d, t) for d in range(0, 3)],
+            [(c + d, t) for d in range(-2, 1)], [(c, t), (c, t + 1)], [(c, t - 1), (c, t)]]
+
+
+def landing(c1: int, c2: int) -> bool:
+    """A Metal1 run over columns c1..c2 on a track holds a Via1 under a Metal2 track (x = 0.48 k)."""
+    lo, hi = col_x(c1) - STRIP_HW + VIA // 2 + 50, col_x(c2) + STRIP_HW - VIA // 2 - 50
+    return lo <= hi and -(-lo // SITE_W) * SITE_W <= hi
+
+
+def pin_shape_ok(shape: list[tuple[int, int]]) -> bool:
+    cols = {c for c, _ in shape}
+    return len({t for _, t in shape}) == 1 and landing(min(cols), max(cols))
 
 
 def route_half(half: Half, need: Need) -> Route | None:
@@ -467,6 +480,8 @@ def route_half(half: Half, need: Need) -> Route | None:
                     for shape in pad_shapes(c, t):
                         if any(not (need.cmin <= cc <= need.cmax) for cc, _ in shape):
                             continue
+                        if net in need.pins and not pin_shape_ok(shape):
+                            continue
                         if not r.m1_free(shape, net):
                             continue
                         rr = r.copy()
@@ -495,56 +510,62 @@ def route_half(half: Half, need: Need) -> Route | None:
         for t in range(T):
             for pick in itertools.product(*choices) if choices else [()]:
                 cols = [tm.col for tm in terms] + list(pick) + list(arrivals)
-                c1, c2 = min(cols), max(cols)
-                cells = [(c, t) for c in range(c1, c2 + 1)]
-                for tm in terms:
-                    rng = range(0, t + 1) if tm.row == "n" else range(t, T)
-                    cells += [(tm.col, tt) for tt in rng]
-                if not r.m1_free(cells, net):
-                    continue
-                rr = r.copy()
-                vv = dict(vp)
-                ok = True
-                for g, c in zip(groups, pick):
-                    if not place_pad(rr, net, c, t, vv):
-                        ok = False
-                        break
-                    if len(g.cols) > 1:
-                        if not rr.bar_free(net, min(g.cols), max(g.cols), t, vv):
+                lo, hi = min(cols), max(cols)
+                spans = [(lo, hi)]
+                if net in need.pins:       # stretch a pin's trunk to a Metal2 track
+                    spans = sorted(((lo - a, hi + b) for a in range(3) for b in range(3)
+                                    if need.cmin <= lo - a and hi + b <= need.cmax and landing(lo - a, hi + b)),
+                                   key=lambda s: (s[1] - s[0], s))
+                for c1, c2 in spans:
+                    cells = [(c, t) for c in range(c1, c2 + 1)]
+                    for tm in terms:
+                        rng = range(0, t + 1) if tm.row == "n" else range(t, T)
+                        cells += [(tm.col, tt) for tt in rng]
+                    if not r.m1_free(cells, net):
+                        continue
+                    rr = r.copy()
+                    vv = dict(vp)
+                    ok = True
+                    for g, c in zip(groups, pick):
+                        if not place_pad(rr, net, c, t, vv):
                             ok = False
                             break
-                        rr.bars.append((net, min(g.cols), max(g.cols), t))
-                    rr.pcs.append((net, c, t))
-                if not ok:
-                    continue
-                for c in arrivals:
-                    if not place_pad(rr, net, c, t, vv):
-                        ok = False
-                        break
-                    vv[c] = (net, t, T - 1)
-                    rr.arrivals.append((net, c, t))
-                    rr.pcs.append((net, c, t))
-                if not ok:
-                    continue
-                # an arrival's poly must pass the pads and bars above it
-                for (pc_, pt), other in rr.polypads.items():
+                        if len(g.cols) > 1:
+                            if not rr.bar_free(net, min(g.cols), max(g.cols), t, vv):
+                                ok = False
+                                break
+                            rr.bars.append((net, min(g.cols), max(g.cols), t))
+                        rr.pcs.append((net, c, t))
+                    if not ok:
+                        continue
                     for c in arrivals:
-                        if other != net and abs(pc_ - c) <= 1 and pt >= t - 1 and pc_ != c:
+                        if not place_pad(rr, net, c, t, vv):
                             ok = False
-                for other, bc1, bc2, bt in rr.bars:
-                    for c in arrivals:
-                        if other != net and bc1 <= c <= bc2 and bt >= t - 1:
-                            ok = False
-                if not ok:
-                    continue
-                rr.take(cells, net)
-                if c2 > c1:
-                    rr.trunks.append((net, c1, c2, t))
-                for tm in terms:
-                    rr.branches.append((net, tm.row, tm.col, t))
-                rec(i + 1, rr, vv)
-                if results:
-                    return
+                            break
+                        vv[c] = (net, t, T - 1)
+                        rr.arrivals.append((net, c, t))
+                        rr.pcs.append((net, c, t))
+                    if not ok:
+                        continue
+                    # an arrival's poly must pass the pads and bars above it
+                    for (pc_, pt), other in rr.polypads.items():
+                        for c in arrivals:
+                            if other != net and abs(pc_ - c) <= 1 and pt >= t - 1 and pc_ != c:
+                                ok = False
+                    for other, bc1, bc2, bt in rr.bars:
+                        for c in arrivals:
+                            if other != net and bc1 <= c <= bc2 and bt >= t - 1:
+                                ok = False
+                    if not ok:
+                        continue
+                    rr.take(cells, net)
+                    if c2 > c1:
+                        rr.trunks.append((net, c1, c2, t))
+                    for tm in terms:
+                        rr.branches.append((net, tm.row, tm.col, t))
+                    rec(i + 1, rr, vv)
+                    if results:
+                        return
 
     rec(0, r0, vpoly)
     return results[0] if results else None
@@ -650,7 +671,7 @@ def _needs(circuit: Circuit, halves: dict[str, Half], contacted, groups: list[Gr
             for row, net in (("n", nd.n), ("p", nd.p)):
                 if net is not None and net not in RAILS and (row, nd.col) in contacted[name]:
                     terms.append(Term(net, row, nd.col))
-        needs[name] = Need(terms, [], [], [], 0, cmax)
+        needs[name] = Need(terms, [], [], [], 0, cmax, set(circuit.inputs) | set(circuit.outputs))
     for g in groups:
         if g.pc_half == g.home:
             needs[g.home].local.append(g)
@@ -854,9 +875,9 @@ def _draw_half(plan: Plan, half: Half, route: Route, rects: list[Rect], out: Dra
     for net, row, c, t in route.branches:
         s = strips[(row, c)]
         if row == "n":
-            s[1] = max(s[1], tracks[t] + 80)
+            s[1] = max(s[1], tracks[t] + TRACK_HW)
         else:
-            s[0] = min(s[0], tracks[t] - 80)
+            s[0] = min(s[0], tracks[t] - TRACK_HW)
     # METAL2 OVER A ROW
     for net, row, cols in route.m2:
         spans = [strips[(row, c)] for c in cols]
@@ -882,7 +903,7 @@ def _draw_half(plan: Plan, half: Half, route: Route, rects: list[Rect], out: Dra
     # TRUNKS AND PADS
     for net, c1, c2, t in route.trunks:
         y = tracks[t]
-        rects.append(Rect("metal1", col_x(c1) - STRIP_HW, y - 80, col_x(c2) + STRIP_HW, y + 80, net))
+        rects.append(Rect("metal1", col_x(c1) - STRIP_HW, y - TRACK_HW, col_x(c2) + STRIP_HW, y + TRACK_HW, net))
     cells_by_net: dict[str, list[tuple[int, int]]] = {}
     for (c, t), net in route.m1.items():
         cells_by_net.setdefault(net, []).append((c, t))
@@ -890,7 +911,7 @@ def _draw_half(plan: Plan, half: Half, route: Route, rects: list[Rect], out: Dra
         y = tracks[t]
         xc = col_x(c)
         rects.append(Rect("pc", xc - CUT // 2, y - CUT // 2, xc + CUT // 2, y + CUT // 2, net))
-        rects.append(Rect("metal1", xc - STRIP_HW, y - 80, xc + STRIP_HW, y + 80, net))
+        rects.append(Rect("metal1", xc - STRIP_HW, y - TRACK_HW, xc + STRIP_HW, y + TRACK_HW, net))
     # lone pads: Metal1 cells of a net with no trunk and no branch
     routed = {n for n, *_ in route.trunks} | {n for n, *_ in route.branches}
     for net, cells in cells_by_net.items():
@@ -898,8 +919,8 @@ def _draw_half(plan: Plan, half: Half, route: Route, rects: list[Rect], out: Dra
             continue
         cs = sorted({c for c, _ in cells})
         ts = sorted({t for _, t in cells})
-        rects.append(Rect("metal1", col_x(cs[0]) - STRIP_HW, tracks[ts[0]] - 80,
-                          col_x(cs[-1]) + STRIP_HW, tracks[ts[-1]] + 80, net))
+        rects.append(Rect("metal1", col_x(cs[0]) - STRIP_HW, tracks[ts[0]] - TRACK_HW,
+                          col_x(cs[-1]) + STRIP_HW, tracks[ts[-1]] + TRACK_HW, net))
     # GATPOLY
     pads_at: dict[int, list[int]] = {}
     for (c, t), net in route.polypads.items():

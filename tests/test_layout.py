@@ -135,3 +135,32 @@ def test_given_layout_refused():
     sp = spec.load(ROOT / "cells" / "cem_wdrv_2.toml")
     with pytest.raises(LayoutError, match="not supported"):
         layout.plan_cell(network.build(sp), {"lower": ["A_N"]})
+
+
+def landings(d, net):
+    """Track crossings (x = 0.48 k, y = 0.42 j) where a Via1 lands on one Metal1 rectangle of net."""
+    out = []
+    for r in d.rects:
+        if r.layer != "metal1" or r.net != net:
+            continue
+        for X in range(0, d.width + 1, 480):
+            for Y in range(0, 7561, 420):
+                for hx, hy in ((145, 105), (105, 145)):   # Via1 190 with 10 and 50 enclosure
+                    if r.x1 <= X - hx and X + hx <= r.x2 and r.y1 <= Y - hy and Y + hy <= r.y2:
+                        out.append((X, Y))
+    return out
+
+
+@pytest.mark.parametrize("name", [p.stem for p in CELLS])
+def test_pins_on_tracks(all_cells, name):
+    c, plan, d = all_cells[name]
+    for pin in [*c.inputs, *c.outputs]:
+        assert landings(d, pin), f"{name} {pin}: no Via1 landing on a Metal1/Metal2 track crossing"
+
+
+def test_landing_just_inside_and_past():
+    from cemgen.layout import Drawn, Rect
+    d = Drawn("t", 960, [Rect("metal1", 480 - 145, 840 - 105, 480 + 145, 840 + 105, "A")])
+    assert landings(d, "A") == [(480, 840)]
+    d.rects[0].x2 -= 5
+    assert landings(d, "A") == []

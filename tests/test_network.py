@@ -129,7 +129,7 @@ def test_width_grid():
 def test_drive_per_stage():
     wd = network.build(spec.load(ROOT / "cells" / "cem_wdrv_2.toml"))
     assert [(d.name, d.stage, d.w) for d in wd.devices()] == [
-        ("MN0", "A_N", 0.74), ("MP0", "A_N", 1.12), ("MN1", "X", 1.48), ("MP1", "X", 2.24)]
+        ("MN0", "A_N", 0.63), ("MP0", "A_N", 0.95), ("MN1", "X", 1.48), ("MP1", "X", 2.24)]
     wl = network.build(spec.load(ROOT / "cells" / "cem_wlbuf_4.toml"))
     assert [d.w for d in wl.devices()] == [1.11, 1.68, 2.96, 4.48]
 

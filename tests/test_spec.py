@@ -63,7 +63,7 @@ def test_a22oi_fields():
 def test_inner_nets():
     s = spec.load(ROOT / "cells" / "cem_wdrv_2.toml")
     assert s.inner() == ["A_N"]
-    assert [x.drive for x in s.stages] == [1.0, None]
+    assert [x.drive for x in s.stages] == [0.85, None]
 
 
 def test_layout_table_kept(tmp_path):
