@@ -47,6 +47,8 @@ The lower half is drawn like a kit row and the upper half is its mirror. Rules t
 - Metal2 stays 0.5 um or more from each rail's centre line. A gate net that must reach the other half
   crosses the VDD rail in GatPoly, through a gap in the ntap strip.
 - nFETs start 0.33 um from the ptap Activ and pFETs end 0.33 um from the ntap Activ (pSD.i, pSD.j).
+- Channel Metal1 lies on the tech LEF's Metal1 tracks (y = 0.42·k) and is 0.24 um high. Each signal pin
+  holds a Via1 landing under a Metal2 track (x = 0.48·k).
 
 ## Cells
 
@@ -63,7 +65,7 @@ present, so that bit reads 0 while WL is 1.
 | cem_lat2rd_2, cem_wldec2_1, cem_a22oi_rd_2, cem_wdrv_4 | 2 | | no | | |
 | cem_rom4_1_p1010, cem_camb_1 | 3 | | no | | |
 
-The sizes are the areas that signoff's lvs reported in `make check` on commit 7e0c1d4 (2026-12-20).
+The sizes are the areas that signoff's lvs reported in `make check` on commit 286a495 (2026-12-20).
 The three built cells pass signoff's drc, abutment (beside sg13g2_nand2_1, sg13g2_dfrbpq_1,
 sg13g2_inv_1 and sg13g2_fill_1), lvs, pex, lef, original and logic at both corners. Their delays are
 not measured yet, because the delay bench comes in a later issue. Each still takes more area than its
