@@ -34,7 +34,7 @@ First review
        verilog/ to build/views/.
      - tests/test_layout.py::test_writers_leave_committed_views; test_verilog.py and test_network.py
        refuse the committed folders. The fault stale_lef_rect, a pin rectangle of the committed LEF made
-       0.10 um wider, fails signoff rebuilt. Verilog delays come with characterisation.
+       0.10 um longer, fails signoff rebuilt. Verilog delays come with characterisation.
    * - L4
      - The checker flags the floating inner stack node of the AOI22, so ``make cells`` stops.
      - serious
