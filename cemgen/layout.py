@@ -253,9 +253,6 @@ class Half:
         first = -(-lo // TRACK_PITCH) * TRACK_PITCH
         return list(range(first, hi + 1, TRACK_PITCH))
 
-    def span(self) -> tuple[int, int]:
-        return self.shift, self.shift + 2 * len(self.slots)
-
 
 # ROUTED GEOMETRY
 
@@ -347,6 +344,13 @@ class Route:
         if v and v[0] != net and v[1] <= t <= v[2]:
             return False
         return True
+
+    def arrival_free(self, net: str, c: int, t: int) -> bool:
+        """GatPoly from the VDD rail down column c to track t passes no pad or bar of another net."""
+        for (pc_, pt), other in self.polypads.items():
+            if other != net and abs(pc_ - c) <= 1 and pt >= t - 1:
+                return False
+        return not any(other != net and c1 <= c <= c2 and bt >= t - 1 for other, c1, c2, bt in self.bars)
 
     def bar_free(self, net: str, c1: int, c2: int, t: int, vpoly) -> bool:
         for (pc_, pt), other in self.polypads.items():
@@ -470,11 +474,7 @@ def route_half(half: Half, need: Need) -> Route | None:
                 for c in cands:
                     vv = dict(vp)
                     if arrivals:
-                        if any(other != net and bc1 <= c <= bc2 and bt >= t - 1
-                               for other, bc1, bc2, bt in r.bars):
-                            continue
-                        if any(other != net and abs(pc_ - c) <= 1 and pt >= t - 1
-                               for (pc_, pt), other in r.polypads.items()):
+                        if not r.arrival_free(net, c, t):
                             continue
                         vv[c] = (net, t, T - 1)
                     for shape in pad_shapes(c, t):
@@ -547,16 +547,7 @@ def route_half(half: Half, need: Need) -> Route | None:
                         rr.pcs.append((net, c, t))
                     if not ok:
                         continue
-                    # an arrival's poly must pass the pads and bars above it
-                    for (pc_, pt), other in rr.polypads.items():
-                        for c in arrivals:
-                            if other != net and abs(pc_ - c) <= 1 and pt >= t - 1 and pc_ != c:
-                                ok = False
-                    for other, bc1, bc2, bt in rr.bars:
-                        for c in arrivals:
-                            if other != net and bc1 <= c <= bc2 and bt >= t - 1:
-                                ok = False
-                    if not ok:
+                    if not all(rr.arrival_free(net, c, t) for c in arrivals):
                         continue
                     rr.take(cells, net)
                     if c2 > c1:
