@@ -130,26 +130,27 @@ def parse(text: str) -> Expr:
 # PRINT
 
 
-def fmt(e: Expr, neg: str = "!", conj: str = "&", disj: str = " | ") -> str:
-    """Canonical text, with the least parentheses."""
+def fmt(e: Expr, neg: str = "!", conj: str = "&", disj: str = " | ", wrap_not: bool = False) -> str:
+    """Canonical text, with the least parentheses; wrap_not puts a negated negation in parentheses."""
     if isinstance(e, Name):
         return e.name
     if isinstance(e, Not):
-        inner = fmt(e.arg, neg, conj, disj)
-        if isinstance(e.arg, (And, Or)):
+        inner = fmt(e.arg, neg, conj, disj, wrap_not)
+        if isinstance(e.arg, (And, Or)) or (wrap_not and isinstance(e.arg, Not)):
             inner = f"({inner})"
         return neg + inner
     if isinstance(e, And):
         parts = []
         for a in e.args:
-            s = fmt(a, neg, conj, disj)
+            s = fmt(a, neg, conj, disj, wrap_not)
             parts.append(f"({s})" if isinstance(a, Or) else s)
         return conj.join(parts)
-    return disj.join(fmt(a, neg, conj, disj) for a in e.args)
+    return disj.join(fmt(a, neg, conj, disj, wrap_not) for a in e.args)
 
 
 def verilog(e: Expr) -> str:
-    return fmt(e, "~", " & ", " | ")
+    # ~~A is not a Verilog primary, so Icarus refuses it; ~(~A) compiles.
+    return fmt(e, "~", " & ", " | ", wrap_not=True)
 
 
 # EVALUATE

@@ -19,18 +19,21 @@ def write(path: str | Path, text: str) -> Path:
 
 
 def spec_cli(argv, prog: str, about: str, render) -> int:
-    """python3 -m PROG SPEC [-o FILE]: render(spec) to FILE or standard output."""
+    """python3 -m PROG SPEC... [-o FILE]: render(spec) of each to FILE or standard output."""
     import argparse
     import sys
 
     from . import spec as specmod
 
     ap = argparse.ArgumentParser(prog=f"python3 -m {prog}", description=about)
-    ap.add_argument("spec")
-    ap.add_argument("-o", "--output", help="file to write (default: standard output)")
+    ap.add_argument("specs", nargs="+")
+    ap.add_argument("-o", "--output", help="file to write, for one spec only (default: standard output)")
     a = ap.parse_args(argv)
+    if a.output and len(a.specs) > 1:
+        print(f"{prog}: -o takes one spec, got {len(a.specs)}", file=sys.stderr)
+        return 1
     try:
-        text = render(specmod.load(a.spec))
+        text = "".join(render(sp) for sp in specmod.load_all(a.specs))
         if a.output:
             write(a.output, text)
         else:

@@ -9,10 +9,9 @@ RAILS = (VDD, VSS)
 
 # STAGE KINDS
 COMPLEMENTARY = "complementary"
-TRISTATE = "tristate"      # later issue
-PASS = "pass"              # later issue
-STORAGE = "storage"        # later issue
-STAGE_KINDS = (COMPLEMENTARY, TRISTATE, PASS, STORAGE)
+TRISTATE = "tristate"      # also clocked stages
+PASS = "pass"              # transmission gate
+STAGE_KINDS = (COMPLEMENTARY, TRISTATE, PASS)
 
 
 @dataclass(frozen=True)
@@ -25,7 +24,8 @@ class Device:
     w: float           # um, whole device; fingers are the layout's business
     l: float           # um
     stage: str         # output net of the stage it belongs to
-    role: str          # "pull_down", "pull_up"; later "pass", "keeper"
+    role: str          # "pull_down", "pull_up" or "pass"
+    keeper: bool = False   # storage feedback, drawn at the least contacted width
 
     @property
     def model(self) -> str:
@@ -44,7 +44,15 @@ class Stage:
     inputs: list[str]              # gate nets, first seen first
     devices: list[Device] = field(default_factory=list)
     drive: float = 1.0
-    float_when: str = ""           # tri-state stages: when the output may float
+    float_when: str = ""           # tri-state and pass stages: when the output may float
+    keeper: bool = False           # storage feedback
+
+
+@dataclass(frozen=True)
+class Latch:
+    q: str             # net that holds the bit: a cell output or a stage output
+    data: str          # cell input
+    enable: str        # cell input; q follows data while enable is 1
 
 
 @dataclass
@@ -52,9 +60,11 @@ class Circuit:
     name: str
     inputs: list[str]
     outputs: list[str]
-    function: dict[str, str]       # output -> expression, from the spec
+    function: dict[str, str]       # output -> expression, from the spec; latch q outputs have none
     stages: list[Stage]
     source: str = ""               # spec file it came from
+    latches: list[Latch] = field(default_factory=list)
+    three_state: dict[str, str] = field(default_factory=dict)   # output -> when it is high impedance
 
     @property
     def ports(self) -> list[str]:
@@ -75,3 +85,7 @@ class Circuit:
             if s.out == net:
                 return s
         return None
+
+    def stages_of(self, net: str) -> list[Stage]:
+        """Every stage that drives net; several only for tri-state and pass stages."""
+        return [s for s in self.stages if s.out == net]

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from . import boolean, files, model, spec as specmod
 from .boolean import And, Name, Not, Or
@@ -11,6 +11,8 @@ from .spec import SpecError
 
 L_UM = 0.13
 GRID_UM = 0.005
+MIN_W_UM = 0.15        # wmin of sg13_lv_nmos and sg13_lv_pmos
+KEEPER_W_UM = 0.30     # least contacted width: Cnt.a 0.16 plus twice Cnt.c 0.07
 
 
 class NetworkError(SpecError):
@@ -39,16 +41,23 @@ class Parallel:
 Net = Leaf | Series | Parallel
 
 
-def network(e: boolean.Expr) -> Net:
-    """Conduction network of an expression: & in series, | in parallel."""
+def network(e: boolean.Expr, complemented: bool = False) -> Net:
+    """Conduction network of an expression: & in series, | in parallel.
+
+    complemented: the pFET network of an output-high condition, written in !NAME literals only.
+    """
     if isinstance(e, Name):
+        if complemented:
+            raise ValueError(f"{e.name} in a pull-up: a pFET network takes complemented names (!{e.name})")
         return Leaf(e.name)
     if isinstance(e, Not):
-        raise ValueError(f"'!' in {boolean.fmt(e)}: a complementary network takes plain names")
+        if complemented and isinstance(e.arg, Name):
+            return Leaf(e.arg.name)
+        raise ValueError(f"'!' in {boolean.fmt(e)}: an nFET network takes plain names")
     cls = Series if isinstance(e, And) else Parallel
     items: list[Net] = []
     for a in e.args:
-        n = network(a)
+        n = network(a, complemented)
         items.extend(n.items if isinstance(n, cls) else [n])
     return cls(tuple(items))
 
@@ -111,13 +120,13 @@ def width(k: int, w_ref: float, drive: float) -> float:
 
 
 def devices(n: Net, kind: str, out: str, rail: str, w_ref: float, drive: float,
-            first: int, role: str) -> list[model.Device]:
-    """Devices of one network, walked from the output to the rail."""
+            first: int, role: str, first_net: int = 0) -> list[model.Device]:
+    """Devices of one network, walked from the output to the rail; stack nets from OUT_n<first_net>."""
     prefix = "MN" if kind == "nmos" else "MP"
     inner = f"{out}_{'n' if kind == 'nmos' else 'p'}"
     ks = iter(stacks(n))
     made: list[model.Device] = []
-    nets = [0]
+    nets = [first_net]
 
     def walk(x: Net, top: str, bottom: str):
         if isinstance(x, Leaf):
@@ -143,19 +152,69 @@ def devices(n: Net, kind: str, out: str, rail: str, w_ref: float, drive: float,
 
 
 def complementary(out: str, half: str, drive: float, pdn: Net, pun: Net, wn_ref: float, wp_ref: float,
-                  first_n: int = 0, first_p: int = 0) -> model.Stage:
+                  first_n: int = 0, first_p: int = 0, kind: str = model.COMPLEMENTARY,
+                  first_nets: tuple[int, int] = (0, 0)) -> model.Stage:
+    """A stage of two networks; kind TRISTATE when pun is given rather than the dual of pdn."""
     ins = list(dict.fromkeys(leaves(pdn) + leaves(pun)))
-    devs = devices(pdn, "nmos", out, model.VSS, wn_ref, drive, first_n, "pull_down")
-    devs += devices(pun, "pmos", out, model.VDD, wp_ref, drive, first_p, "pull_up")
-    return model.Stage(out=out, kind=model.COMPLEMENTARY, half=half, inputs=ins, devices=devs, drive=drive)
+    devs = devices(pdn, "nmos", out, model.VSS, wn_ref, drive, first_n, "pull_down", first_nets[0])
+    devs += devices(pun, "pmos", out, model.VDD, wp_ref, drive, first_p, "pull_up", first_nets[1])
+    return model.Stage(out=out, kind=kind, half=half, inputs=ins, devices=devs, drive=drive)
+
+
+def passgate(out: str, half: str, drive: float, gate: dict[str, str], wn_ref: float, wp_ref: float,
+             first_n: int = 0, first_p: int = 0) -> model.Stage:
+    """Transmission gate from gate["from"] to out; k = 1."""
+    devs = [model.Device(f"MN{first_n}", "nmos", out, gate["on"], gate["from"], width(1, wn_ref, drive), L_UM,
+                         out, "pass"),
+            model.Device(f"MP{first_p}", "pmos", out, gate["on_n"], gate["from"], width(1, wp_ref, drive), L_UM,
+                         out, "pass")]
+    return model.Stage(out=out, kind=model.PASS, half=half, inputs=[gate["on"], gate["on_n"]], devices=devs,
+                       drive=drive)
+
+
+def keep(st: model.Stage) -> model.Stage:
+    """Storage feedback: every device at the least contacted width, outside k * W_ref."""
+    st.devices = [replace(d, w=KEEPER_W_UM, keeper=True) for d in st.devices]
+    st.keeper = True
+    return st
 
 
 def pull_down(s: specmod.StageSpec, path) -> Net:
     key = f"{s.key}.pull_down"
     if boolean.has_not(s.pull_down):
         raise NetworkError(path, key, "expected names joined by & and | only; '!' is not allowed in a "
-                                      f"complementary pull-down, got {boolean.fmt(s.pull_down)}")
+                                      f"pull-down, got {boolean.fmt(s.pull_down)}")
     return network(s.pull_down)
+
+
+def pull_up(s: specmod.StageSpec, path) -> Net:
+    if not specmod.complemented(s.pull_up):
+        raise NetworkError(path, f"{s.key}.pull_up", "expected complemented names (!A) joined by & and | only, "
+                                                      f"got {boolean.fmt(s.pull_up)}")
+    return network(s.pull_up, complemented=True)
+
+
+def _next_net(devs: list[model.Device], out: str, letter: str) -> int:
+    """First free i of the stack nets OUT_<letter><i> on a net that other stages drive too."""
+    pre = f"{out}_{letter}"
+    used = [int(n[len(pre):]) for d in devs for n in (d.drain, d.source)
+            if n.startswith(pre) and n[len(pre):].isdigit()]
+    return max(used, default=-1) + 1
+
+
+def _other(s: specmod.StageSpec, sp: specmod.Spec, nn: int, npp: int, built: list[model.Stage]) -> model.Stage:
+    """Tri-state and pass stages; stack nets go on from other stages on the same net."""
+    drive = s.drive if s.drive is not None else sp.sizing.drive
+    if s.kind == model.PASS:
+        st = passgate(s.out, s.half, drive, s.passgate, sp.sizing.wn_ref, sp.sizing.wp_ref, nn, npp)
+    else:
+        pdn = arrange(pull_down(s, sp.path), s.order)
+        pun = arrange(pull_up(s, sp.path), s.order)
+        devs = [d for x in built if x.out == s.out for d in x.devices]
+        st = complementary(s.out, s.half, drive, pdn, pun, sp.sizing.wn_ref, sp.sizing.wp_ref, nn, npp,
+                           model.TRISTATE, (_next_net(devs, s.out, "n"), _next_net(devs, s.out, "p")))
+    st.float_when = boolean.fmt(s.float_when) if s.float_when is not None else ""
+    return keep(st) if s.keeper else st
 
 
 def build(sp: specmod.Spec) -> model.Circuit:
@@ -163,8 +222,10 @@ def build(sp: specmod.Spec) -> model.Circuit:
     nn = npp = 0
     for s in sp.stages:
         if s.kind != model.COMPLEMENTARY:
-            raise NetworkError(sp.path, s.key, f"{s.kind} stages are not supported yet; "
-                                               "expected a complementary stage (pull_down alone)")
+            stages.append(_other(s, sp, nn, npp, stages))
+            nn += sum(d.kind == "nmos" for d in stages[-1].devices)
+            npp += sum(d.kind == "pmos" for d in stages[-1].devices)
+            continue
         drive = s.drive if s.drive is not None else sp.sizing.drive
         pdn = arrange(pull_down(s, sp.path), s.order)
         pun = dual(pdn)
@@ -172,23 +233,38 @@ def build(sp: specmod.Spec) -> model.Circuit:
         st = complementary(s.out, s.half, drive, pdn, pun, sp.sizing.wn_ref, sp.sizing.wp_ref, nn, npp)
         nn += sum(d.kind == "nmos" for d in st.devices)
         npp += sum(d.kind == "pmos" for d in st.devices)
-        stages.append(st)
+        stages.append(keep(st) if s.keeper else st)
     c = model.Circuit(name=sp.name, inputs=list(sp.inputs), outputs=list(sp.outputs),
                       function={o: boolean.fmt(e) for o, e in sp.function.items()},
-                      stages=stages, source=sp.source)
+                      stages=stages, source=sp.source, latches=list(sp.latches),
+                      three_state={o: boolean.fmt(e) for o, e in sp.three_state.items()})
     _check_names(c, sp)
+    _check_widths(c, sp)
     return c
 
 
 def _check_names(c: model.Circuit, sp: specmod.Spec):
-    """An inner stack net must not take a signal's name."""
-    signals = set(c.ports) | {s.out for s in c.stages}
-    for s in sp.stages:
-        for d in c.stage_of(s.out).devices:
+    """An inner stack net must not take a signal's name, in any case."""
+    signals = {n.lower() for n in [*c.ports, *(s.out for s in c.stages)]}
+    for s, st in zip(sp.stages, c.stages):
+        for d in st.devices:
             for n in (d.drain, d.source):
-                if n not in (s.out, model.VDD, model.VSS) and n in signals:
+                if n not in (s.out, model.VDD, model.VSS) and n.lower() in signals and st.kind != model.PASS:
                     raise NetworkError(sp.path, f"{s.key}.out", f"expected names apart from the inner nets "
                                                                 f"{s.out}_n<i> and {s.out}_p<i>, {n} is taken")
+
+
+def _check_widths(c: model.Circuit, sp: specmod.Spec):
+    """No device under the models' wmin; the message names the key that sets the width."""
+    for s, st in zip(sp.stages, c.stages):
+        drive_key = f"{s.key}.drive" if s.drive is not None else "sizing.drive"
+        for d in st.devices:
+            if d.keeper or d.w >= MIN_W_UM - 1e-9:
+                continue
+            ref_key = "sizing.wn_ref" if d.kind == "nmos" else "sizing.wp_ref"
+            key = drive_key if st.drive < 1 else ref_key
+            raise NetworkError(sp.path, key, f"expected device widths of {MIN_W_UM} um or more (wmin of {d.model}), "
+                                             f"{d.name} of {s.key} is {d.w:g} um")
 
 
 # SPICE

@@ -1,23 +1,48 @@
 """Cell spec reader; every error names the file, the key and what was expected."""
 from __future__ import annotations
 
+import math
 import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import boolean, model
-from .boolean import Expr, ExprError
+from .boolean import Expr, ExprError, Name, Not
 
 KIT = "ihp-sg13g2"
 HALVES = ("lower", "upper")
 NAME_RE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 
 TOP_KEYS = ("name", "about", "kit", "inputs", "outputs", "function", "reference", "stage", "sizing", "layout")
-STAGE_KEYS = ("out", "pull_down", "pull_up", "float_when", "pass", "latch", "order", "half", "drive")
+FUNCTION_KEYS = ("latch", "three_state")     # reserved in [function], so never output names
+STAGE_KEYS = ("out", "pull_down", "pull_up", "float_when", "pass", "keeper", "order", "half", "drive")
 SIZING_KEYS = ("wn_ref", "wp_ref", "drive", "shrink")
 PASS_KEYS = ("from", "on", "on_n")
 LATCH_KEYS = ("q", "data", "enable")
+
+# RESERVED NAMES
+# IEEE 1364-2005 Annex B; then bool, logic and wone, which Icarus Verilog 13 also refuses by default.
+VERILOG_WORDS = frozenset("""
+    always and assign automatic begin buf bufif0 bufif1 case casex casez cell cmos config deassign default
+    defparam design disable edge else end endcase endconfig endfunction endgenerate endmodule endprimitive
+    endspecify endtable endtask event for force forever fork function generate genvar highz0 highz1 if
+    ifnone incdir include initial inout input instance integer join large liblist library localparam
+    macromodule medium module nand negedge nmos nor noshowcancelled not notif0 notif1 or output parameter
+    pmos posedge primitive pull0 pull1 pulldown pullup pulsestyle_ondetect pulsestyle_onevent rcmos real
+    realtime reg release repeat rnmos rpmos rtran rtranif0 rtranif1 scalared showcancelled signed small
+    specify specparam strong0 strong1 supply0 supply1 table task time tran tranif0 tranif1 tri tri0 tri1
+    triand trior trireg unsigned use uwire vectored wait wand weak0 weak1 while wire wor xnor xor
+    bool logic wone
+""".split())
+# The ngspice manual's dot-card words, and gnd, which ngspice 45 took as node 0 in a probe deck; then
+# the parameters of sg13_lv_nmos and sg13_lv_pmos in the kit's sg13g2_moslv_mod.lib and of the device
+# inside them. SPICE ignores case, so these are compared in lower case.
+SPICE_WORDS = frozenset("""
+    end ends endl subckt model param params include inc lib global func option options control endc
+    if elseif else endif temp ic nodeset csparam gnd
+    w l ng m mm_ok as ad ps pd trise z1 z2 wmin rfmode pre_layout nf mult
+""".split())
 
 
 class SpecError(ValueError):
@@ -37,11 +62,11 @@ class StageSpec:
     out: str
     kind: str                          # model.STAGE_KINDS
     half: str
-    pull_down: Expr | None = None
-    pull_up: Expr | None = None
+    pull_down: Expr | None = None      # output-low condition, plain names
+    pull_up: Expr | None = None        # output-high condition, complemented names
     float_when: Expr | None = None
     passgate: dict[str, str] | None = None   # from, on, on_n
-    latch: dict[str, str] | None = None      # q, data, enable
+    keeper: bool = False
     order: list[str] = field(default_factory=list)
     drive: float | None = None
 
@@ -57,8 +82,6 @@ class StageSpec:
                 seen.update(dict.fromkeys(boolean.names(e)))
         if self.passgate:
             seen.update(dict.fromkeys(self.passgate[k] for k in PASS_KEYS))
-        if self.latch:
-            seen.update(dict.fromkeys(self.latch[k] for k in ("data", "enable")))
         return list(seen)
 
 
@@ -77,17 +100,22 @@ class Spec:
     kit: str
     inputs: list[str]
     outputs: list[str]
-    function: dict[str, Expr]
+    function: dict[str, Expr]          # outputs with an expression; a latch q output has none
     reference: str
     stages: list[StageSpec]
     sizing: Sizing
     layout: dict
     path: Path
     source: str                        # folder/file, e.g. cells/NAME.toml
+    latches: list[model.Latch] = field(default_factory=list)
+    three_state: dict[str, Expr] = field(default_factory=dict)   # output -> when it is high impedance
 
     def inner(self) -> list[str]:
         """Stage outputs that are not cell outputs."""
-        return [s.out for s in self.stages if s.out not in self.outputs]
+        return list(dict.fromkeys(s.out for s in self.stages if s.out not in self.outputs))
+
+    def qs(self) -> list[str]:
+        return [x.q for x in self.latches]
 
 
 # READER
@@ -121,8 +149,12 @@ class _Reader:
     def name(self, v, key: str) -> str:
         if not isinstance(v, str) or not NAME_RE.match(v):
             self.err(key, f"expected a net name (letters, digits, _), got {v!r}")
-        if v in model.RAILS:
-            self.err(key, f"expected a signal name, {v} is a rail")
+        if v.upper() in model.RAILS:
+            self.err(key, f"expected a signal name, {v} is the rail {v.upper()} (SPICE ignores case)")
+        if v in VERILOG_WORDS:
+            self.err(key, f"expected a name that is not a Verilog keyword, got {v}")
+        if v.lower() in SPICE_WORDS:
+            self.err(key, f"expected a name that SPICE does not reserve, got {v} (SPICE ignores case)")
         return v
 
     def names(self, table, key, prefix="", required=True, empty=False) -> list[str]:
@@ -141,7 +173,7 @@ class _Reader:
         v = self.get(table, key, prefix, required)
         if v is None:
             return None
-        if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or not v > 0:
             self.err(prefix + key, f"expected a positive number, got {v!r}")
         return float(v)
 
@@ -159,6 +191,17 @@ class _Reader:
             return boolean.parse(text)
         except ExprError as e:
             self.err(prefix + key, f"expected an expression of names with ! & | and parentheses; {e}")
+
+    def finite(self, v, key: str):
+        """inf and nan nowhere, tables and arrays searched."""
+        if isinstance(v, float) and not math.isfinite(v):
+            self.err(key, f"expected a finite number, got {v}")
+        if isinstance(v, dict):
+            for k, x in v.items():
+                self.finite(x, f"{key}.{k}" if key else k)
+        elif isinstance(v, list):
+            for i, x in enumerate(v):
+                self.finite(x, f"{key}[{i}]")
 
 
 def _toml_key(text: str, line: int) -> str:
@@ -193,6 +236,7 @@ def load(path) -> Spec:
         # An error at column 1 belongs to a statement left open above.
         key = _toml_key(text, int(m.group(1)) - (m.group(2) == "1")) if m else "toml"
         r.err(key, f"expected valid TOML, {e}")
+    r.finite(top, "")
     r.keys(top, TOP_KEYS, "")
 
     # CELL
@@ -207,20 +251,30 @@ def load(path) -> Spec:
     for i, o in enumerate(outputs):
         if o in inputs:
             r.err(f"outputs[{i}]", f"expected a name that is not an input, {o} is an input")
+        if o in FUNCTION_KEYS:
+            r.err(f"outputs[{i}]", f"expected a name other than {' and '.join(FUNCTION_KEYS)}, keys of [function]")
     reference = r.string(top, "reference")
 
     # FUNCTION
     ftab = r.table(top, "function")
-    function: dict[str, Expr] = {}
     for k in ftab:
-        if k not in outputs:
-            r.err(f"function.{k}", f"expected one function per output ({', '.join(outputs)}), {k} is not an output")
+        if k not in outputs and k not in FUNCTION_KEYS:
+            r.err(f"function.{k}", f"expected one function per output ({', '.join(outputs)}), "
+                                   f"latch or three_state, {k} is none of them")
+    latches = _latches(r, ftab, inputs, outputs)
+    qs = [x.q for x in latches]
+    known = inputs + qs
+    function: dict[str, Expr] = {}
     for o in outputs:
-        e = r.expr(ftab, o, "function.")
-        for n in boolean.names(e):
-            if n not in inputs:
-                r.err(f"function.{o}", f"expected names of cell inputs ({', '.join(inputs)}), got {n}")
-        function[o] = e
+        if o in qs:
+            if o in ftab:
+                r.err(f"function.{o}", f"expected no expression, {o} is the q of function.latch[{qs.index(o)}]")
+            continue
+        if o not in ftab:
+            r.err(f"function.{o}", f'missing; expected an expression for {o} or a function.latch with q = "{o}"')
+        function[o] = r.expr(ftab, o, "function.")
+        _over(r, f"function.{o}", function[o], known, "cell inputs and latch q names")
+    three = _three_state(r, ftab, outputs, qs, known)
 
     # STAGES
     raw = r.get(top, "stage")
@@ -232,11 +286,21 @@ def load(path) -> Spec:
         if s.out in inputs:
             r.err(f"{s.key}.out", f"expected a net that is not a cell input, {s.out} is an input")
         if s.out in outs:
-            r.err(f"{s.key}.out", f"expected one stage per net, {s.out} is also the output of stage[{outs[s.out]}]")
-        outs[s.out] = s.index
+            first = stages[outs[s.out]]
+            if not {s.kind, first.kind} <= {model.TRISTATE, model.PASS}:
+                r.err(f"{s.key}.out", f"expected one stage per net unless every stage on it is tri-state or pass, "
+                                      f"{s.out} is also the output of stage[{first.index}]")
+        outs.setdefault(s.out, s.index)
     for i, o in enumerate(outputs):
         if o not in outs:
             r.err(f"outputs[{i}]", f"expected a [[stage]] with out = \"{o}\", none drives it")
+    _apart(r, [*((n, f"inputs[{i}]") for i, n in enumerate(inputs)),
+               *((n, f"outputs[{i}]") for i, n in enumerate(outputs)),
+               *((s.out, f"{s.key}.out") for s in stages),
+               *((q, f"function.latch[{i}].q") for i, q in enumerate(qs))])
+    for i, q in enumerate(qs):
+        if q not in outs:
+            r.err(f"function.latch[{i}].q", f"expected a cell output or a stage output, no [[stage]] drives {q}")
     for s in stages:
         _stage_nets(r, s, inputs, outs)
 
@@ -253,11 +317,96 @@ def load(path) -> Spec:
 
     return Spec(name=name, about=about, kit=kit, inputs=inputs, outputs=outputs, function=function,
                 reference=reference, stages=stages, sizing=sizing, layout=layout, path=path,
-                source=f"{path.parent.name}/{path.name}" if path.parent.name else path.name)
+                source=f"{path.parent.name}/{path.name}" if path.parent.name else path.name,
+                latches=latches, three_state=three)
+
+
+def load_each(paths) -> list[Spec | SpecError]:
+    """Each spec or the error that refuses it; a name must be its file's stem and be given once."""
+    got: list[Spec | SpecError] = []
+    seen: dict[str, Path] = {}
+    for p in paths:
+        try:
+            sp = load(p)
+            if sp.name != sp.path.stem:
+                raise SpecError(sp.path, "name", f'expected "{sp.path.stem}", the file\'s stem, got "{sp.name}"')
+            if sp.name in seen:
+                raise SpecError(sp.path, "name", f"expected a name that no other spec given uses, {sp.name} "
+                                                 f"is also the name in {seen[sp.name]}")
+            seen[sp.name] = sp.path
+            got.append(sp)
+        except SpecError as e:
+            got.append(e)
+    return got
+
+
+def load_all(paths) -> list[Spec]:
+    """Every spec, in order, or the first error."""
+    got = load_each(paths)
+    for x in got:
+        if isinstance(x, SpecError):
+            raise x
+    return got
+
+
+# FUNCTION
+
+
+def _over(r: _Reader, key: str, e: Expr, known: list[str], what: str):
+    for n in boolean.names(e):
+        if n not in known:
+            r.err(key, f"expected names of {what} ({', '.join(known)}), got {n}")
+
+
+def _latches(r: _Reader, ftab: dict, inputs: list[str], outputs: list[str]) -> list[model.Latch]:
+    raw = ftab.get("latch")
+    if raw is None:
+        return []
+    if not isinstance(raw, list) or not all(isinstance(t, dict) for t in raw):
+        r.err("function.latch", f"expected an array of tables {{ q, data, enable }}, got {raw!r}")
+    got: list[model.Latch] = []
+    for i, t in enumerate(raw):
+        p = f"function.latch[{i}]."
+        r.keys(t, LATCH_KEYS, p)
+        q, data, enable = (r.name(r.string(t, k, p), p + k) for k in LATCH_KEYS)
+        if q in inputs:
+            r.err(p + "q", f"expected a cell output or a stage output, {q} is a cell input")
+        for j, x in enumerate(got):
+            if x.q == q:
+                r.err(p + "q", f"expected each q once, {q} is also the q of function.latch[{j}]")
+        for k, n in (("data", data), ("enable", enable)):
+            if n not in inputs:
+                r.err(p + k, f"expected a cell input ({', '.join(inputs)}), got {n}")
+        got.append(model.Latch(q=q, data=data, enable=enable))
+    return got
+
+
+def _three_state(r: _Reader, ftab: dict, outputs: list[str], qs: list[str], known: list[str]) -> dict[str, Expr]:
+    raw = r.table(ftab, "three_state", "function.", required=False)
+    if raw is None:
+        return {}
+    p = "function.three_state."
+    got: dict[str, Expr] = {}
+    for k in raw:
+        if k not in outputs:
+            r.err(p + k, f"expected an output ({', '.join(outputs)}), {k} is not one")
+        if k in qs:
+            r.err(p + k, f"expected an output with an expression, {k} is a latch q")
+    for o in outputs:
+        if o in raw:
+            got[o] = r.expr(raw, o, p)
+            _over(r, p + o, got[o], known, "cell inputs and latch q names")
+    return got
+
+
+# STAGES
 
 
 def _stage(r: _Reader, i: int, t: dict) -> StageSpec:
     p = f"stage[{i}]."
+    if "latch" in t:
+        r.err(p + "latch", "expected no latch in a [[stage]]; latches belong in [function] as "
+                           "function.latch = [{ q, data, enable }]")
     r.keys(t, STAGE_KEYS, p)
     out = r.name(r.string(t, "out", p), p + "out")
     half = r.string(t, "half", p)
@@ -268,26 +417,45 @@ def _stage(r: _Reader, i: int, t: dict) -> StageSpec:
     s.pull_up = r.expr(t, "pull_up", p, required=False)
     s.float_when = r.expr(t, "float_when", p, required=False)
     s.passgate = _sub(r, t, "pass", PASS_KEYS, p)
-    s.latch = _sub(r, t, "latch", LATCH_KEYS, p)
     s.order = r.names(t, "order", p, required=False, empty=True)
     s.drive = r.number(t, "drive", p, required=False)
+    keeper = t.get("keeper", False)
+    if not isinstance(keeper, bool):
+        r.err(p + "keeper", f"expected true or false, got {keeper!r}")
+    s.keeper = keeper
 
     # KIND
-    have = [k for k in ("pull_down", "pull_up", "float_when", "pass", "latch") if k in t]
-    if have == ["pull_down"]:
-        s.kind = model.COMPLEMENTARY
-    elif have in (["pull_down", "pull_up"], ["pull_down", "pull_up", "float_when"]):
-        s.kind = model.TRISTATE
-    elif have == ["pass"]:
+    if "pass" in t:
+        if "pull_down" in t or "pull_up" in t:
+            r.err(p + "pass", "expected pass or pull_down, not both")
         s.kind = model.PASS
-    elif have == ["latch"]:
-        s.kind = model.STORAGE
-    elif not have:
-        r.err(p + "pull_down", "missing; a stage needs pull_down, pass or latch")
+    elif "pull_down" not in t:
+        r.err(p + "pull_down", "missing; a stage needs pull_down (alone or with pull_up) or pass")
+    elif "pull_up" in t:
+        s.kind = model.TRISTATE
+    elif "float_when" in t:
+        r.err(p + "float_when", "expected float_when only beside pull_up or pass; a stage of pull_down alone "
+                                "always drives its output")
     else:
-        r.err(p + have[-1], "expected pull_down alone, pull_down with pull_up (and float_when), "
-                            f"pass alone or latch alone, got {', '.join(have)}")
+        s.kind = model.COMPLEMENTARY
+
+    # LITERALS
+    if s.pull_down is not None and boolean.has_not(s.pull_down):
+        r.err(p + "pull_down", "expected plain names joined by & and |; an nFET conducts when its gate is 1, "
+                               f"so '!' is not allowed, got {boolean.fmt(s.pull_down)}")
+    if s.pull_up is not None and not complemented(s.pull_up):
+        r.err(p + "pull_up", "expected complemented names (!A) joined by & and |; a pFET conducts when its "
+                             f"gate is 0, got {boolean.fmt(s.pull_up)}")
     return s
+
+
+def complemented(e: Expr) -> bool:
+    """Every name under a '!' of its own, and no other '!'."""
+    if isinstance(e, Not):
+        return isinstance(e.arg, Name)
+    if isinstance(e, Name):
+        return False
+    return all(complemented(a) for a in e.args)
 
 
 def _sub(r: _Reader, t: dict, key: str, allowed, p: str) -> dict[str, str] | None:
@@ -299,15 +467,14 @@ def _sub(r: _Reader, t: dict, key: str, allowed, p: str) -> dict[str, str] | Non
 
 
 def _stage_nets(r: _Reader, s: StageSpec, inputs: list[str], outs: dict[str, int]):
-    """Each net a stage reads is a cell input or another stage's output."""
-    keys = [("pull_down", s.pull_down), ("pull_up", s.pull_up), ("float_when", s.float_when)]
-    for key, e in keys:
+    """Each net a stage reads is a cell input or another stage's output; float_when reads cell inputs."""
+    for key, e in (("pull_down", s.pull_down), ("pull_up", s.pull_up)):
         for n in boolean.names(e) if e is not None else []:
             _known(r, f"{s.key}.{key}", n, s.out, inputs, outs)
-    for key, sub in (("pass", s.passgate), ("latch", s.latch)):
-        for k, n in (sub or {}).items():
-            if k != "q":
-                _known(r, f"{s.key}.{key}.{k}", n, s.out, inputs, outs)
+    for k, n in (s.passgate or {}).items():
+        _known(r, f"{s.key}.pass.{k}", n, s.out, inputs, outs)
+    if s.float_when is not None:
+        _over(r, f"{s.key}.float_when", s.float_when, inputs, "cell inputs")
     mine = s.inputs()
     for i, n in enumerate(s.order):
         if n not in mine:
@@ -319,3 +486,12 @@ def _known(r: _Reader, key: str, n: str, own: str, inputs: list[str], outs: dict
         r.err(key, f"expected a cell input or another stage's output, {n} is this stage's own output")
     if n not in inputs and n not in outs:
         r.err(key, f"expected a cell input or another stage's output, {n} is neither")
+
+
+def _apart(r: _Reader, named: list[tuple[str, str]]):
+    """Names that differ only in case are one net in SPICE."""
+    seen: dict[str, str] = {}
+    for n, key in named:
+        first = seen.setdefault(n.lower(), n)
+        if first != n:
+            r.err(key, f"expected names that differ in more than case, {n} and {first} are one net in SPICE")

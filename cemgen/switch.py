@@ -14,6 +14,7 @@ FLOATING_OUTPUT = "floating output"
 FLOATING_GATE = "floating gate net"
 SHORT = "vdd-vss path"
 WRONG_RAIL = "wrong rail"
+DRIVEN_HIGH_Z = "driven in three-state"
 UNDECIDED = "undecided"
 
 # Net values besides VDD, VSS and input names; '*' keeps them apart from net names.
@@ -166,12 +167,37 @@ def resolve(c: model.Circuit, inputs: dict[str, int], stored: dict[str, int] | N
 
 
 # CHECK
+# 12 bits give 4096 states, a few seconds; cem_lat2rd_1 has 6.
+MAX_STATE_BITS = 12
 
 
-def check(c: model.Circuit, storage: list[str] = (), limit: int | None = None) -> tuple[int, list[Finding]]:
-    """Number of states and the findings over all of them."""
+class TooManyStates(ValueError):
+    pass
+
+
+def expected(c: model.Circuit, env: dict[str, int], fn: dict | None = None) -> dict[str, int]:
+    """Values the function gives: each latch q, then each output with an expression (fn: parsed)."""
+    fn = fn if fn is not None else {o: boolean.parse(t) for o, t in c.function.items()}
+    want = {x.q: env[x.data] if env[x.enable] else env[x.q] for x in c.latches}
+    values = {**env, **want}
+    for o, e in fn.items():
+        want[o] = boolean.evaluate(e, values)
+    return want
+
+
+def check(c: model.Circuit, storage: list[str] | None = None,
+          limit: int | None = None) -> tuple[int, list[Finding]]:
+    """Number of states and the findings over all of them; storage defaults to the latch q nets."""
+    storage = [x.q for x in c.latches] if storage is None else list(storage)
+    bits = len(c.inputs) + len(storage)
+    if bits > MAX_STATE_BITS:
+        raise TooManyStates(f"{c.name}: {bits} state bits ({len(c.inputs)} inputs, {len(storage)} stored), "
+                            f"over the limit of {MAX_STATE_BITS} ({2 ** MAX_STATE_BITS} states)")
+    floats: dict[str, list] = {}
+    for s in c.stages:
+        floats.setdefault(s.out, []).append(boolean.parse(s.float_when) if s.float_when else None)
     fn = {o: boolean.parse(t) for o, t in c.function.items()}
-    floats = {s.out: (boolean.parse(s.float_when) if s.float_when else None) for s in c.stages}
+    three = {o: boolean.parse(t) for o, t in c.three_state.items()}
     gates = {d.gate for d in c.devices()} | set(storage)
     skip = {model.VDD, model.VSS, *c.inputs}
     found: list[Finding] = []
@@ -183,21 +209,30 @@ def check(c: model.Circuit, storage: list[str] = (), limit: int | None = None) -
             found += [Finding(c.name, text, n, UNDECIDED) for n in r.changing]
             continue
         found += [Finding(c.name, text, n, SHORT) for n in r.shorts]
+        want = expected(c, env, fn)
+        high_z = {o for o, e in three.items() if boolean.evaluate(e, env)}
         seen: set[str] = set()
         for n in c.nets():
             v = r.values[n]
             if n in skip:
                 continue
+            # a net may float where every stage on it may, and the function does not drive it
+            may_float = n in floats and all(f is not None and boolean.evaluate(f, env) for f in floats[n])
+            may_float = may_float and (n not in three or n in high_z)
             if v == CONFLICT:
                 if r.group[n] not in seen:
                     seen.add(r.group[n])
                     found.append(Finding(c.name, text, n, SHORT))
             elif v == FLOAT:
-                if n in floats and not (floats[n] is not None and boolean.evaluate(floats[n], env)):
+                if n in c.outputs and not may_float:
                     found.append(Finding(c.name, text, n, FLOATING_OUTPUT))
                 elif n in gates:
                     found.append(Finding(c.name, text, n, FLOATING_GATE))
-            elif n in fn and _logic(v, env) != boolean.evaluate(fn[n], env):
+                elif n in floats and not may_float:
+                    found.append(Finding(c.name, text, n, FLOATING_OUTPUT))
+            elif n in high_z:
+                found.append(Finding(c.name, text, n, DRIVEN_HIGH_Z))
+            elif n in want and _logic(v, env) != want[n]:
                 found.append(Finding(c.name, text, n, WRONG_RAIL))
     return len(all_states), found
 
@@ -210,14 +245,16 @@ def main(argv=None) -> int:
     ap.add_argument("specs", nargs="+")
     a = ap.parse_args(argv)
     bad = False
-    for path in a.specs:
+    for sp in specmod.load_each(a.specs):
         try:
-            c = network.build(specmod.load(path))
-        except SpecError as e:
+            if isinstance(sp, SpecError):
+                raise sp
+            c = network.build(sp)
+            n, found = check(c)
+        except (SpecError, TooManyStates) as e:
             print(f"cemgen.switch: {e}", file=sys.stderr)
             bad = True
             continue
-        n, found = check(c)
         for f in found:
             print(f.line())
         print(f"{c.name}: {n} states, {len(found)} findings")

@@ -17,10 +17,19 @@ def verilog(sp: specmod.Spec) -> str:
              f"module {sp.name} ({ports});",
              *(f"  input {n};" for n in sp.inputs),
              *(f"  output {n};" for n in sp.outputs),
-             "",
-             *(f"  assign {o} = {boolean.verilog(sp.function[o])};" for o in sp.outputs),
-             "endmodule",
-             "`endcelldefine"]
+             *(f"  reg {x.q};" for x in sp.latches),
+             ""]
+    # LATCHES: a reg that follows data while enable is 1; a q output is that reg itself
+    for x in sp.latches:
+        lines += ["  always @*", f"    if ({x.enable}) {x.q} <= {x.data};"]
+    for o in sp.outputs:
+        if o not in sp.function:
+            continue
+        expr = boolean.verilog(sp.function[o])
+        if o in sp.three_state:
+            expr = f"{boolean.verilog(sp.three_state[o])} ? 1'bz : {expr}"
+        lines.append(f"  assign {o} = {expr};")
+    lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
 

@@ -16,6 +16,17 @@ def built(name: str) -> model.Circuit:
     return network.build(spec.load(CASES / name))
 
 
+def variant(folder: Path, name, stem: str, edits: dict[str, str]) -> Path:
+    """Case NAME saved as folder/STEM.toml with each old text replaced; every old text must occur."""
+    text = (CASES / name).read_text()          # or an absolute path
+    for old, new in edits.items():
+        assert old in text, f"{old!r} not in {name}"
+        text = text.replace(old, new)
+    p = folder / f"{stem}.toml"
+    p.write_text(text)
+    return p
+
+
 def nmos(name, d, g, s, stage="Y"):
     return model.Device(name, "nmos", d, g, s, 0.5, 0.13, stage, "pull_down")
 

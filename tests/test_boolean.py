@@ -59,3 +59,10 @@ def test_garbled(text, pos, expected):
     assert e.value.pos == pos
     msg = str(e.value)
     assert f'"{text}"' in msg and f"position {pos}" in msg and expected in msg
+
+
+def test_verilog_nested_negation():
+    # ~~A is no Verilog primary: each inner negation gets parentheses
+    assert verilog(parse("!!A")) == "~(~A)"
+    assert verilog(parse("!!!(A & !!(B | C))")) == "~(~(~(A & ~(~(B | C)))))"
+    assert verilog(parse("!A & !(B | C)")) == "~A & ~(B | C)"

@@ -5,8 +5,9 @@ import sys
 import pytest
 
 from cemgen import model, network, spec
+from cemgen.boolean import parse
 from cemgen.network import Leaf, Parallel, Series, arrange, depth, dual, stacks, width
-from helpers import CELLS, ROOT, built, case
+from helpers import CELLS, ROOT, built, case, variant
 
 WN, WP = 0.5, 0.7   # wn_ref, wp_ref of the test gates
 
@@ -164,10 +165,15 @@ def test_order_late_b1_moves_pun_group():
 
 
 def test_not_in_pull_down():
-    with pytest.raises(network.NetworkError) as e:
-        network.build(spec.load(case("bad_not_in_pull_down.toml")))
+    # the reader refuses it now; the builder keeps its own guard for stages made in code
+    with pytest.raises(spec.SpecError) as e:
+        spec.load(case("bad_not_in_pull_down.toml"))
     assert e.value.key == "stage[0].pull_down" and "bad_not_in_pull_down.toml" in str(e.value)
     assert "'!'" in str(e.value)
+    st = spec.StageSpec(0, "Y", model.COMPLEMENTARY, "lower", pull_down=parse("!A&B"))
+    with pytest.raises(network.NetworkError) as e:
+        network.pull_down(st, "x.toml")
+    assert e.value.key == "stage[0].pull_down" and "'!'" in str(e.value)
 
 
 # SPICE
@@ -220,3 +226,175 @@ def test_inner_net_name_taken():
     with pytest.raises(network.NetworkError) as e:
         network.build(spec.load(case("bad_inner_name.toml")))
     assert e.value.key == "stage[0].out" and "Y_n0 is taken" in str(e.value)
+
+
+# LEAST WIDTH: 0.15 um, the models' wmin
+
+
+@pytest.mark.parametrize("edits, key", [
+    ({"wp_ref = 0.7": "wp_ref = 0.145"}, "sizing.wp_ref"),       # MP k = 1
+    ({"wn_ref = 0.5": "wn_ref = 0.07"}, "sizing.wn_ref"),        # MN k = 2: 0.14
+    ({"drive = 1": "drive = 0.2"}, "sizing.drive"),              # MP 0.14
+    ({'half = "lower"': 'half = "lower"\ndrive = 0.2'}, "stage[0].drive"),
+])
+def test_width_under_least_refused(tmp_path, edits, key):
+    p = variant(tmp_path, "nand2.toml", "t_nand2", edits)
+    with pytest.raises(spec.SpecError) as e:
+        network.build(spec.load(p))
+    assert e.value.key == key and "0.15" in str(e.value) and str(p) in str(e.value)
+
+
+@pytest.mark.parametrize("edits", [{"wp_ref = 0.7": "wp_ref = 0.15"}, {"wn_ref = 0.5": "wn_ref = 0.075"},
+                                   {"drive = 1": "drive = 0.215"}])
+def test_width_at_least_taken(tmp_path, edits):
+    c = network.build(spec.load(variant(tmp_path, "nand2.toml", "t_nand2", edits)))
+    assert min(d.w for d in c.devices()) == 0.15
+
+
+# SEVERAL SPECS ON THE CLI
+
+
+def test_cli_one_name_twice(tmp_path, capsys):
+    (tmp_path / "b").mkdir()
+    a = variant(tmp_path, "nand2.toml", "t_nand2", {})
+    b = variant(tmp_path / "b", "nand2.toml", "t_nand2", {})
+    assert network.main([str(a), str(b)]) == 1
+    err = capsys.readouterr().err
+    assert f"{b}: name:" in err and str(a) in err
+
+
+def test_cli_name_is_stem(tmp_path, capsys):
+    p = variant(tmp_path, "nand2.toml", "nand2", {})
+    assert network.main([str(p)]) == 1
+    assert f"{p}: name:" in capsys.readouterr().err
+
+
+def test_cli_two_specs(tmp_path, capsys):
+    a = variant(tmp_path, "nor2.toml", "t_nor2", {})
+    b = variant(tmp_path, "nand2.toml", "t_nand2", {})
+    assert network.main([str(a), str(b)]) == 0
+    out = capsys.readouterr().out
+    assert out == network.spice(network.build(spec.load(a))) + network.spice(network.build(spec.load(b)))
+
+
+# TRI-STATE, PASS AND KEEPER STAGES
+LAT2 = ROOT / "cells" / "cem_lat2_1.toml"
+
+
+def rows(c, out):
+    return [(d.name, d.drain, d.gate, d.source, d.w, d.role, d.keeper) for d in c.devices() if d.stage == out]
+
+
+def test_lat2_bit0_devices():
+    c = network.build(spec.load(LAT2))
+    assert rows(c, "X0") == [
+        # write: WE and WE_N nearest X0, k = 2
+        ("MN1", "X0", "WE", "X0_n0", 0.55, "pull_down", False), ("MN2", "X0_n0", "D0", "VSS", 0.55, "pull_down", False),
+        ("MP1", "X0", "WE_N", "X0_p0", 0.96, "pull_up", False), ("MP2", "X0_p0", "D0", "VDD", 0.96, "pull_up", False),
+        # keeper: least contacted width, nFET and pFET alike; its stack nets go on from the write stage's
+        ("MN3", "X0", "WE_N", "X0_n1", 0.3, "pull_down", True), ("MN4", "X0_n1", "Q0", "VSS", 0.3, "pull_down", True),
+        ("MP3", "X0", "WE", "X0_p1", 0.3, "pull_up", True), ("MP4", "X0_p1", "Q0", "VDD", 0.3, "pull_up", True)]
+    assert [(s.kind, s.float_when, s.keeper) for s in c.stages_of("X0")] == [
+        (model.TRISTATE, "!WE", False), (model.TRISTATE, "WE", True)]
+    assert rows(c, "Q0") == [("MN5", "Q0", "X0", "VSS", 0.55, "pull_down", False),
+                             ("MP5", "Q0", "X0", "VDD", 0.96, "pull_up", False)]
+    assert c.latches == [model.Latch("Q0", "D0", "WE"), model.Latch("Q1", "D1", "WE")]
+    assert c.function == {} and c.three_state == {}
+
+
+def test_stack_nets_unique_in_either_order(tmp_path):
+    # keeper first: it takes X0_n0, the write stage X0_n1
+    text = LAT2.read_text()
+    write = text[text.index("[[stage]]\nout = \"X0\"\npull_down = \"WE & D0\""):text.index("[[stage]]\nout = \"X0\"\npull_down = \"WE_N")]
+    keeper = text[text.index("[[stage]]\nout = \"X0\"\npull_down = \"WE_N"):text.index("[[stage]]\nout = \"Q0\"")]
+    p = variant(tmp_path, LAT2, "cem_lat2_1", {write + keeper: keeper + write})
+    c = network.build(spec.load(p))
+    got = {(d.gate, d.source) for d in c.devices() if d.drain == "X0" and d.kind == "nmos"}
+    assert got == {("WE_N", "X0_n0"), ("WE", "X0_n1")}
+    inner = [n for n in c.nets() if n.startswith("X0_")]
+    assert sorted(inner) == ["X0_n0", "X0_n1", "X0_p0", "X0_p1"]
+
+
+def test_tristate_pull_up_is_given_not_dual():
+    c = built("tristate.toml")
+    n = [d for d in c.devices() if d.stage == "Z" and d.kind == "nmos"]
+    p = [d for d in c.devices() if d.stage == "Z" and d.kind == "pmos"]
+    assert topology(n, "Z", model.VSS) == ("&", ("A", "RE"))
+    # the dual of RE & A would be parallel; the given pull-up is in series
+    assert topology(p, "Z", model.VDD) == ("&", ("A", "RE_N"))
+    assert {d.gate: d.w for d in n} == {"RE": 1.0, "A": 1.0} and {d.gate: d.w for d in p} == {"RE_N": 1.4, "A": 1.4}
+
+
+def test_tristate_k_is_stack_depth(tmp_path):
+    p = variant(tmp_path, "tristate.toml", "t_tristate", {
+        'pull_down = "RE & A"\npull_up = "!RE_N & !A"': 'pull_down = "RE & (A | B)"\npull_up = "!RE_N & !A & !B"',
+        'inputs = ["A", "RE"]': 'inputs = ["A", "RE", "B"]', 'function.Z = "!A"': 'function.Z = "!(A | B)"'})
+    c = network.build(spec.load(p))
+    assert {d.gate: d.w for d in c.devices() if d.stage == "Z" and d.kind == "nmos"} == {"RE": 1.0, "A": 1.0, "B": 1.0}
+    assert {d.gate: d.w for d in c.devices() if d.stage == "Z" and d.kind == "pmos"} == {"RE_N": 2.1, "A": 2.1, "B": 2.1}
+
+
+def test_tristate_order_both_ways(tmp_path):
+    for order, near_n, near_p in ((["RE", "RE_N"], "RE", "RE_N"), (["A"], "A", "A")):
+        p = variant(tmp_path, "tristate.toml", "t_tristate", {'float_when = "!RE"': f'float_when = "!RE"\norder = {order}'.replace("'", '"')})
+        c = network.build(spec.load(p))
+        assert [d.gate for d in c.devices() if d.drain == "Z" and d.kind == "nmos"] == [near_n]
+        assert [d.gate for d in c.devices() if d.drain == "Z" and d.kind == "pmos"] == [near_p]
+
+
+def test_pass_devices():
+    c = built("pass.toml")
+    assert rows(c, "Y") == [("MN1", "Y", "S_N", "A", 0.5, "pass", False), ("MP1", "Y", "S", "A", 0.7, "pass", False),
+                            ("MN2", "Y", "S", "B", 0.5, "pass", False), ("MP2", "Y", "S_N", "B", 0.7, "pass", False)]
+    assert [s.kind for s in c.stages_of("Y")] == [model.PASS, model.PASS]
+
+
+def test_pass_drive(tmp_path):
+    p = variant(tmp_path, "pass.toml", "t_pass", {'on_n = "S" }\nhalf = "lower"': 'on_n = "S" }\nhalf = "lower"\ndrive = 2'})
+    assert [d.w for d in network.build(spec.load(p)).devices() if d.stage == "Y"] == [1.0, 1.4, 0.5, 0.7]
+
+
+def test_keeper_outside_sizing(tmp_path):
+    # a keeper stays at 0.30 um whatever wn_ref, wp_ref and drive say, up or down
+    for wn, wp, drive in (("2.0", "3.0", "4"), ("0.15", "0.15", "1")):
+        p = variant(tmp_path, LAT2, "cem_lat2_1", {"wn_ref = 0.275": f"wn_ref = {wn}", "wp_ref = 0.48": f"wp_ref = {wp}",
+                                                   "drive = 1\nshrink": f"drive = {drive}\nshrink"})
+        c = network.build(spec.load(p))
+        assert {d.w for d in c.devices() if d.keeper} == {0.3}
+        assert len([d for d in c.devices() if d.keeper]) == 8
+        assert all(s.keeper == (s.out in ("X0", "X1") and s.inputs[0] == "WE_N") for s in c.stages)
+
+
+def test_width_key_both_factors_small(tmp_path):
+    # both under: the drive under 1 is named, in either stage order of the small devices
+    p = variant(tmp_path, "nand2.toml", "t_nand2", {"wp_ref = 0.7": "wp_ref = 0.2", "drive = 1": "drive = 0.5"})
+    with pytest.raises(spec.SpecError) as e:
+        network.build(spec.load(p))
+    assert e.value.key == "sizing.drive"
+    p = variant(tmp_path, "tristate.toml", "t_tristate", {'half = "lower"\n\n[sizing]': 'half = "lower"\ndrive = 0.1\n\n[sizing]'})
+    with pytest.raises(spec.SpecError) as e:
+        network.build(spec.load(p))
+    assert e.value.key == "stage[1].drive"
+
+
+def test_inner_net_name_taken_in_other_case(tmp_path):
+    p = variant(tmp_path, "bad_inner_name.toml", "t_bad", {"Y_n0": "y_N0"})
+    with pytest.raises(network.NetworkError) as e:
+        network.build(spec.load(p))
+    assert e.value.key == "stage[0].out" and "Y_n0 is taken" in str(e.value)
+
+
+@pytest.mark.parametrize("name", ["cem_lat2_1", "cem_lat2rd_1"])
+def test_latch_cells_spice(name):
+    text = network.spice(network.build(spec.load(ROOT / "cells" / f"{name}.toml")))
+    lines = text.splitlines()
+    assert all(ln.startswith("XM") for ln in lines[2:-1])
+    assert len(lines) == 3 + (22 if name == "cem_lat2_1" else 32)
+
+
+def test_cli_output_takes_one_spec(tmp_path, capsys):
+    a = variant(tmp_path, "nor2.toml", "t_nor2", {})
+    b = variant(tmp_path, "nand2.toml", "t_nand2", {})
+    out = tmp_path / "two.spice"
+    assert network.main([str(a), str(b), "-o", str(out)]) == 1
+    assert not out.exists() and "-o takes one spec, got 2" in capsys.readouterr().err

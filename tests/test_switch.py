@@ -5,7 +5,7 @@ import pytest
 
 from cemgen import model, network, spec, switch
 from cemgen.switch import CONFLICT, FLOAT, Finding, check, pass_limit, resolve
-from helpers import CELLS, ROOT, built, case, chain, inverter, nmos, pmos, ring, same_topology
+from helpers import CELLS, ROOT, built, case, chain, inverter, nmos, pmos, ring, same_topology, variant
 
 
 def lines(c, **kw):
@@ -19,13 +19,14 @@ def lines(c, **kw):
 def test_real_cells_pass(path):
     c = network.build(spec.load(path))
     n, found = check(c)
-    assert n == 2 ** len(c.inputs) and found == []
+    assert n == 2 ** (len(c.inputs) + len(c.latches)) and found == []
 
 
 def test_cli_real_cells(capsys):
     assert switch.main([str(p) for p in CELLS]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out == ["cem_a22oi_rd_1: 16 states, 0 findings", "cem_wdrv_2: 2 states, 0 findings",
+    assert out == ["cem_a22oi_rd_1: 16 states, 0 findings", "cem_lat2_1: 32 states, 0 findings",
+                   "cem_lat2rd_1: 64 states, 0 findings", "cem_wdrv_2: 2 states, 0 findings",
                    "cem_wlbuf_4: 2 states, 0 findings"]
 
 
@@ -243,7 +244,193 @@ def test_cli_broken_and_missing(capsys):
 
 
 def test_cli_findings(capsys):
-    assert switch.main([str(case("a22oi_swapped.toml"))]) == 1
+    # the CLI takes a spec only under its own stem: lt_a22oi_swapped.toml is a22oi_swapped.toml so named
+    assert switch.main([str(case("lt_a22oi_swapped.toml"))]) == 1
     out = capsys.readouterr().out.splitlines()
-    assert "t_a22oi_swapped A1=1,A2=1,B1=0,B2=0 Y wrong rail" in out
-    assert out[-1].startswith("t_a22oi_swapped: 16 states, ") and out[-1].endswith(f"{len(out) - 1} findings")
+    assert "lt_a22oi_swapped A1=1,A2=1,B1=0,B2=0 Y wrong rail" in out
+    assert out[-1].startswith("lt_a22oi_swapped: 16 states, ") and out[-1].endswith(f"{len(out) - 1} findings")
+
+
+def test_cli_one_name_twice(tmp_path, capsys):
+    (tmp_path / "b").mkdir()
+    a = variant(tmp_path, "nand2.toml", "t_nand2", {})
+    b = variant(tmp_path / "b", "nand2.toml", "t_nand2", {})
+    assert switch.main([str(a), str(b)]) == 1
+    out, err = capsys.readouterr()
+    assert out.splitlines() == ["t_nand2: 4 states, 0 findings"]
+    assert f"{b}: name:" in err and str(a) in err
+
+
+def test_cli_name_is_stem(tmp_path, capsys):
+    p = variant(tmp_path, "nand2.toml", "nand2", {})
+    assert switch.main([str(p)]) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and f"{p}: name:" in err
+
+
+# LATCHES: inputs first, then each stored q; first name most significant
+LAT2 = ROOT / "cells" / "cem_lat2_1.toml"
+LAT2RD = ROOT / "cells" / "cem_lat2rd_1.toml"
+
+
+def rail(v):
+    return model.VDD if v else model.VSS
+
+
+def test_latch_state_order():
+    c = network.build(spec.load(LAT2))
+    st = switch.states(c, [x.q for x in c.latches])
+    assert len(st) == 32
+    assert [switch.state_text(s) for s in (st[0], st[1], st[2], st[-1])] == [
+        "D0=0,D1=0,WE=0,Q0=0,Q1=0", "D0=0,D1=0,WE=0,Q0=0,Q1=1", "D0=0,D1=0,WE=0,Q0=1,Q1=0", "D0=1,D1=1,WE=1,Q0=1,Q1=1"]
+
+
+@pytest.mark.parametrize("d, q", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_lat2_write_and_hold(d, q):
+    c = network.build(spec.load(LAT2))
+    # writing: Q follows D over the stored value; holding: Q keeps the stored value against D
+    r = resolve(c, {"D0": d, "D1": 1 - d, "WE": 1}, {"Q0": q, "Q1": q})
+    assert r.settled and (r.values["Q0"], r.values["Q1"]) == (rail(d), rail(1 - d))
+    r = resolve(c, {"D0": d, "D1": 1 - d, "WE": 0}, {"Q0": q, "Q1": 1 - q})
+    assert r.settled and (r.values["Q0"], r.values["Q1"], r.values["X0"]) == (rail(q), rail(1 - q), rail(1 - q))
+
+
+@pytest.mark.parametrize("re, we", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_lat2rd_read(re, we):
+    c = network.build(spec.load(LAT2RD))
+    r = resolve(c, {"D0": 1, "D1": 0, "WE": we, "RE": re}, {"Q0": 0, "Q1": 1})
+    want0, want1 = (1, 0) if we else (0, 1)
+    assert (r.values["Q0"], r.values["Q1"]) == (rail(want0), rail(want1))
+    if re:
+        assert (r.values["RBL0"], r.values["RBL1"]) == (rail(want0), rail(want1))
+    else:
+        assert r.values["RBL0"] == r.values["RBL1"] == FLOAT
+
+
+def test_expected_values():
+    c = network.build(spec.load(LAT2RD))
+    env = dict(D0=1, D1=0, WE=0, RE=1, Q0=0, Q1=1)
+    assert switch.expected(c, env) == {"Q0": 0, "Q1": 1, "RBL0": 0, "RBL1": 1}
+    assert switch.expected(c, {**env, "WE": 1}) == {"Q0": 1, "Q1": 0, "RBL0": 1, "RBL1": 0}
+
+
+def test_keeper_inverted_flagged_in_hold():
+    # design review L4 and O2: feedback clocked by WE leaves X floating while WE is 0
+    c = built("lt_keeper_inverted.toml")
+    n, found = check(c)
+    assert n == 8
+    hold = [f for f in found if ",WE=0," in f.state]
+    for s in ("D=0,WE=0,Q=0", "D=0,WE=0,Q=1", "D=1,WE=0,Q=0", "D=1,WE=0,Q=1"):
+        assert [f for f in hold if f.state == s] == [Finding("lt_keeper_inverted", s, "Q", switch.FLOATING_OUTPUT),
+                                                      Finding("lt_keeper_inverted", s, "X", switch.FLOATING_GATE)]
+    # writing against the stored value, keeper and write stage fight
+    assert Finding("lt_keeper_inverted", "D=0,WE=1,Q=1", "X", switch.SHORT) in found
+    assert Finding("lt_keeper_inverted", "D=1,WE=1,Q=0", "X", switch.SHORT) in found
+    # the same latch with its keeper on WE_N is clean
+    assert check(built("latch.toml")) == (8, [])
+
+
+def test_keeper_inverted_inner_storage(tmp_path):
+    # in the read latch q is an inner net: the floating storage node is a floating gate net
+    p = variant(tmp_path, LAT2RD, "cem_lat2rd_1", {
+        'pull_down = "WE_N & Q0"\npull_up = "!WE & !Q0"\nfloat_when = "WE"\norder = ["WE_N", "WE"]':
+        'pull_down = "WE & Q0"\npull_up = "!WE_N & !Q0"\nfloat_when = "!WE"\norder = ["WE", "WE_N"]'})
+    found = check(network.build(spec.load(p)))[1]
+    s = "D0=0,D1=0,WE=0,RE=1,Q0=1,Q1=0"
+    mine = [f for f in found if f.state == s]
+    assert Finding("cem_lat2rd_1", s, "X0", switch.FLOATING_GATE) in mine
+    assert Finding("cem_lat2rd_1", s, "Q0", switch.FLOATING_GATE) in mine
+    assert Finding("cem_lat2rd_1", s, "RBL0", switch.FLOATING_OUTPUT) in mine
+    assert not [f for f in mine if f.net in ("X1", "Q1", "RBL1")]
+
+
+def test_write_we_d_swapped_flagged():
+    found = check(built("lt_write_we_d_swapped.toml"))[1]
+    cell = "lt_write_we_d_swapped"
+    assert found == [Finding(cell, "D=0,WE=1,Q=0", "Q", switch.FLOATING_OUTPUT),
+                     Finding(cell, "D=0,WE=1,Q=0", "X", switch.FLOATING_GATE),
+                     Finding(cell, "D=0,WE=1,Q=1", "Q", switch.FLOATING_OUTPUT),
+                     Finding(cell, "D=0,WE=1,Q=1", "X", switch.FLOATING_GATE)]
+
+
+def test_inner_q_compared(tmp_path):
+    # Q0 from D0 instead of X0: the read path still gives D0 while writing, only the inner q is wrong
+    p = variant(tmp_path, LAT2RD, "cem_lat2rd_1", {'out = "Q0"\npull_down = "X0"': 'out = "Q0"\npull_down = "D0"'})
+    found = check(network.build(spec.load(p)))[1]
+    s = "D0=1,D1=0,WE=1,RE=1,Q0=0,Q1=0"
+    assert [f for f in found if f.state == s] == [Finding("cem_lat2rd_1", s, "Q0", switch.WRONG_RAIL)]
+
+
+# THREE-STATE OUTPUTS
+
+
+def test_tristate_clean():
+    assert check(built("tristate.toml")) == (4, [])
+
+
+def test_tristate_floats_outside_float_when(tmp_path):
+    p = variant(tmp_path, "tristate.toml", "t_tristate", {'float_when = "!RE"': 'float_when = "!RE & A"'})
+    # floats at both A for RE = 0; only A = 0 is outside float_when
+    assert check(network.build(spec.load(p)))[1] == [Finding("t_tristate", "A=0,RE=0", "Z", switch.FLOATING_OUTPUT)]
+
+
+def test_tristate_floats_where_function_drives(tmp_path):
+    p = variant(tmp_path, "tristate.toml", "t_tristate", {'function.three_state.Z = "!RE"': 'function.three_state.Z = "!RE & !A"'})
+    assert check(network.build(spec.load(p)))[1] == [Finding("t_tristate", "A=1,RE=0", "Z", switch.FLOATING_OUTPUT)]
+
+
+def test_tristate_driven_in_three_state(tmp_path):
+    p = variant(tmp_path, "tristate.toml", "t_tristate", {
+        'pull_down = "RE & A"\npull_up = "!RE_N & !A"\nfloat_when = "!RE"': 'pull_down = "A"'})
+    assert check(network.build(spec.load(p)))[1] == [Finding("t_tristate", "A=0,RE=0", "Z", switch.DRIVEN_HIGH_Z),
+                                                    Finding("t_tristate", "A=1,RE=0", "Z", switch.DRIVEN_HIGH_Z)]
+
+
+def test_pass_mux_clean():
+    c = built("pass.toml")
+    assert check(c) == (8, [])
+    assert resolve(c, {"A": 1, "B": 0, "S": 0}).values["Y"] == "A"
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_float_when_of_every_stage(order):
+    # Z floats at A=0, B=0: stage a may float there, stage b may not, in either stage order
+    a = model.Stage("Z", model.TRISTATE, "lower", ["A"], [nmos("MN0", "Z", "A", "VSS", "Z")], float_when="!A")
+    b = model.Stage("Z", model.TRISTATE, "lower", ["B"], [nmos("MN1", "Z", "B", "VSS", "Z")], float_when="A")
+    c = model.Circuit("t_two", ["A", "B"], ["Z"], {"Z": "!(A | B)"}, [a, b] if order else [b, a])
+    assert check(c)[1] == [Finding("t_two", "A=0,B=0", "Z", switch.FLOATING_OUTPUT)]
+    b.float_when = "!B"
+    assert check(c)[1] == []
+
+
+# STATE LIMIT: inputs plus stored bits
+
+
+def wide(n_in: int, loop: bool = False) -> model.Circuit:
+    """n_in inputs, Y = !A0, and a two-inverter loop on n0 if asked."""
+    stages = [inverter("Y", "A0", 0)] + (ring(2).stages if loop else [])
+    return model.Circuit("t_wide", [f"A{i}" for i in range(n_in)], ["Y"], {"Y": "!A0"}, stages)
+
+
+def test_limit_at_12_bits():
+    assert check(wide(12)) == (4096, [])
+    assert check(wide(11, loop=True), storage=["n0"]) == (4096, [])
+
+
+@pytest.mark.parametrize("n_in, loop", [(13, False), (12, True)])
+def test_limit_past_12_bits(n_in, loop):
+    with pytest.raises(switch.TooManyStates) as e:
+        check(wide(n_in, loop), storage=["n0"] if loop else None)
+    assert "13 state bits" in str(e.value) and "limit of 12" in str(e.value)
+
+
+def test_cli_limit(tmp_path, capsys):
+    ins = [f"A{i}" for i in range(13)]
+    p = tmp_path / "t_wide.toml"
+    p.write_text(f'name = "t_wide"\nabout = "13 inputs"\nkit = "ihp-sg13g2"\ninputs = {ins}\noutputs = ["Y"]\n'
+                 f'function.Y = "!A0"\nreference = "none"\n\n[[stage]]\nout = "Y"\npull_down = "A0"\nhalf = "lower"\n\n'
+                 f'[sizing]\nwn_ref = 0.5\nwp_ref = 0.7\ndrive = 1\n'.replace("'", '"'))
+    assert switch.main([str(p), str(CELLS[0])]) == 1
+    out, err = capsys.readouterr()
+    assert "t_wide: 13 state bits (13 inputs, 0 stored), over the limit of 12 (4096 states)" in err
+    assert out.splitlines() == ["cem_a22oi_rd_1: 16 states, 0 findings"]

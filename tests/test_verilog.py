@@ -1,12 +1,14 @@
 import itertools
+import random
 import re
+import shutil
 import subprocess
 import sys
 
 import pytest
 
 from cemgen import boolean, spec, verilog
-from helpers import CELLS, ROOT, case
+from helpers import CASES, CELLS, ROOT, case
 
 
 def test_a22oi_text():
@@ -45,7 +47,7 @@ def eval_verilog(expr: str, env: dict[str, int]) -> int:
     return eval(expr, {}, dict(env)) & 1
 
 
-@pytest.mark.parametrize("name", ["a_and_b_or_c.toml", "aoi21.toml", "oai21.toml", "nor2.toml", "tristate.toml"])
+@pytest.mark.parametrize("name", ["a_and_b_or_c.toml", "aoi21.toml", "oai21.toml", "nor2.toml", "lt_nested_not.toml"])
 def test_assign_matches_function(name):
     s = spec.load(case(name))
     out = s.outputs[0]
@@ -80,3 +82,131 @@ def test_verilog_operators(text):
     for bits in itertools.product((0, 1), repeat=3):
         env = dict(zip("ABC", bits))
         assert eval_verilog(boolean.verilog(e), env) == boolean.evaluate(e, env)
+
+
+# ICARUS: every model compiles
+
+
+def iverilog(text: str, folder) -> subprocess.CompletedProcess:
+    v = folder / "model.v"
+    v.write_text(text)
+    return subprocess.run(["iverilog", "-t", "null", str(v)], capture_output=True, text=True)
+
+
+def loadable_cases():
+    out = []
+    for p in sorted(CASES.glob("*.toml")):
+        try:
+            spec.load(p)
+        except spec.SpecError:
+            continue
+        out.append(p)
+    return out
+
+
+@pytest.mark.parametrize("path", [*CELLS, *loadable_cases()], ids=lambda p: f"{p.parent.name}/{p.stem}")
+def test_iverilog_compiles(path, tmp_path):
+    r = iverilog(verilog.verilog(spec.load(path)), tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+
+
+def test_loadable_cases_cover_kinds():
+    names = {p.stem for p in loadable_cases()}
+    assert {"nand2", "latch", "pass", "tristate"} <= names
+
+
+def test_nested_negation_compiles(tmp_path):
+    e = boolean.parse("!!!(A & !!(B | C))")
+    text = f"module t (A, B, C, Y);\n  input A;\n  input B;\n  input C;\n  output Y;\n  assign Y = {boolean.verilog(e)};\nendmodule\n"
+    r = iverilog(text, tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    for bits in itertools.product((0, 1), repeat=3):
+        env = dict(zip("ABC", bits))
+        assert eval_verilog(boolean.verilog(e), env) == boolean.evaluate(e, env)
+
+
+def test_iverilog_refuses_garbled(tmp_path):
+    # the compile check itself fails on a broken model
+    assert iverilog("module t (A, Y);\n  input A;\n  output Y;\n  assign Y = ~~A;\nendmodule\n", tmp_path).returncode != 0
+
+
+# LATCHES AND THREE-STATE OUTPUTS
+LAT2 = ROOT / "cells" / "cem_lat2_1.toml"
+LAT2RD = ROOT / "cells" / "cem_lat2rd_1.toml"
+
+
+def body(text):
+    return text.splitlines()[4:]
+
+
+def test_lat2_text():
+    assert body(verilog.verilog(spec.load(LAT2))) == [
+        "  input D0;", "  input D1;", "  input WE;", "  output Q0;", "  output Q1;", "  reg Q0;", "  reg Q1;", "",
+        "  always @*", "    if (WE) Q0 <= D0;", "  always @*", "    if (WE) Q1 <= D1;", "endmodule", "`endcelldefine"]
+
+
+def test_lat2rd_text():
+    lines = body(verilog.verilog(spec.load(LAT2RD)))
+    assert "  reg Q0;" in lines and "  output RBL0;" in lines and "  output Q0;" not in lines
+    assert lines[-4:] == ["  assign RBL0 = ~RE ? 1'bz : Q0;", "  assign RBL1 = ~RE ? 1'bz : Q1;", "endmodule",
+                          "`endcelldefine"]
+
+
+def test_latch_model_from_function_not_network():
+    good = verilog.verilog(spec.load(case("latch.toml")))
+    for bad in ("lt_keeper_inverted.toml", "lt_write_we_d_swapped.toml"):
+        assert body(verilog.verilog(spec.load(case(bad)))) == body(good)
+
+
+def latch_run(steps):
+    """Expected RBL0 RBL1 after each step of D0 D1 WE RE, as Icarus prints them."""
+    q, out = ["x", "x"], []
+    for d0, d1, we, re in steps:
+        if we:
+            q = [str(d0), str(d1)]
+        out.append("".join(q) if re else "zz")
+    return out
+
+
+def test_lat2rd_simulates(tmp_path):
+    rng = random.Random(7)
+    steps = [(1, 0, 1, 1), (0, 1, 0, 1), (0, 1, 0, 0)]
+    steps += [tuple(rng.randint(0, 1) for _ in range(4)) for _ in range(60)]
+    (tmp_path / "cell.v").write_text(verilog.verilog(spec.load(LAT2RD)))
+    drive = "\n".join(f"    {{D0, D1, WE, RE}} = 4'b{''.join(map(str, s))}; #1 $display(\"%b%b\", RBL0, RBL1);"
+                      for s in steps)
+    (tmp_path / "tb.v").write_text(f"`timescale 1ns/10ps\nmodule tb;\n  reg D0, D1, WE, RE;\n  wire RBL0, RBL1;\n"
+                                   f"  cem_lat2rd_1 dut (D0, D1, WE, RE, RBL0, RBL1);\n  initial begin\n{drive}\n"
+                                   f"  end\nendmodule\n")
+    sim = tmp_path / "sim"
+    r = subprocess.run(["iverilog", "-o", str(sim), str(tmp_path / "tb.v"), str(tmp_path / "cell.v")],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    r = subprocess.run(["vvp", "-n", str(sim)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.split() == latch_run(steps)
+
+
+def test_latch_run_both_orders():
+    # the reference model itself: write then hold, and hold before any write
+    assert latch_run([(1, 0, 1, 1), (0, 1, 0, 1)]) == ["10", "10"]
+    assert latch_run([(0, 1, 0, 1), (1, 0, 1, 1)]) == ["xx", "10"]
+
+
+@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not on PATH")
+@pytest.mark.parametrize("path", [LAT2, LAT2RD], ids=lambda p: p.stem)
+def test_yosys_infers_latches(path, tmp_path):
+    v = tmp_path / "cell.v"
+    v.write_text(verilog.verilog(spec.load(path)))
+    r = subprocess.run(["yosys", "-q", "-p", f"read_verilog {v}; proc; select -assert-count 2 t:$dlatch"],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+
+
+def test_three_state_matches_function():
+    s = spec.load(case("tristate.toml"))
+    expr = re.search(r"assign Z = (.*) \? 1'bz : (.*);", verilog.verilog(s))
+    for a, en in itertools.product((0, 1), repeat=2):
+        env = {"A": a, "RE": en}
+        assert eval_verilog(expr.group(1), env) == boolean.evaluate(s.three_state["Z"], env)
+        assert eval_verilog(expr.group(2), env) == boolean.evaluate(s.function["Z"], env)

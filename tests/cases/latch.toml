@@ -1,14 +1,38 @@
 name = "t_latch"
-about = "storage stage, parsed but not built yet"
+about = "one latch: a clocked inverter writes X, a clocked keeper holds it, Q = !X"
 kit = "ihp-sg13g2"
 inputs = ["D", "WE"]
 outputs = ["Q"]
-function.Q = "D"
 reference = "none"
+
+[function]
+latch = [{ q = "Q", data = "D", enable = "WE" }]
+
+[[stage]]
+out = "WE_N"
+pull_down = "WE"
+half = "lower"
+
+[[stage]]
+out = "X"
+pull_down = "WE & D"
+pull_up = "!WE_N & !D"
+float_when = "!WE"
+order = ["WE", "WE_N"]
+half = "lower"
+
+[[stage]]
+out = "X"
+pull_down = "WE_N & Q"
+pull_up = "!WE & !Q"
+float_when = "WE"
+order = ["WE_N", "WE"]
+keeper = true
+half = "lower"
 
 [[stage]]
 out = "Q"
-latch = { q = "Q", data = "D", enable = "WE" }
+pull_down = "X"
 half = "lower"
 
 [sizing]

@@ -1,19 +1,24 @@
 name = "t_pass"
-about = "transmission gate, parsed but not built yet"
+about = "two-way mux of transmission gates onto one net"
 kit = "ihp-sg13g2"
-inputs = ["D", "WE"]
-outputs = ["Q"]
-function.Q = "D"
+inputs = ["A", "B", "S"]
+outputs = ["Y"]
+function.Y = "!S&A | S&B"
 reference = "none"
 
 [[stage]]
-out = "WE_N"
-pull_down = "WE"
+out = "S_N"
+pull_down = "S"
 half = "lower"
 
 [[stage]]
-out = "Q"
-pass = { from = "D", on = "WE", on_n = "WE_N" }
+out = "Y"
+pass = { from = "A", on = "S_N", on_n = "S" }
+half = "lower"
+
+[[stage]]
+out = "Y"
+pass = { from = "B", on = "S", on_n = "S_N" }
 half = "lower"
 
 [sizing]

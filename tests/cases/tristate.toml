@@ -1,9 +1,10 @@
 name = "t_tristate"
-about = "read-bitline driver, parsed but not built yet"
+about = "read-bitline driver: Z = !A while RE is 1, high impedance otherwise"
 kit = "ihp-sg13g2"
 inputs = ["A", "RE"]
 outputs = ["Z"]
-function.Z = "A"
+function.Z = "!A"
+function.three_state.Z = "!RE"
 reference = "none"
 
 [[stage]]
@@ -13,7 +14,7 @@ half = "lower"
 
 [[stage]]
 out = "Z"
-pull_down = "RE & !A"
+pull_down = "RE & A"
 pull_up = "!RE_N & !A"
 float_when = "!RE"
 half = "lower"
