@@ -24,7 +24,8 @@ extract: views
 # extract and char join here as they are built; Verilog is written with the views for now
 cells: views switch extract
 
-update-views: views
+# the checker judges the cells before their views are committed
+update-views: switch views
 	mkdir -p lef verilog
 	cp build/views/lef/*.lef lef/
 	cp build/views/verilog/*.v verilog/

@@ -1,7 +1,7 @@
 """LEF abstracts from the drawn geometry, and the site LEF."""
 from __future__ import annotations
 
-from .layout import CELL_H, SITE_W, Drawn
+from .template import CELL_H, SITE_W, Drawn
 from .model import VDD, VSS, Circuit
 
 HEAD = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'

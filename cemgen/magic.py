@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .layout import CELL_H, Drawn
+from .template import CELL_H, Drawn
 
 MARKER = "CEMGEN SAVED"
 PAINT_ORDER = ["nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "ndc", "pdc", "pc", "psc", "nsc",

@@ -1,0 +1,283 @@
+"""Fingers, device columns and their order in one half.
+
+A column (Slot) holds at most one nFET finger and one pFET finger. Their gates are one poly
+line when they are the same net, or two lines split in the channel when they differ. An
+empty slot is a diffusion break. The order search follows Euler paths through the nFET and
+pFET graphs of a half: it continues a diffusion run wherever a column shares the run's end
+net, and starts a new run only where none does.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from .model import Device
+from .template import W_MIN, LayoutError, snap
+
+ORDER_STEPS = 20_000     # search steps per half before it gives up
+ORDER_KEEP = 6           # orders with the fewest breaks handed to the router
+
+
+# FINGERS AND COLUMNS
+
+@dataclass(frozen=True)
+class Finger:
+    dev: str
+    kind: str
+    gate: str
+    a: str               # left terminal once placed
+    b: str               # right terminal
+    w: int               # nm
+
+    def flip(self) -> "Finger":
+        return Finger(self.dev, self.kind, self.gate, self.b, self.a, self.w)
+
+
+@dataclass(frozen=True)
+class Slot:
+    n: Finger | None = None
+    p: Finger | None = None
+
+    @property
+    def empty(self) -> bool:
+        return self.n is None and self.p is None
+
+    @property
+    def ngate(self) -> str | None:
+        return self.n.gate if self.n else None
+
+    @property
+    def pgate(self) -> str | None:
+        return self.p.gate if self.p else None
+
+    @property
+    def split(self) -> bool:
+        return self.n is not None and self.p is not None and self.n.gate != self.p.gate
+
+    def gates(self) -> list[str]:
+        return list(dict.fromkeys(g for g in (self.ngate, self.pgate) if g))
+
+
+def finger_widths(w: int, wmax: int) -> list[int]:
+    """Fewest fingers of at most wmax for a device of width w, on the 5 nm grid."""
+    if w < W_MIN:
+        raise LayoutError(f"device width {w} nm is under {W_MIN} nm")
+    k = math.ceil(w / wmax)
+    f = -(-w // (5 * k)) * 5
+    widths = [f] * (k - 1) + [w - f * (k - 1)]
+    if min(widths) < W_MIN:
+        raise LayoutError(f"device width {w} nm gives a finger under {W_MIN} nm at {wmax} nm")
+    return widths
+
+
+def fingers_of(d: Device, wmax: int) -> list[Finger]:
+    return [Finger(d.name, d.kind, d.gate, d.source, d.drain, w) for w in finger_widths(snap(d.w), wmax)]
+
+
+def columns_of(devs: list[Device], nmax: int, pmax: int) -> list[Slot]:
+    """nFET and pFET fingers with the same gate paired into columns, the rest alone."""
+    nf = [f for d in devs if d.kind == "nmos" for f in fingers_of(d, nmax)]
+    pf = [f for d in devs if d.kind == "pmos" for f in fingers_of(d, pmax)]
+    gates = list(dict.fromkeys(f.gate for f in nf + pf))
+    cols = []
+    for g in gates:
+        ns = [f for f in nf if f.gate == g]
+        ps = [f for f in pf if f.gate == g]
+        for i in range(max(len(ns), len(ps))):
+            cols.append(Slot(ns[i] if i < len(ns) else None, ps[i] if i < len(ps) else None))
+    return cols
+
+
+def joins(left: Slot, right: Slot) -> bool:
+    """Two neighbouring columns share their facing diffusion nodes."""
+    for a, b in ((left.n, right.n), (left.p, right.p)):
+        if a is not None and b is not None and a.b != b.a:
+            return False
+    return True
+
+
+def breaks(slots: list[Slot]) -> int:
+    return sum(s.empty for s in slots)
+
+
+# EULER ORDER SEARCH
+
+def _variants(s: Slot) -> list[Slot]:
+    out = []
+    for n in ([s.n, s.n.flip()] if s.n else [None]):
+        for p in ([s.p, s.p.flip()] if s.p else [None]):
+            v = Slot(n, p)
+            if v not in out:
+                out.append(v)
+    return out
+
+
+def _runs(edges: list[tuple[str, str]]) -> tuple[int, set[str]]:
+    """Least diffusion runs that cover these edges, and the nets they touch."""
+    parent: dict[str, str] = {}
+
+    def find(x):
+        parent.setdefault(x, x)
+        while parent[x] != x:
+            parent[x] = parent[parent[x]]
+            x = parent[x]
+        return x
+
+    deg: dict[str, int] = {}
+    for a, b in edges:
+        deg[a] = deg.get(a, 0) + 1
+        deg[b] = deg.get(b, 0) + 1
+        parent[find(a)] = find(b)
+    odd: dict[str, int] = {}
+    for v, d in deg.items():
+        odd[find(v)] = odd.get(find(v), 0) + d % 2
+    return sum(max(1, k // 2) for k in odd.values()), set(deg)
+
+
+def _separators(edges, end: str | None, started: bool) -> int:
+    """Run starts still needing a separator (a break, or a column without this row)."""
+    if not edges:
+        return 0
+    runs, touched = _runs(edges)
+    if not started or end is None or end in touched:
+        return runs - 1            # one run starts freely or continues the open one
+    return runs
+
+
+def least_breaks(rest: list[Slot], last: Slot | None) -> int:
+    """Lower bound on the breaks still needed after `last` for the columns in `rest`."""
+    ne = [(s.n.a, s.n.b) for s in rest if s.n]
+    pe = [(s.p.a, s.p.b) for s in rest if s.p]
+    only_n = sum(1 for s in rest if s.n and not s.p)
+    only_p = sum(1 for s in rest if s.p and not s.n)
+    sn = _separators(ne, last.n.b if last and last.n else None, last is not None and last.n is not None)
+    sp = _separators(pe, last.p.b if last and last.p else None, last is not None and last.p is not None)
+    return max(0, sn - only_p, sp - only_n)
+
+
+def order_columns(cols: list[Slot], name: str = "", steps: int = ORDER_STEPS,
+                  keep: int = ORDER_KEEP) -> list[list[Slot]]:
+    """Column orders with the fewest diffusion breaks, breaks drawn as empty slots.
+
+    The search continues a run whenever some column can, and otherwise starts a new run
+    after a break; it is exact within that rule, pruned by the runs that the remaining nFET
+    and pFET graphs still need. It fails rather than return an order that it could not
+    finish judging within `steps`.
+    """
+    if not cols:
+        return [[]]
+    kinds: dict[tuple, Slot] = {}
+    counts: dict[tuple, int] = {}
+    for c in cols:
+        k = (c.n and (c.n.dev, c.n.w), c.p and (c.p.dev, c.p.w))
+        kinds.setdefault(k, c)
+        counts[k] = counts.get(k, 0) + 1
+    variants = {k: _variants(s) for k, s in kinds.items()}
+    keys = list(kinds)
+    found: list[tuple[int, list[Slot]]] = []
+    best = [len(cols)]
+    count = [0]
+
+    def rec(seq: list[Slot], brk: int, left: int):
+        count[0] += 1
+        if count[0] > steps:
+            raise LayoutError(f"{name}: the column order of {len(cols)} columns took more than "
+                              f"{steps} search steps")
+        if left == 0:
+            if brk <= best[0]:
+                found.append((brk, list(seq)))
+                best[0] = brk
+            return
+        last = seq[-1] if seq else None
+        rest = [kinds[k] for k in keys for _ in range(counts[k])]
+        lb = brk + least_breaks(rest, last)
+        full = sum(b == best[0] for b, _ in found) >= keep
+        if lb > best[0] or (lb == best[0] and full):
+            return
+        moves = [(k, v) for k in keys if counts[k] for v in variants[k]]
+        cont = [(k, v) for k, v in moves if last is None or joins(last, v)]
+        for k, v in (cont or moves):
+            add = 0 if cont else 1
+            counts[k] -= 1
+            seq.extend([Slot()] * add + [v])
+            rec(seq, brk + add, left - 1)
+            del seq[len(seq) - 1 - add:]
+            counts[k] += 1
+
+    rec([], 0, len(cols))
+    found.sort(key=lambda r: r[0])
+    out, seen = [], set()
+    for brk, seq in found:
+        if brk != found[0][0] or tuple(seq) in seen:
+            continue
+        seen.add(tuple(seq))
+        out.append(seq)
+    return out[:keep]
+
+
+# GIVEN ORDER
+
+def parse_entry(text: str) -> tuple[str | None, str | None]:
+    """'G' both rows gated by G, 'G/H' nFET G and pFET H, 'G/' or '/H' one row, '' or '/' empty."""
+    if "/" in text:
+        n, _, p = text.partition("/")
+        return (n.strip() or None, p.strip() or None)
+    t = text.strip()
+    return (t or None, t or None)
+
+
+def given_order(fingers: list[Finger], entries: list[str], name: str) -> list[Slot]:
+    """The designer's columns, each filled with unused fingers so that the runs join.
+
+    Where a column's fingers cannot share diffusion with the column before it, the entry list
+    must hold an empty column there; the search does not add breaks of its own.
+    """
+    want = [parse_entry(e) for e in entries]
+    pool = list(fingers)
+    result: list[Slot] = []
+    tried = [0]
+
+    def options(gate, kind, used):
+        if gate is None:
+            return [None]
+        seen, out = set(), []
+        for i, f in enumerate(pool):
+            if i in used or f.kind != kind or f.gate != gate or (f.dev, f.w) in seen:
+                continue
+            seen.add((f.dev, f.w))
+            out += [(i, f), (i, f.flip())]
+        return out
+
+    def rec(k: int, used: set[int]) -> bool:
+        tried[0] += 1
+        if tried[0] > ORDER_STEPS:
+            raise LayoutError(f"{name}: the given order took more than {ORDER_STEPS} search steps")
+        if k == len(want):
+            return len(used) == len(pool)
+        ng, pg = want[k]
+        for no in options(ng, "nmos", used):
+            for po in options(pg, "pmos", used | ({no[0]} if no else set())):
+                s = Slot(no[1] if no else None, po[1] if po else None)
+                if (ng and no is None) or (pg and po is None):
+                    continue
+                if result and not joins(result[-1], s):
+                    continue
+                result.append(s)
+                if rec(k + 1, used | {x[0] for x in (no, po) if x}):
+                    return True
+                result.pop()
+        return False
+
+    for k, (ng, pg) in enumerate(want):
+        for g, kind in ((ng, "nmos"), (pg, "pmos")):
+            if g is not None and not any(f.kind == kind and f.gate == g for f in pool):
+                raise LayoutError(f"{name}: column {k} ({entries[k]!r}) asks for an "
+                                  f"{'nFET' if kind == 'nmos' else 'pFET'} gated by {g}, and there is none")
+    if not rec(0, set()):
+        counted = {(f.kind, f.gate) for f in pool}
+        asked = [(kind, g) for ng, pg in want for kind, g in (("nmos", ng), ("pmos", pg)) if g]
+        short = sorted(f"{'n' if k == 'nmos' else 'p'}:{g}" for k, g in counted
+                       if sum(a == (k, g) for a in asked) != sum((f.kind, f.gate) == (k, g) for f in pool))
+        raise LayoutError(f"{name}: no filling of the given columns joins every run and uses each finger "
+                          f"once" + (f"; finger counts differ for {', '.join(short)}" if short else ""))
+    return result
