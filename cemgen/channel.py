@@ -29,9 +29,9 @@ from .template import (CUT, GATE_L, HALF_H, PAD_HW, POLY_ACT, POLY_SP, SITE_W, S
 
 CUT_ACT = 140            # Cnt.e: a gate contact to Activ
 STRETCH = 4              # columns a pin's trunk may grow to reach a Metal2 track
-TOPOLOGY_TRIES = 16      # star topologies tried for nets that do not fit as chains
-ROUTE_STEPS = 4000       # placements tried in one routing pass before it gives up
-OPTIONS_PER_SEG = 12     # placements of one segment tried before going back
+TOPOLOGY_TRIES = 8       # star topologies tried for nets that do not fit as chains
+ROUTE_STEPS = 600        # placements tried in one routing pass before it gives up
+OPTIONS_PER_SEG = 6      # placements of one segment tried before going back
 
 # TERMINAL KINDS
 NBOT = "nbot"            # nFET contact, strip rises
@@ -224,12 +224,29 @@ def _segments(ch: Channel, by_net, topo: dict[str, int]) -> list[Seg]:
             segs.append(Seg(net, cs[0], cs[0], tuple(cols[cs[0]]), lone=True))
             continue
         centre = topo.get(net)
-        pairs = [tuple(sorted((centre, c))) for c in cs if c != centre] if centre in cols else zip(cs, cs[1:])
-        for a, b in pairs:
-            ends = tuple(cols[a]) + tuple(cols[b])
+        if centre in cols:
+            # a star: one segment to each other terminal, so that a split node's nFET and
+            # pFET strips reach the net apart
+            pairs = [(centre, c, (t,)) for c in cs if c != centre for t in cols[c]]
+        else:
+            pairs = [(a, b, tuple(cols[b])) for a, b in zip(cs, cs[1:])]
+        for a, b, far in pairs:
+            ends = tuple(cols[a]) + far if a < b else far + tuple(cols[a])
+            lo, hi = min(a, b), max(a, b)
             gates = all(e.kind in GATES for e in ends) and len(ends) == 2
-            segs.append(Seg(net, a, b, ends, mode="any" if gates else "m1"))
+            segs.append(Seg(net, lo, hi, ends, mode="any" if gates else "m1"))
     return segs
+
+
+def _ends_at(segs: list[Seg]) -> dict[tuple[str, int, str], list[int]]:
+    """Segments by the net, column and kind of a terminal at one of their ends."""
+    out: dict[tuple[str, int, str], list[int]] = {}
+    for i, s in enumerate(segs):
+        for e in s.ends:
+            lst = out.setdefault((e.net, e.col, e.kind), [])
+            if i not in lst:
+                lst.append(i)
+    return out
 
 
 def _pad_cols(e: Term) -> list[int]:
@@ -285,10 +302,7 @@ def _vcg(segs: list[Seg], by_net) -> tuple[dict[int, list[tuple[int, int]]], boo
 
     A segment that may run in poly and spans a full strip is made a poly bar here.
     """
-    at: dict[tuple[str, int], list[int]] = {}
-    for i, s in enumerate(segs):
-        for c in {s.c1, s.c2}:
-            at.setdefault((s.net, c), []).append(i)
+    at = _ends_at(segs)
     edges: dict[int, list[tuple[int, int]]] = {i: [] for i in range(len(segs))}
     for i, s in enumerate(segs):
         if s.mode == "poly":
@@ -305,12 +319,11 @@ def _vcg(segs: list[Seg], by_net) -> tuple[dict[int, list[tuple[int, int]]], boo
                         s.mode = "poly"
                         return _vcg(segs, by_net)
                     return edges, False
-                for j in at.get((net, c), []):
-                    if segs[j].mode == "poly":
-                        continue
-                    if NBOT in kinds:
+                for j in at.get((net, c, NBOT), []):
+                    if segs[j].mode != "poly":
                         edges[j].append((i, 1))
-                    if PTOP in kinds:
+                for j in at.get((net, c, PTOP), []):
+                    if segs[j].mode != "poly":
                         edges[i].append((j, 1))
     # split columns: the nFET part's pad under the pFET part's
     for i, s in enumerate(segs):
@@ -320,10 +333,11 @@ def _vcg(segs: list[Seg], by_net) -> tuple[dict[int, list[tuple[int, int]]], boo
             if e.kind != GBOT:
                 continue
             for net, cols in by_net.items():
-                if net != s.net and _kinds(cols.get(e.col, [])) & {GTOP, ARRIVE}:
-                    for j in at.get((net, e.col), []):
-                        if segs[j].mode != "poly":
-                            edges[i].append((j, 2))
+                if net != s.net:
+                    for kind in (GTOP, ARRIVE):
+                        for j in at.get((net, e.col, kind), []):
+                            if segs[j].mode != "poly":
+                                edges[i].append((j, 2))
     return edges, True
 
 
@@ -354,24 +368,34 @@ def _cycle(edges, n: int) -> list[int]:
     return []
 
 
-def _held(ch: Channel, cells: dict, net: str, col: int, t: int) -> bool:
-    """Metal1 at (col, t) would touch another net's Metal1 on that track."""
+def _held(cells: dict, net: str, col: int, t: int) -> bool:
+    """Metal1 at (col, t) would touch another net's Metal1 on that track (cells hold the
+    contacts' own strips too)."""
     for c in (col - 1, col, col + 1):
-        for held in (ch.fixed.get((c, t)), cells.get((c, t))):
-            if held is not None and held != net:
-                return True
+        held = cells.get((c, t))
+        if held is not None and held != net:
+            return True
     return False
 
 
-def _free(ch: Channel, cells: dict, net: str, c1: int, c2: int, t: int) -> bool:
-    return not any(_held(ch, cells, net, c, t) for c in range(c1, c2 + 1))
+def _free(cells: dict, net: str, c1: int, c2: int, t: int) -> bool:
+    for c in range(c1 - 1, c2 + 2):
+        held = cells.get((c, t))
+        if held is not None and held != net:
+            return False
+    return True
 
 
 def route(ch: Channel, top_down: bool = False) -> Route | None:
     """Route the channel, trying star topologies for nets that do not fit as chains."""
-    topo: dict[str, int] = {}
-    tried: set[tuple[str, int]] = set()
     by_net = _terms_by_net(ch)
+    topo: dict[str, int] = {}
+    for net, cols in by_net.items():
+        split = [c for c, ts in cols.items() if {NBOT, PTOP} <= _kinds(ts)]
+        others = [c for c in cols if c not in split]
+        if split and others:
+            topo[net] = min(others, key=lambda c: (abs(c - split[0]), c))
+    tried: set[tuple[str, int]] = set(topo.items())
     for _ in range(TOPOLOGY_TRIES):
         r, stuck = _route_once(ch, top_down, topo, by_net)
         if r is not None:
@@ -414,10 +438,7 @@ def _route_once(ch: Channel, top_down: bool, topo, by_net) -> tuple[Route | None
                 preds[i].append(j)
             else:
                 preds[j].append(i)
-    at: dict[tuple[str, int], list[int]] = {}
-    for i, s in enumerate(segs):
-        for c in {s.c1, s.c2}:
-            at.setdefault((s.net, c), []).append(i)
+    at = _ends_at(segs)
     up = -1 if top_down else 1
     order = sorted(range(len(segs)), key=lambda i: (segs[i].c1, segs[i].c2, segs[i].net))
     levels = list(range(T - 1, -1, -1) if top_down else range(T))
@@ -441,20 +462,24 @@ def _route_once(ch: Channel, top_down: bool, topo, by_net) -> tuple[Route | None
                     kinds = _kinds(terms)
                     if BOTH in kinds:
                         return None
-                    for j in at.get((net, c), []):
+                    for j in at.get((net, c, first), []):
                         if st["chosen"].get(j, 0) is None:
                             continue            # a poly bar has no strip
-                        placed = j in st["track"]
-                        if first in kinds and (not placed or not beyond(st["track"][j], near_t)):
+                        if j not in st["track"] or not beyond(st["track"][j], near_t):
                             return None
-                        if later in kinds:
-                            if placed and beyond(st["track"][j], far_t + up):
+                    for j in at.get((net, c, later), []):
+                        if st["chosen"].get(j, 0) is None:
+                            continue
+                        if j in st["track"]:
+                            if beyond(st["track"][j], far_t + up):
                                 return None
-                            if not placed:
-                                lim = far_t + up
-                                old = new_bounds.get(j, st["bound"].get(j))
-                                new_bounds[j] = lim if old is None else (max(old, lim) if up > 0 else min(old, lim))
+                        else:
+                            lim = far_t + up
+                            old = new_bounds.get(j, st["bound"].get(j))
+                            new_bounds[j] = lim if old is None else (max(old, lim) if up > 0 else min(old, lim))
         return new_bounds
+
+    placements: dict[tuple[int, int], list] = {}
 
     def options(st, i):
         s = segs[i]
@@ -466,10 +491,12 @@ def _route_once(ch: Channel, top_down: bool, topo, by_net) -> tuple[Route | None
                 continue
             y = ch.tracks[t]
             if s.mode != "poly":
-                for c1, c2, pads, stubs in _placements(s, ch, t):
-                    if not _free(ch, st["cells"], s.net, c1, c2, t):
+                if (i, t) not in placements:
+                    placements[(i, t)] = _placements(s, ch, t)
+                for c1, c2, pads, stubs in placements[(i, t)]:
+                    if not _free(st["cells"], s.net, c1, c2, t):
                         continue
-                    if any(_held(ch, st["cells"], s.net, q, tt) for q, t1, t2 in stubs
+                    if any(_held(st["cells"], s.net, q, tt) for q, t1, t2 in stubs
                            for tt in range(t1, t2 + 1)):
                         continue
                     rects = [(c1, c2, t, t)] + [(q, q, t1, t2) for q, t1, t2 in stubs]
@@ -523,7 +550,7 @@ def _route_once(ch: Channel, top_down: bool, topo, by_net) -> tuple[Route | None
             stuck.append(i)
         return None
 
-    st = rec({"track": {}, "chosen": {}, "bound": {}, "cells": {}, "poly": []})
+    st = rec({"track": {}, "chosen": {}, "bound": {}, "cells": dict(ch.fixed), "poly": []})
     if st is None:
         return None, [segs[i].net for i in stuck]
     track, chosen, cells = st["track"], st["chosen"], st["cells"]
@@ -557,7 +584,7 @@ def _m1_fits(ch: Channel, s: Seg, t: int, cells, placed_poly) -> bool:
     for c1, c2, pads, stubs in _placements(s, ch, t):
         if stubs:
             continue
-        if _free(ch, cells, s.net, c1, c2, t) and \
+        if _free(cells, s.net, c1, c2, t) and \
                 all(_pad_fits(ch, placed_poly, e, q, ch.tracks[tp]) for e, q, tp in pads):
             return True
     return False
@@ -565,30 +592,32 @@ def _m1_fits(ch: Channel, s: Seg, t: int, cells, placed_poly) -> bool:
 
 def _strips(ch: Channel, r: Route, segs, track, chosen, by_net, cells) -> bool:
     """How far each strip reaches, and the straps' tracks; the strips' cells join the map."""
+    at = _ends_at(segs)
     for net, cols in by_net.items():
         for c, terms in cols.items():
             kinds = _kinds(terms)
-            ts = sorted({track[i] for i, s in enumerate(segs)
-                         if s.net == net and c in (s.c1, s.c2) and chosen[i] is not None})
+
+            def tracks_of(kind):
+                return sorted({track[i] for i in at.get((net, c, kind), []) if chosen[i] is not None})
+
+            rngs = []
             if STRAP in kinds:
-                r.straps.append((net, c, ts))
-                continue
+                r.straps.append((net, c, tracks_of(STRAP)))
             if BOTH in kinds:
                 r.reach[("n", c)] = (net, len(ch.tracks) - 1)
                 r.reach[("p", c)] = (net, 0)
-                rng = range(len(ch.tracks))
-            elif NBOT in kinds and ts:
-                r.reach[("n", c)] = (net, max(ts))
-                rng = range(0, max(ts) + 1)
-            elif PTOP in kinds and ts:
-                r.reach[("p", c)] = (net, min(ts))
-                rng = range(min(ts), len(ch.tracks))
-            else:
-                continue
-            for t in rng:
-                if any(cells.get((c + dc, t)) not in (None, net) for dc in (-1, 0, 1)):
-                    return False
-                cells[(c, t)] = net
+                rngs.append(range(len(ch.tracks)))
+            if NBOT in kinds and tracks_of(NBOT):
+                r.reach[("n", c)] = (net, max(tracks_of(NBOT)))
+                rngs.append(range(0, max(tracks_of(NBOT)) + 1))
+            if PTOP in kinds and tracks_of(PTOP):
+                r.reach[("p", c)] = (net, min(tracks_of(PTOP)))
+                rngs.append(range(min(tracks_of(PTOP)), len(ch.tracks)))
+            for rng in rngs:
+                for t in rng:
+                    if any(cells.get((c + dc, t)) not in (None, net) for dc in (-1, 0, 1)):
+                        return False
+                    cells[(c, t)] = net
     return True
 
 
@@ -606,7 +635,7 @@ def _pin_pads(ch: Channel, r: Route, by_net, cells) -> bool:
             y = ch.tracks[t]
             for term in terms:
                 for c1, c2, pads, _ in _placements(Seg(pin, term.col, term.col, (term,), lone=True), ch, t):
-                    if seg_landing(c1, c2) is None or not _free(ch, cells, pin, c1, c2, t):
+                    if seg_landing(c1, c2) is None or not _free(cells, pin, c1, c2, t):
                         continue
                     if not all(_pad_fits(ch, r.poly, e, q, y) for e, q, _ in pads):
                         continue
@@ -645,7 +674,7 @@ def _land_pins(ch: Channel, r: Route, cells):
                 for a, b in ((c1 - grow, c2), (c1, c2 + grow)):
                     if a < ch.cmin or b > ch.cmax or seg_landing(a, b) is None:
                         continue
-                    if not _free(ch, others, pin, a, b, t):
+                    if not _free(others, pin, a, b, t):
                         continue
                     r.segs[i] = (net, a, b, t)
                     for c in range(a, b + 1):

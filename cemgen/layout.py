@@ -326,7 +326,7 @@ def pside_rects(half: Half, width: int) -> list[tuple[str, int, int, int, int]]:
 
 def build_channel(circuit: Circuit, h: Half, cont: set[tuple[str, int]], links: Links,
                   straps: set[tuple[str, int]], cmax: int, name: str,
-                  tracks_given: dict[str, int] | None = None) -> Channel:
+                  tracks_given: dict[str, int] | None = None, splits: set[tuple[str, int]] = frozenset()) -> Channel:
     nr, pr = h.activ()
     activ = [(x1, N_BOT, x2, top) for x1, x2, top in nr] + [(x1, bot, x2, P_TOP) for x1, x2, bot in pr]
     activ += [r[1:] for r in pside_rects(h, width_of(cmax))]
@@ -358,7 +358,7 @@ def build_channel(circuit: Circuit, h: Half, cont: set[tuple[str, int]], links: 
                     fixed[(nd.col, t)] = net
             if net in RAILS:
                 continue
-            if both.get(nd.col) == net:
+            if both.get(nd.col) == net and (net, nd.col) not in splits:
                 if row == "n":
                     kind = STRAP if (net, nd.col) in straps else BOTH
                     terms.append(Term(net, nd.col, kind))
@@ -411,6 +411,7 @@ class Plan:
     cols: int                                   # last grid column used
     width: int
     channels: dict[str, Channel] = field(default_factory=dict)
+    splits: set[tuple[str, int]] = field(default_factory=set)
 
 
 def width_of(cmax: int) -> int:
@@ -439,43 +440,56 @@ def _both_nodes(halves, cont) -> list[tuple[str, int, str]]:
 
 def try_place(circuit: Circuit, halves: dict[str, Half], cmax: int,
               tracks_given: dict[str, dict[str, int]] | None = None) -> Plan | None:
-    """The best routed plan for these columns, over crossings, straps and fill direction."""
+    """The best routed plan for these columns, over crossings and the joining of full-column nodes.
+
+    A node with the nFET and the pFET contact of one net in one column is split (each strip to
+    its own trunk, the net joined through its other terminals), joined by a Metal1 strip across
+    the channel, or by a Metal2 strap. Each half is searched on its own, fewest straps first.
+    """
     cont = contacted(circuit, halves)
     width = width_of(cmax)
     both = _both_nodes(halves, cont)
-    best = None
     if len(both) > STRAP_NODES:
         raise LayoutError(f"{circuit.name}: {len(both)} nodes with nFET and pFET contacts in one column, "
                           f"more than the {STRAP_NODES} whose straps are tried")
+    best = None
     for links in link_options(circuit, halves, cont, cmax):
-        for k in range(0, len(both) + 1):
-            found = None
-            for pick in itertools.combinations(both, k):
-                straps = {(name, col) for name, col, _ in pick}
-                plan = _route_plan(circuit, halves, cont, links, straps, cmax, width, tracks_given)
-                if plan is not None and (found is None or score(plan) < score(found)):
-                    found = plan
-            if found is not None:
-                if best is None or score(found) < score(best):
-                    best = found
+        chans, routes, straps, splits = {}, {}, set(), set()
+        for name in HALVES:
+            got = _place_half(circuit, halves[name], cont[name], links, cmax,
+                              [b for b in both if b[0] == name], (tracks_given or {}).get(name))
+            if got is None:
                 break
+            chans[name], routes[name], st, sp = got
+            straps |= {(name, c) for c in st}
+            splits |= {(name, c) for c in sp}
+        else:
+            plan = _land(circuit, halves, cont, links, straps, splits, cmax, width, chans, routes)
+            if plan is not None and (best is None or score(plan) < score(best)):
+                best = plan
     return best
 
 
-def _route_plan(circuit, halves, cont, links, straps, cmax, width, tracks_given) -> Plan | None:
-    """Route both halves; a pin that lands in neither, its gates joined by poly alone, then gets
-    a contact of its own in the first half that can hold one."""
-    chans = {}
-    for name in HALVES:
-        mine = {(net, c) for hn, c in straps if hn == name for net in [_net_at(halves[name], c)]}
-        chans[name] = build_channel(circuit, halves[name], cont[name], links, mine, cmax,
-                                    f"{circuit.name} {name}", (tracks_given or {}).get(name))
-    strap_cols = {n: {c for hn, c in straps if hn == n} for n in HALVES}
-    routes = {}
-    for name in HALVES:
-        routes[name] = _route_half(chans[name], strap_cols[name])
-        if routes[name] is None:
-            return None
+def _place_half(circuit, h: Half, cont, links, cmax, nodes, tracks_given):
+    """The channel and route of one half with the fewest straps, and the straps' and splits' columns."""
+    for k in range(0, len(nodes) + 1):
+        for pick in itertools.combinations(nodes, k):
+            st = {c for _, c, _ in pick}
+            for split in (True, False):
+                sp = {c for _, c, _ in nodes if c not in st} if split else set()
+                ch = build_channel(circuit, h, cont, links, {(_net_at(h, c), c) for c in st}, cmax,
+                                   f"{circuit.name} {h.name}", tracks_given, {(_net_at(h, c), c) for c in sp})
+                r = _route_half(ch, st)
+                if r is not None:
+                    return ch, r, st, sp
+                if not nodes or k == len(nodes):
+                    break
+    return None
+
+
+def _land(circuit, halves, cont, links, straps, splits, cmax, width, chans, routes) -> Plan | None:
+    """Every pin lands in some half; a pin that lands in neither, its gates joined by poly alone,
+    then gets a contact of its own in the first half that can hold one."""
     pins = set(circuit.inputs) | set(circuit.outputs)
     present = {t.net for ch in chans.values() for t in ch.terms}
     if pins - present:
@@ -487,14 +501,14 @@ def _route_plan(circuit, halves, cont, links, straps, cmax, width, tracks_given)
             if pin not in chans[name].pins:
                 continue
             chans[name].pin_pads.add(pin)
-            r = _route_half(chans[name], strap_cols[name])
+            r = _route_half(chans[name], {c for hn, c in straps if hn == name})
             if r is not None and pin in r.landings:
                 routes[name] = r
                 break
             chans[name].pin_pads.discard(pin)
         else:
             return None
-    return Plan(circuit, halves, routes, links, cont, set(straps), cmax, width, chans)
+    return Plan(circuit, halves, routes, links, cont, set(straps), cmax, width, chans, set(splits))
 
 
 def _route_half(ch: Channel, strap_cols: set[int]) -> Route | None:
