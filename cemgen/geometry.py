@@ -7,7 +7,7 @@ from .layout import HALVES, VIA_N, VIA_P, STRIP_MIN, Half, Plan, node_activ, psi
 from .model import RAILS, VDD, VSS
 from .template import (CELL_H, CUT, CUT_ENC, ENDCAP, GATE_L, HALF_H, M2_W, NODE_HW, NW_HI, NW_LO,
                        NW_SIDE, N_BOT, P_TOP, PAD_HW, PITCH, POLY_ACT, PSIDE, PSIDE_FAR, PSIDE_NEAR,
-                       PTAB, RAIL_HW, SITE_W, STRIP_HW, TAP_CUT_X0, TAP_HW, TRACK_HW, VIA, VIA_END,
+                       PTAB, NTAP_GAP_HW, POLY_SP, RAIL_HW, SITE_W, STRIP_HW, TAP_CUT_X0, TAP_HW, TRACK_HW, VIA, VIA_END,
                        Drawn, LayoutError, Rect, col_x, cuts)
 
 
@@ -119,11 +119,26 @@ def _draw_half(plan: Plan, half: Half, R: list[Rect]):
         y = tracks[pad.track]
         xc = col_x(pad.col)
         R.append(Rect("pc", xc - CUT // 2, y - CUT // 2, xc + CUT // 2, y + CUT // 2, pad.net))
-    for net, x1, y1, x2, y2 in route.poly:
+    # GATE POLY, with same-net shapes closer than Gat.b bridged so that no notch remains
+    polys = plan.channels[name].poly + route.poly
+    for net, x1, y1, x2, y2 in polys + notch_fill(polys):
         R.append(Rect("poly", x1, y1, x2, y2, net))
-    # GATE POLY
-    for net, x1, y1, x2, y2 in plan.channels[name].poly:
-        R.append(Rect("poly", x1, y1, x2, y2, net))
+
+
+def notch_fill(polys: list[tuple[str, int, int, int, int]]) -> list[tuple[str, int, int, int, int]]:
+    """Poly between two shapes of one net that face each other closer than Gat.b."""
+    out = []
+    for i, (n1, *a) in enumerate(polys):
+        for n2, *b in polys[i + 1:]:
+            if n1 != n2:
+                continue
+            xo = (max(a[0], b[0]), min(a[2], b[2]))
+            yo = (max(a[1], b[1]), min(a[3], b[3]))
+            if xo[0] < xo[1] and 0 < yo[0] - yo[1] < POLY_SP:
+                out.append((n1, xo[0], yo[1], xo[1], yo[0]))
+            if yo[0] < yo[1] and 0 < xo[0] - xo[1] < POLY_SP:
+                out.append((n1, xo[1], yo[0], xo[0], yo[1]))
+    return out
 
 
 def _draw_template(plan: Plan, out: Drawn):
@@ -140,8 +155,8 @@ def _draw_template(plan: Plan, out: Drawn):
     gaps = sorted({col_x(x.col) for x in plan.links.crossings})
     pieces, x = [], 0
     for xg in gaps:
-        pieces.append((x, xg - GATE_L // 2 - POLY_ACT))
-        x = xg + GATE_L // 2 + POLY_ACT
+        pieces.append((x, xg - NTAP_GAP_HW))
+        x = xg + NTAP_GAP_HW
     pieces.append((x, W))
     for x1, x2 in pieces:
         if x2 - x1 < 410:                 # Act.d: 0.122 um^2 at 0.30 um high

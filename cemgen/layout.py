@@ -24,7 +24,7 @@ from .template import (CUT, ENDCAP, GATE_L, HALF_H, M1_AREA, M2_RAIL_KEEP, N_BOT
 TRACKS = list(range(2 * TRACK_PITCH, HALF_H - TRACK_PITCH, TRACK_PITCH))   # 0.84 to 2.94 um
 HALVES = ("lower", "upper")
 OTHER = {"lower": "upper", "upper": "lower"}
-STRAP_NODES = 6          # full-strip nodes whose strap subsets are all tried; more are refused
+STRAP_NODES = 6          # full-strip nodes of one half whose strap subsets are all tried; more are refused
 STRIP_MIN = 350          # Metal1 strip length that meets M1.d at 0.26 um wide
 VIA_N = M2_RAIL_KEEP + VIA // 2 + VIA_END       # lowest Via1 centre in a half
 VIA_P = HALF_H - VIA_N                           # highest
@@ -449,9 +449,11 @@ def try_place(circuit: Circuit, halves: dict[str, Half], cmax: int,
     cont = contacted(circuit, halves)
     width = width_of(cmax)
     both = _both_nodes(halves, cont)
-    if len(both) > STRAP_NODES:
-        raise LayoutError(f"{circuit.name}: {len(both)} nodes with nFET and pFET contacts in one column, "
-                          f"more than the {STRAP_NODES} whose straps are tried")
+    for name in HALVES:
+        mine = [b for b in both if b[0] == name]
+        if len(mine) > STRAP_NODES:
+            raise LayoutError(f"{circuit.name}: {len(mine)} nodes of the {name} half with nFET and pFET "
+                              f"contacts in one column, more than the {STRAP_NODES} whose straps are tried")
     best = None
     for links in link_options(circuit, halves, cont, cmax):
         chans, routes, straps, splits = {}, {}, set(), set()

@@ -56,6 +56,8 @@ PSIDE_NEAR = (105, 180)
 PSIDE = 150              # our choice in that range: Magic's pSD then ends 0.03 um past the side,
                          # inside the ntap's own 0.03 um, and never bridges the VDD rail
 PSIDE_FAR = 560
+NTAP_GAP_HW = 185         # ntap cut back around a crossing: Magic fills pSD between the pieces, and
+                          # with pFETs on both sides of a lone crossing 0.27 um left 0.21 um of pSD (pSD.a)
 
 # METAL2 AND VIA1
 M2_W = 200
