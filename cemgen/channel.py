@@ -69,6 +69,7 @@ class Channel:
     tracks_given: dict[str, int] = field(default_factory=dict)   # net -> track, from the spec
     m2_rows: set[str] = field(default_factory=set)              # nets joined by Metal2 over their row
     pin_pads: set[str] = field(default_factory=set)             # pins joined by poly alone that need Metal1
+    activ_ok: dict = field(default_factory=dict, repr=False)    # pads clear of Activ, by term, column and y
 
 
 @dataclass
@@ -170,18 +171,20 @@ def _apart(a, b, d: int) -> bool:
 
 def _pad_fits(ch: Channel, placed, term: Term, col: int, y: int) -> bool:
     rects = pad_poly(term, col, y)
-    xp = col_x(col)
-    cut = (xp - CUT // 2, y - CUT // 2, xp + CUT // 2, y + CUT // 2)
-    # the poly from a gate part to its pad runs over its own column, clear of other Activ
-    clear = rects if term.kind == ARRIVE else rects[:1 + (col != term.col)]
-    for a in ch.activ:
-        if not _apart(cut, a, CUT_ACT):
-            return False
-        for r in clear:
-            if not _apart(r, a, POLY_ACT):
-                return False
+    key = (term, col, y)
+    if key not in ch.activ_ok:
+        xp = col_x(col)
+        cut = (xp - CUT // 2, y - CUT // 2, xp + CUT // 2, y + CUT // 2)
+        # the poly from a gate part to its pad runs over its own column, clear of other Activ
+        clear = rects if term.kind == ARRIVE else rects[:1 + (col != term.col)]
+        ch.activ_ok[key] = all(_apart(cut, a, CUT_ACT) and all(_apart(r, a, POLY_ACT) for r in clear)
+                               for a in ch.activ)
+    if not ch.activ_ok[key]:
+        return False
+    lo = min(r[0] for r in rects) - POLY_SP
+    hi = max(r[2] for r in rects) + POLY_SP
     for net, *o in ch.poly + placed:
-        if net == term.net:
+        if net == term.net or o[2] <= lo or o[0] >= hi:
             continue
         for r in rects:
             if not _apart(r, o, POLY_SP):
@@ -577,17 +580,6 @@ def _route_once(ch: Channel, top_down: bool, topo, by_net) -> tuple[Route | None
     r.segs.sort(key=lambda x: (x[3], x[1], x[0]))
     r.pads.sort(key=lambda p: (p.track, p.col, p.net))
     return r, []
-
-
-def _m1_fits(ch: Channel, s: Seg, t: int, cells, placed_poly) -> bool:
-    """A segment fits in Metal1 on track t with its pads on that track, ignoring strips."""
-    for c1, c2, pads, stubs in _placements(s, ch, t):
-        if stubs:
-            continue
-        if _free(cells, s.net, c1, c2, t) and \
-                all(_pad_fits(ch, placed_poly, e, q, ch.tracks[tp]) for e, q, tp in pads):
-            return True
-    return False
 
 
 def _strips(ch: Channel, r: Route, segs, track, chosen, by_net, cells) -> bool:

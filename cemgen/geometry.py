@@ -1,14 +1,11 @@
 """Rectangles of a routed plan: devices, contacts, strips, trunks, poly, straps and the template."""
 from __future__ import annotations
 
-from .channel import seg_landing
-from .channel import pad_poly, Term, ARRIVE, GBOT, GFULL, GTOP
 from .layout import HALVES, VIA_N, VIA_P, STRIP_MIN, Half, Plan, node_activ, pside_rects
 from .model import RAILS, VDD, VSS
-from .template import (CELL_H, CUT, CUT_ENC, ENDCAP, GATE_L, HALF_H, M2_W, NODE_HW, NW_HI, NW_LO,
-                       NW_SIDE, N_BOT, P_TOP, PAD_HW, PITCH, POLY_ACT, PSIDE, PSIDE_FAR, PSIDE_NEAR,
-                       PTAB, NTAP_GAP_HW, POLY_SP, RAIL_HW, SITE_W, STRIP_HW, TAP_CUT_X0, TAP_HW, TRACK_HW, VIA, VIA_END,
-                       Drawn, LayoutError, Rect, col_x, cuts)
+from .template import (CELL_H, CUT, CUT_ENC, HALF_H, M2_W, NTAP_GAP_HW, NW_HI, NW_LO, NW_SIDE, N_BOT,
+                       P_TOP, PITCH, POLY_SP, RAIL_HW, SITE_W, STRIP_HW, TAP_CUT_X0, TAP_HW, TRACK_HW, VIA,
+                       VIA_END, Drawn, LayoutError, Rect, col_x, cuts)
 
 
 def draw(plan: Plan) -> Drawn:

@@ -13,13 +13,11 @@ from dataclasses import dataclass, field
 from . import channel
 from .channel import ARRIVE, BOTH, GBOT, GFULL, GTOP, NBOT, PTOP, STRAP, Channel, Route, Term
 from .model import RAILS, VDD, VSS, Circuit, Device
-from .order import (Finger, Slot, breaks, columns_of, finger_widths, fingers_of, given_order,
-                    order_columns)
-from .template import (CUT, ENDCAP, GATE_L, HALF_H, M1_AREA, M2_RAIL_KEEP, N_BOT, N_MAX_TOP,
-                       NODE_HW, STEP_PAST, P_MIN_BOT, P_TOP, PAD_ACT, PITCH, POLY_ACT, PSIDE, PSIDE_FAR, PSIDE_NEAR,
-                       PTAB, SITE_W,
-                       STRIP_CLEAR, STRIP_HW, TRACK_HW, M1_SP, TRACK_PITCH, VIA, VIA_END, W_CONTACTED,
-                       LayoutError, col_x, cuts, snap)
+from .order import Slot, breaks, columns_of, fingers_of, given_order, order_columns
+from .template import (CUT, ENDCAP, GATE_L, HALF_H, M1_SP, M2_RAIL_KEEP, N_BOT, N_MAX_TOP, NODE_HW,
+                       P_MIN_BOT, P_TOP, PITCH, POLY_ACT, PSIDE, PSIDE_FAR, PSIDE_NEAR, PTAB, SITE_W,
+                       STEP_PAST, TRACK_HW, TRACK_PITCH, VIA, VIA_END, W_CONTACTED, LayoutError, col_x,
+                       cuts, snap)
 
 TRACKS = list(range(2 * TRACK_PITCH, HALF_H - TRACK_PITCH, TRACK_PITCH))   # 0.84 to 2.94 um
 HALVES = ("lower", "upper")
@@ -113,14 +111,6 @@ def node_activ(row: str, col: int, hs: tuple[int, int]) -> list[tuple[int, int, 
     elif hs[1] > hs[0]:
         out.append((xc - STEP_PAST, xc, h))
     return [(x1, N_BOT, x2, N_BOT + hh) if row == "n" else (x1, P_TOP - hh, x2, P_TOP) for x1, x2, hh in out]
-
-
-def n_top_at(nr, x1: int, x2: int) -> int:
-    return max([t for a, b, t in nr if a < x2 and b > x1], default=0)
-
-
-def p_bot_at(pr, x1: int, x2: int) -> int:
-    return min([t for a, b, t in pr if a < x2 and b > x1], default=HALF_H)
 
 
 # CONTACTS

@@ -1,10 +1,11 @@
 Design review table
 ===================
 
-We keep one row per finding of the design review of the plan (blocker, serious, minor) and one per case
-of the second review of the plan. Each row says what fails, what we changed, and which test or run covers
-it. A row whose part comes in a later issue says so, and a case on a part that is not built yet also
-stands as a ``miss:`` row in signoff/pending.
+We keep one row per finding of the design review of the plan (blocker, serious, minor), one per finding
+and one per case of its second review, and one per repair found by probing the spec reader and the
+writers. Each row says what fails, what we changed, and which test or run covers it. A row whose part
+comes in a later issue says so, and a case on a part that is not built yet also stands as a ``miss:`` row
+in signoff/pending.
 
 First review
 ------------
@@ -39,10 +40,11 @@ First review
      - The checker flags the floating inner stack node of the AOI22, so ``make cells`` stops.
      - serious
      - A floating net is a finding only if it is an output without a matching ``float_when`` or it drives
-       a gate.
+       a gate. The checker now takes each stored bit as part of the state, so storage nodes are judged too.
      - tests/test_switch.py::test_aoi22_inner_node_not_flagged (16 states of cem_a22oi_rd_1) and
-       test_floating_gate_net. The latch case, a keeper enable inverted and flagged in hold, comes with
-       the storage stages.
+       test_floating_gate_net. test_keeper_inverted_flagged_in_hold: a latch whose keeper is clocked by WE
+       instead of WE_N gives a floating output Q and a floating gate net X in each of its 4 hold states;
+       test_keeper_inverted_inner_storage is the same case in cem_lat2rd_1, where Q0 is an inner net.
    * - L5
      - Magic in batch exits 0 after a Tcl error, writes a .mag without an unknown layer, and waits at its
        prompt with stdin open.
@@ -55,9 +57,14 @@ First review
    * - B3
      - cem_lat2_1 at first sizing misses WE->Q at slow and its area goal.
      - serious
-     - Later issue (cem_lat2_1): keepers drawn at the least contacted width, the WE inverter upsized where
-       needed, and the area loop started only from a passing size.
-     - Not built yet: the delay bench at both corners and the goal cem_lat2_1.area_um2, pending.
+     - A stage marked ``keeper = true`` is drawn at the least contacted width, 0.30 um, outside k·W_ref and
+       the drive. Whether the WE inverter needs a larger size waits for the delay bench; the area loop is a
+       later issue.
+     - tests/test_network.py::test_keeper_outside_sizing (8 keepers at 0.30 um with the sizing raised and
+       lowered) and test_lat2_bit0_devices. WE->Q at slow is not measured yet: the delay bench comes in
+       issue 8, and the rows cemgen:spec:lat2_1_we_q_* stay pending. Area: signoff lvs in the signoff run of
+       this issue measured cem_lat2_1 at 29.03 um² (3.84 x 7.56 um, 8 sites) against the 30.84 um² goal,
+       and the goal item passes.
    * - L2
      - The area loop keeps a size that meets slow but misses typical, and shrinks devices below a
        contacted width.
@@ -98,7 +105,8 @@ First review
      - blocker
      - As L4. The same-topology pull-up must still be flagged.
      - tests/test_switch.py::test_checker_against_book against the table of "Chapter 5: Static CMOS Logic
-       Gates", section 25.3, and test_same_topology_a22oi (floating Y at A1=1 A2=0 B1=1 B2=0). The fault
+       Gates", section 25.3, test_same_topology_a22oi (floating Y at A1=1 A2=0 B1=1 B2=0) and, for a latch,
+       test_keeper_inverted_flagged_in_hold as in L4. The fault
        pun_same_topology fails signoff logic, and its second entry fails ``make switch`` with
        ``floating output``.
    * - O3
@@ -124,8 +132,53 @@ First review
      - As L2.
      - As L2.
 
-Second review
--------------
+Second review: findings
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 30 32
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - Side states are missing from the job count and the delay bench, so a bench in the faster side state
+       can pass; counting them, release 2 needs 8,412 point-edges, over the 6,000 cap.
+     - serious
+     - Later issue (delay bench and characterisation, issue 8): every delay arc runs in each allowed side
+       state and keeps the slowest; the job cap is 9,000.
+     - Not built yet: the delay bench and characterisation come in issue 8. The rows cemgen:spec:* and
+       cemgen:arcs stay pending.
+   * - S2
+     - signoff cannot run the write-path bench at the fast corner, where the hold margin is smallest.
+     - serious
+     - Later issue (routed register file, issue 7): the write-path bench is a ``command`` bench that writes
+       its own typical, slow and fast decks and states ``no_corners`` with its reason.
+     - Not built yet: the write-path bench comes with the routed register file in issue 7. The case stands
+       as miss:block:write_hold_routed in signoff/pending.
+   * - S3
+     - The area goals cannot give the 0.5 ratio, and B3's "8 sites fit" was wrong: the half with one bit
+       and the WE inverter needs a diffusion break, 9 sites, 32.66 um² against 30.84.
+     - serious
+     - cem_lat2_1 uses split columns for the two clocks, with WE and WE_N running through both halves as
+       pFET gate lines. The goal of cem_lat2rd_1 is 36.29 um² (10 sites).
+     - signoff lvs in this issue measured cem_lat2_1 at 29.03 um² (8 sites, goal 30.84, met) and
+       cem_lat2rd_1 at 43.55 um² (12 sites, goal 36.29, missed). Its goals row stays pending: each half
+       needs two diffusion runs, so 9 slots a row at least, and RE must reach both halves, so each half has
+       its own RE inverter, 10 slots.
+   * - S4
+     - The latch item's done condition needed the delay bench, which comes later, and goal rows that may
+       miss.
+     - minor
+     - This issue's done condition names the drawn and logic rows only; the delay and goal rows may stay.
+     - signoff/pending holds the delay rows cemgen:spec:lat2_1_* and cemgen:spec:lat2rd_1_*, and the goal
+       row cemgen:goals:cem_lat2rd_1.area_um2.
+
+Second review: cases
+--------------------
 
 Nothing was simulated for these cases; each one concerns a part that is not built yet. Each rule below
 goes into that part's build, and each case stands as a ``miss:`` row in signoff/pending until then.
@@ -162,3 +215,77 @@ goes into that part's build, and each case stands as a ``miss:`` row in signoff/
      - The leftmost digit is BL0, and 1 is a drain contact, so that bit reads 0 while WL is 1. The README
        says this now. A test of p1000 must find one contact, on BL0.
      - miss:rom:pattern_p1000
+
+Probes of the spec reader and the writers
+-----------------------------------------
+
+Each row is a repair after a probe of the spec reader, the netlist, the checker or the view writers. The
+test named in the last column failed before the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 30 32
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - P1
+     - Names that differ only in case (A and a), and a rail in another case (vdd, Vss), were taken, though
+       SPICE does not tell case apart.
+     - probe
+     - The spec reader refuses a name equal to another one in any case, and VDD or VSS in any case, naming
+       the key.
+     - tests/test_spec.py::test_names_apart_in_case_and_from_rails; for inner stack nets,
+       tests/test_network.py::test_inner_net_name_taken_in_other_case.
+   * - P2
+     - A Verilog or SPICE keyword (module, wire, subckt, ends, w, l, gnd) was taken as a pin or cell name.
+     - probe
+     - The spec reader refuses Verilog keywords as written and SPICE words in any case; names such as
+       Module and width are still taken.
+     - tests/test_spec.py::test_reserved_names_refused, test_reserved_cell_name_refused and
+       test_near_reserved_names_taken.
+   * - P3
+     - A nested negation such as ``!!!(A & !!(B | C))`` was written with a doubled ``~``, which iverilog
+       does not compile.
+     - probe
+     - The Verilog writer puts each negation around a bracketed operand, ``~(~A)``.
+     - tests/test_verilog.py::test_nested_negation_compiles, and test_iverilog_compiles on every cell and
+       every loadable test case; test_iverilog_refuses_garbled shows that iverilog refuses ``~~A``.
+   * - P4
+     - Two specs with one name were both taken, and a spec's name could differ from its file's stem.
+     - probe
+     - Loading several specs refuses a name given twice, naming both files, and a name other than the
+       file's stem.
+     - tests/test_spec.py::test_load_all_one_name_twice and test_load_all_name_is_stem; on the command line
+       tests/test_network.py::test_cli_one_name_twice and test_cli_name_is_stem, and the tests of the same
+       names in tests/test_switch.py.
+   * - P5
+     - inf and nan could pass as sizing numbers.
+     - probe
+     - The spec reader refuses a number that is not finite, naming its key.
+     - tests/test_spec.py::test_inf_nan_refused (wn_ref, wp_ref, drive, a stage's drive, a shrink entry).
+   * - P6
+     - A device under 0.15 um, the models' wmin, was written to the netlist.
+     - probe
+     - The netlist builder refuses a device under 0.15 um, naming the key that sets its width; keepers
+       stay at 0.30 um.
+     - tests/test_network.py::test_width_under_least_refused and test_width_at_least_taken (0.15 um taken).
+   * - P7
+     - An error while building a cell left part of its files in build/, for later steps to read.
+     - probe
+     - cemgen.views makes every text before writing any file, and removes the cell's files on a failure.
+     - Not covered by a test yet; the test in tests/test_layout.py is being added.
+   * - P8
+     - ``make update-views`` copied views to lef/ and verilog/ without the checker.
+     - probe
+     - The Makefile target is ``update-views: switch views``, so the checker runs first.
+     - A failing ``make switch`` stops ``make update-views``; no test runs the target yet.
+   * - P9
+     - The checker had no limit on state bits, though each bit doubles the states it steps.
+     - probe
+     - The checker refuses more than 12 state bits (inputs plus stored bits, 4096 states), naming the
+       count.
+     - tests/test_switch.py::test_limit_at_12_bits, test_limit_past_12_bits (13 inputs, or 12 inputs and a
+       stored bit) and test_cli_limit.

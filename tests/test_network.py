@@ -290,14 +290,14 @@ def test_lat2_bit0_devices():
     assert rows(c, "X0") == [
         # write: WE and WE_N nearest X0, k = 2
         ("MN1", "X0", "WE", "X0_n0", 0.55, "pull_down", False), ("MN2", "X0_n0", "D0", "VSS", 0.55, "pull_down", False),
-        ("MP1", "X0", "WE_N", "X0_p0", 0.96, "pull_up", False), ("MP2", "X0_p0", "D0", "VDD", 0.96, "pull_up", False),
+        ("MP1", "X0", "WE_N", "X0_p0", 0.55, "pull_up", False), ("MP2", "X0_p0", "D0", "VDD", 0.55, "pull_up", False),
         # keeper: least contacted width, nFET and pFET alike; its stack nets go on from the write stage's
         ("MN3", "X0", "WE_N", "X0_n1", 0.3, "pull_down", True), ("MN4", "X0_n1", "Q0", "VSS", 0.3, "pull_down", True),
         ("MP3", "X0", "WE", "X0_p1", 0.3, "pull_up", True), ("MP4", "X0_p1", "Q0", "VDD", 0.3, "pull_up", True)]
     assert [(s.kind, s.float_when, s.keeper) for s in c.stages_of("X0")] == [
         (model.TRISTATE, "!WE", False), (model.TRISTATE, "WE", True)]
     assert rows(c, "Q0") == [("MN5", "Q0", "X0", "VSS", 0.55, "pull_down", False),
-                             ("MP5", "Q0", "X0", "VDD", 0.96, "pull_up", False)]
+                             ("MP5", "Q0", "X0", "VDD", 0.55, "pull_up", False)]
     assert c.latches == [model.Latch("Q0", "D0", "WE"), model.Latch("Q1", "D1", "WE")]
     assert c.function == {} and c.three_state == {}
 
@@ -357,7 +357,7 @@ def test_pass_drive(tmp_path):
 def test_keeper_outside_sizing(tmp_path):
     # a keeper stays at 0.30 um whatever wn_ref, wp_ref and drive say, up or down
     for wn, wp, drive in (("2.0", "3.0", "4"), ("0.15", "0.15", "1")):
-        p = variant(tmp_path, LAT2, "cem_lat2_1", {"wn_ref = 0.275": f"wn_ref = {wn}", "wp_ref = 0.48": f"wp_ref = {wp}",
+        p = variant(tmp_path, LAT2, "cem_lat2_1", {"wn_ref = 0.275": f"wn_ref = {wn}", "wp_ref = 0.275": f"wp_ref = {wp}",
                                                    "drive = 1\nshrink": f"drive = {drive}\nshrink"})
         c = network.build(spec.load(p))
         assert {d.w for d in c.devices() if d.keeper} == {0.3}
@@ -389,7 +389,8 @@ def test_latch_cells_spice(name):
     text = network.spice(network.build(spec.load(ROOT / "cells" / f"{name}.toml")))
     lines = text.splitlines()
     assert all(ln.startswith("XM") for ln in lines[2:-1])
-    assert len(lines) == 3 + (22 if name == "cem_lat2_1" else 32)
+    # cem_lat2rd_1: two latches, two read drivers, the WE inverter and one RE inverter a half
+    assert len(lines) == 3 + (22 if name == "cem_lat2_1" else 34)
 
 
 def test_cli_output_takes_one_spec(tmp_path, capsys):

@@ -120,7 +120,7 @@ def test_real_latch_cells():
     assert b.latches == [model.Latch("Q0", "D0", "WE"), model.Latch("Q1", "D1", "WE")]
     assert {o: fmt(e) for o, e in b.function.items()} == {"RBL0": "Q0", "RBL1": "Q1"}
     assert {o: fmt(e) for o, e in b.three_state.items()} == {"RBL0": "!RE", "RBL1": "!RE"}
-    assert b.inner() == ["WE_N", "RE_N", "X0", "Q0", "X1", "Q1"]
+    assert b.inner() == ["WE_N", "RE_N0", "RE_N1", "X0", "Q0", "X1", "Q1"]
 
 
 # NAMES: case, rails and reserved words

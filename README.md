@@ -44,11 +44,15 @@ Every cell uses these numbers.
 The lower half is drawn like a kit row and the upper half is its mirror. Rules that the generator keeps:
 - pFET Activ near a side starts 0.15 um from it, or 0.56 um or more away. An end node within 0.18 um of a
   side carries a 0.12 um Activ tab, so the pSD that Magic grows stays level with a kit neighbour's.
-- Metal2 stays 0.5 um or more from each rail's centre line. A gate net that must reach the other half
+- Metal2 stays 0.5 um or more from each rail's centre line. A net that must reach the other half
   crosses the VDD rail in GatPoly, through a gap in the ntap strip.
 - nFETs start 0.33 um from the ptap Activ and pFETs end 0.33 um from the ntap Activ (pSD.i, pSD.j).
 - Channel Metal1 lies on the tech LEF's Metal1 tracks (y = 0.42·k) and is 0.24 um high. Each signal pin
   holds a Via1 landing under a Metal2 track (x = 0.48·k).
+- Where a wide and a narrow finger share a node, the wide finger's Activ runs 0.04 um past the node's
+  centre, so that it holds 0.23 um past its own gate (Act.c).
+- The ntap strip leaves 0.37 um around a GatPoly crossing. With pFETs on both sides of a lone
+  crossing, Magic fills pSD into the gap, and a 0.27 um gap left a 0.21 um pSD neck (pSD.a).
 
 ## Cells
 
@@ -61,33 +65,76 @@ present, so that bit reads 0 while WL is 1.
 | cem_a22oi_rd_1 | 1 | Y = !(A1&A2 \| B1&B2) | yes | 2.88 x 7.56 = 21.77 | sg13g2_a22oi_1, 10.89 |
 | cem_wdrv_2 | 1 | X = A, write-bitline driver | yes | 2.40 x 7.56 = 18.14 | sg13g2_buf_2, 9.07 |
 | cem_wlbuf_4 | 1 | X = A, word-line buffer | yes | 2.88 x 7.56 = 21.77 | sg13g2_buf_4, 14.52 |
-| cem_lat2_1, cem_lat2rd_1 | 1 | two latches; with read drivers | no | | |
+| cem_lat2_1 | 1 | two latches, one WE | yes | 3.84 x 7.56 = 29.03 | 2 x sg13g2_dlhq_1, 61.69 |
+| cem_lat2rd_1 | 1 | two latches with tri-state read drivers | yes | 5.76 x 7.56 = 43.55 | 2 x (sg13g2_dlhq_1 + sg13g2_ebufn_2), 97.98 |
 | cem_lat2rd_2, cem_wldec2_1, cem_a22oi_rd_2, cem_wdrv_4 | 2 | | no | | |
 | cem_rom4_1_p1010, cem_camb_1 | 3 | | no | | |
 
-The sizes are the areas that signoff's lvs reported in `make check` on commit 286a495 (2026-12-20).
-The three built cells pass signoff's drc, abutment (beside sg13g2_nand2_1, sg13g2_dfrbpq_1,
+The sizes are the areas that signoff's lvs reported in the `signoff run` of this issue (2026-12-20).
+The five built cells pass signoff's drc, abutment (beside sg13g2_nand2_1, sg13g2_dfrbpq_1,
 sg13g2_inv_1 and sg13g2_fill_1), lvs, pex, lef, original and logic at both corners. Their delays are
-not measured yet, because the delay bench comes in a later issue. Each still takes more area than its
-kit twin; the buffers leave part of a half empty.
+not measured yet, because the delay bench comes in a later issue. cem_lat2_1 meets its area goal of
+30.84 um² (8 sites). cem_lat2rd_1 misses its goal of 36.29 um² (10 sites) by two sites; signoff/pending
+says where the area goes. The three gates still take more area than their kit twins; the buffers leave
+part of a half empty.
+
+### The latch cells
+
+Each bit of cem_lat2_1 is a clocked inverter that writes X = !D while WE is 1, an output inverter
+Q = !X, and a keeper: a clocked inverter from Q that holds X while WE is 0. One WE inverter serves both
+bits. The keeper is drawn at the least contacted width, 0.30 um (design review B3); every other device is
+0.55 um, so that four channel tracks stay free. The keeper reads the output pin Q, which saves an
+inverter a bit; sg13g2_dlhq_1 buffers its output instead, so here a heavy disturbance on Q reaches the
+stored node.
+
+cem_lat2rd_1 adds, per bit, a clocked inverter from X that drives RBL = Q while RE is 1. Each half
+has its own RE inverter: the two RE gates line up as one poly line through the VDD rail, which is how RE
+reaches both read drivers without a crossing of its own.
+
+In both cells the write clock's nFET and the keeper clock's pFET share a column, and the other way
+round, so that WE and WE_N each run through both halves as one pFET gate line. In each half, WE's
+nFET gate joins the WE line by a GatPoly bar, and WE_N's two gates take contacts above and below that
+bar. The stick order is given in each spec's `[layout]` table.
+
+| cell | Metal2 straps (nodes whose nFET and pFET contacts share a column) |
+|---|---|
+| cem_lat2_1 | WE_N and X0 below, X1 and Q1 above |
+| cem_lat2rd_1 | WE_N, X0, RE_N0 and RBL0 below, X1, Q1, RE_N1 and RBL1 above |
 
 ## Layout
 
-- Every stage sits in one half, given in its spec. Each half has an nFET row beside its VSS rail, a
-  pFET row beside the VDD rail, and a Metal1 channel between them.
-- Device widths are split into equal fingers. The columns are ordered, with source and drain flipped,
-  so that as few diffusion breaks as possible are needed.
-- In the channel, each net gets a Metal1 trunk on one track, with branches from its contact columns.
-  A net in one row only may run on Metal2 over that row.
-- A gate net that is driven in the other half, or a pin that has no room in its own half, crosses the
-  VDD rail in GatPoly.
+- Each half has an nFET row beside its VSS rail, a pFET row beside the VDD rail, and a channel between
+  them. Every stage sits in the half its spec names.
+- Fingers: each device is split into the fewest fingers that fit its row, with a width of its own,
+  so a 0.30 um keeper sits in one row with 0.55 um devices.
+- Order (cemgen.order): columns pair an nFET and a pFET finger of one gate, or of two gates (a split
+  column). The search follows Euler paths through each row's graph: it continues a diffusion run
+  wherever a column shares the run's end net, and starts a new run after a break only where none
+  does. It is exact within that rule and bounded by the runs that the rest of the graph still
+  needs; past 20,000 steps a half fails with an error that names the cell and the count.
+- A spec's `[layout]` table gives the stick order instead: `lower` and `upper` list the columns from
+  the left, "G" for an nFET and a pFET gated by G, "N/P" for a split column, "G/" or "/P" for one
+  row, "" for an empty column; `tracks.lower.NET = 1.68` puts a net's trunk on a track. The
+  generator then only fills the columns and routes.
+- Channel (cemgen.channel): trunks lie on the Metal1 tracks (y = 0.42·k) that the devices leave;
+  each net is cut at its terminal columns (doglegs), a constraint graph orders the segments where
+  strips rise and fall, and tracks fill from one side in left-edge order, with backtracking over at
+  most 600 placements. Gate contacts sit on a segment's track in the gate's column, hung on the node
+  beside it, or on another track with a Metal1 stub. A segment between two gates may be a GatPoly
+  bar, which passes under Metal1.
+- A node with its nFET and pFET contacts in one column is joined by a Metal1 strip, split (each strip
+  to its own trunk, joined through the net's gate), or by a vertical Metal2 strap, fewest straps
+  first. A net met only by contacts of one row may run on Metal2 over that row.
+- Crossings: pFET gates of one net in one column of both halves form one poly line through the VDD
+  rail. A net that needs to cross otherwise (a drain net as well as a gate net) runs its pFET gate on
+  into the other half, or crosses in a column free of pFET Activ in both halves.
 - build/layout/NAME.txt prints each cell's plan.
 
 ## Repository
 
 | path | contents |
 |---|---|
-| cemgen/ | spec, boolean, network, switch (checker), layout, magic, lef, verilog, views (the `make views` driver) |
+| cemgen/ | spec, boolean, network, switch (checker), template, order, channel, layout (the plan), geometry, magic, lef, verilog, views (the `make views` driver) |
 | cells/ | one TOML spec per cell |
 | lef/, verilog/ | committed views, generated, held to the build by signoff's `[[rebuilt]]` |
 | signoff/ | cemgen.limits.toml (the locked specification), cemgen.toml, pending |
