@@ -281,7 +281,9 @@ test named in the last column failed before the repair.
      - ``make update-views`` copied views to lef/ and verilog/ without the checker.
      - probe
      - The Makefile target is ``update-views: switch views``, so the checker runs first.
-     - A failing ``make switch`` stops ``make update-views``; no test runs the target yet.
+     - tests/test_make.py::test_update_views_runs_checker_first (the dry run lists the checker before
+       the views and the copies) and test_update_views_stops_on_a_finding (a failing checker copies
+       nothing).
    * - P9
      - The checker had no limit on state bits, though each bit doubles the states it steps.
      - probe
