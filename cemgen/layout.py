@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 from . import channel
 from .channel import ARRIVE, BOTH, GBOT, GFULL, GTOP, NBOT, PTOP, STRAP, Channel, Route, Term
 from .model import RAILS, VDD, VSS, Circuit, Device
-from .order import Slot, breaks, columns_of, fingers_of, given_order, order_columns
+from .order import Slot, breaks, columns_of, fingers_of, given_orders, order_columns
 from .template import (CUT, ENDCAP, GATE_L, HALF_H, M1_SP, M2_RAIL_KEEP, N_BOT, N_MAX_TOP, NODE_HW,
                        P_MIN_BOT, P_TOP, PITCH, POLY_ACT, PSIDE, PSIDE_FAR, PSIDE_NEAR, PTAB, SITE_W,
                        STEP_PAST, TRACK_HW, TRACK_PITCH, VIA, VIA_END, W_CONTACTED, LayoutError, col_x,
@@ -335,7 +335,10 @@ def build_channel(circuit: Circuit, h: Half, cont: set[tuple[str, int]], links: 
                 continue
             if net in RAILS and net != (VSS if row == "n" else VDD):
                 raise LayoutError(f"{name}: {net} on the {row}FET row at column {nd.col}")
-            lo, hi = strip_span(row, hs)
+            try:
+                lo, hi = strip_span(row, hs)
+            except LayoutError as e:
+                raise LayoutError(f"{name}: {e} at column {nd.col}") from None
             if net in RAILS:
                 lo, hi = (0, hi) if row == "n" else (lo, HALF_H)
             elif (net, nd.col) in straps:
@@ -608,7 +611,7 @@ def _plan_given(circuit: Circuit, given: dict, source: str) -> Plan:
     for k in given:
         if k not in LAYOUT_KEYS:
             raise SpecError(source, f"layout.{k}", f"unknown key, expected one of {', '.join(LAYOUT_KEYS)}")
-    halves = {}
+    fillings = {}
     for h in HALVES:
         entries = given.get(h, [])
         if not isinstance(entries, list) or not all(isinstance(e, str) for e in entries):
@@ -617,16 +620,20 @@ def _plan_given(circuit: Circuit, given: dict, source: str) -> Plan:
         fingers = [f for d in devs for f in fingers_of(d, N_MAX_TOP - N_BOT if d.kind == "nmos"
                                                         else P_TOP - P_MIN_BOT)]
         try:
-            slots = given_order(fingers, entries, f"{circuit.name} {h}")
+            fillings[h] = given_orders(fingers, entries, f"{circuit.name} {h}")
         except LayoutError as e:
             raise SpecError(source, f"layout.{h}", str(e)) from None
-        halves[h] = Half(h, slots, 0)
+    halves = {h: Half(h, fillings[h][0], 0) for h in HALVES}
     tracks: dict[str, dict[str, int]] = {h: {} for h in HALVES}
     raw = given.get("tracks", {})
     if not isinstance(raw, dict):
         raise SpecError(source, "layout.tracks", f"expected a table of net = y in um, got {raw!r}")
     for h in HALVES:
+        nets = {n for s in halves[h].slots for f in (s.n, s.p) if f for n in (f.gate, f.a, f.b)}
         for net, y in raw.get(h, {}).items() if isinstance(raw.get(h), dict) else []:
+            if net not in nets or net in RAILS:
+                raise SpecError(source, f"layout.tracks.{h}.{net}",
+                                f"expected a signal net of the {h} half's devices, got {net}")
             ynm = snap(y) if isinstance(y, (int, float)) and not isinstance(y, bool) else None
             if ynm not in TRACKS:
                 raise SpecError(source, f"layout.tracks.{h}.{net}",
@@ -639,10 +646,15 @@ def _plan_given(circuit: Circuit, given: dict, source: str) -> Plan:
         if k not in HALVES:
             raise SpecError(source, f"layout.tracks.{k}", "expected lower or upper")
     cmax = max(h.last_col() for h in halves.values())
-    plan = try_place(circuit, halves, cmax, tracks)
-    if plan is None:
-        raise LayoutError(f"{circuit.name}: the given [layout] does not route")
-    return plan
+    pairs = sorted(itertools.product(range(len(fillings["lower"])), range(len(fillings["upper"]))),
+                   key=lambda p: (sum(p), p))
+    for i, j in pairs:
+        halves = {"lower": Half("lower", fillings["lower"][i], 0), "upper": Half("upper", fillings["upper"][j], 0)}
+        plan = try_place(circuit, halves, cmax, tracks)
+        if plan is not None:
+            return plan
+    raise LayoutError(f"{circuit.name}: the given [layout] does not route in any of {len(pairs)} fillings "
+                      f"of its columns")
 
 
 # REPORT
@@ -653,7 +665,7 @@ def report(plan: Plan) -> str:
              f"width {plan.width / 1000:.2f} um ({plan.width // SITE_W} sites), height 7.56 um"]
     for name in HALVES:
         h, r = plan.halves[name], plan.routes[name]
-        lines.append(f"{name}: {len(h.slots)} slots from column {h.shift}, {breaks(h.slots)} diffusion breaks, "
+        lines.append(f"{name}: {len(h.slots)} slots from column {h.shift}, {breaks(h.slots)} empty, "
                      f"{len({t for *_, t in r.segs})} of {len(r.tracks)} tracks used")
         for k, s in enumerate(h.slots):
             parts = [f"  col {h.gate_col(k):2d}"]

@@ -16,6 +16,7 @@ from .template import W_MIN, LayoutError, snap
 
 ORDER_STEPS = 20_000     # search steps per half before it gives up
 ORDER_KEEP = 6           # orders with the fewest breaks handed to the router
+GIVEN_FILLINGS = 4       # fillings of a given order tried per half
 
 
 # FINGERS AND COLUMNS
@@ -59,15 +60,21 @@ class Slot:
 
 
 def finger_widths(w: int, wmax: int) -> list[int]:
-    """Fewest fingers of at most wmax for a device of width w, on the 5 nm grid."""
+    """Fewest fingers of at most wmax for a device of width w, as equal as the 5 nm grid allows."""
+    if w % 5:
+        raise LayoutError(f"device width {w} nm is off the 5 nm grid")
     if w < W_MIN:
         raise LayoutError(f"device width {w} nm is under {W_MIN} nm")
-    k = math.ceil(w / wmax)
-    f = -(-w // (5 * k)) * 5
-    widths = [f] * (k - 1) + [w - f * (k - 1)]
-    if min(widths) < W_MIN:
-        raise LayoutError(f"device width {w} nm gives a finger under {W_MIN} nm at {wmax} nm")
-    return widths
+    units = w // 5
+    for k in range(max(1, math.ceil(w / wmax)), units + 1):
+        base, extra = divmod(units, k)
+        widths = [(base + 1) * 5] * extra + [base * 5] * (k - extra)
+        if widths[0] > wmax:
+            continue
+        if widths[-1] < W_MIN:
+            break
+        return widths
+    raise LayoutError(f"device width {w} nm gives a finger under {W_MIN} nm at {wmax} nm")
 
 
 def fingers_of(d: Device, wmax: int) -> list[Finger]:
@@ -155,6 +162,26 @@ def least_breaks(rest: list[Slot], last: Slot | None) -> int:
     return max(0, sn - only_p, sp - only_n)
 
 
+def _odd(edges: list[tuple[str, str]]) -> set[str]:
+    deg: dict[str, int] = {}
+    for a, b in edges:
+        deg[a] = deg.get(a, 0) + 1
+        deg[b] = deg.get(b, 0) + 1
+    return {v for v, d in deg.items() if d % 2}
+
+
+def _run_starts(moves, rest: list[Slot]):
+    """Columns that may start a run after a break: where a row's remaining graph has nets of odd
+    degree, an Euler path starts at one of them (Euler's rule), so its run starts there too."""
+    odd_n = _odd([(s.n.a, s.n.b) for s in rest if s.n])
+    odd_p = _odd([(s.p.a, s.p.b) for s in rest if s.p])
+
+    def ok(v: Slot) -> bool:
+        return (v.n is None or not odd_n or v.n.a in odd_n) and (v.p is None or not odd_p or v.p.a in odd_p)
+
+    return [m for m in moves if ok(m[1])] or moves
+
+
 def order_columns(cols: list[Slot], name: str = "", steps: int = ORDER_STEPS,
                   keep: int = ORDER_KEEP) -> list[list[Slot]]:
     """Column orders with the fewest diffusion breaks, breaks drawn as empty slots.
@@ -177,8 +204,13 @@ def order_columns(cols: list[Slot], name: str = "", steps: int = ORDER_STEPS,
     found: list[tuple[int, list[Slot]]] = []
     best = [len(cols)]
     count = [0]
+    memo: dict[tuple, int] = {}         # state -> least breaks still needed from it, a lower bound
 
-    def rec(seq: list[Slot], brk: int, left: int):
+    def end(row: Finger | None) -> str | None:
+        return row.b if row else None
+
+    def rec(seq: list[Slot], brk: int, left: int) -> int:
+        """Least breaks this state still needs, as far as the search could tell."""
         count[0] += 1
         if count[0] > steps:
             raise LayoutError(f"{name}: the column order of {len(cols)} columns took more than "
@@ -187,22 +219,31 @@ def order_columns(cols: list[Slot], name: str = "", steps: int = ORDER_STEPS,
             if brk <= best[0]:
                 found.append((brk, list(seq)))
                 best[0] = brk
-            return
+            return 0
         last = seq[-1] if seq else None
+        state = (tuple(counts[k] for k in keys), end(last and last.n), end(last and last.p),
+                 last is None, last is not None and last.n is None, last is not None and last.p is None)
         rest = [kinds[k] for k in keys for _ in range(counts[k])]
-        lb = brk + least_breaks(rest, last)
+        need = max(least_breaks(rest, last), memo.get(state, 0))
         full = sum(b == best[0] for b, _ in found) >= keep
-        if lb > best[0] or (lb == best[0] and full):
-            return
+        if brk + need > best[0] or (brk + need == best[0] and full):
+            memo[state] = need
+            return need
         moves = [(k, v) for k in keys if counts[k] for v in variants[k]]
         cont = [(k, v) for k, v in moves if last is None or joins(last, v)]
+        if not cont:
+            moves = _run_starts(moves, rest)
+        got = None
         for k, v in (cont or moves):
             add = 0 if cont else 1
             counts[k] -= 1
             seq.extend([Slot()] * add + [v])
-            rec(seq, brk + add, left - 1)
+            below = rec(seq, brk + add, left - 1)
             del seq[len(seq) - 1 - add:]
             counts[k] += 1
+            got = add + below if got is None else min(got, add + below)
+        memo[state] = max(need, got)
+        return memo[state]
 
     rec([], 0, len(cols))
     found.sort(key=lambda r: r[0])
@@ -227,14 +268,22 @@ def parse_entry(text: str) -> tuple[str | None, str | None]:
 
 
 def given_order(fingers: list[Finger], entries: list[str], name: str) -> list[Slot]:
-    """The designer's columns, each filled with unused fingers so that the runs join.
+    """The first filling of the designer's columns; see given_orders."""
+    return given_orders(fingers, entries, name, 1)[0]
 
-    Where a column's fingers cannot share diffusion with the column before it, the entry list
-    must hold an empty column there; the search does not add breaks of its own.
+
+def given_orders(fingers: list[Finger], entries: list[str], name: str, most: int = GIVEN_FILLINGS) -> list[list[Slot]]:
+    """Fillings of the designer's columns with unused fingers, so that the runs join.
+
+    A column names gates, not source and drain, so several fillings may join; up to `most`
+    are returned, in the search's fixed order. Where a column's fingers cannot share diffusion
+    with the column before it, the entry list must hold an empty column there; the search does
+    not add breaks of its own.
     """
     want = [parse_entry(e) for e in entries]
     pool = list(fingers)
     result: list[Slot] = []
+    got: list[list[Slot]] = []
     tried = [0]
 
     def options(gate, kind, used):
@@ -248,12 +297,14 @@ def given_order(fingers: list[Finger], entries: list[str], name: str) -> list[Sl
             out += [(i, f), (i, f.flip())]
         return out
 
-    def rec(k: int, used: set[int]) -> bool:
+    def rec(k: int, used: set[int]):
         tried[0] += 1
         if tried[0] > ORDER_STEPS:
             raise LayoutError(f"{name}: the given order took more than {ORDER_STEPS} search steps")
         if k == len(want):
-            return len(used) == len(pool)
+            if len(used) == len(pool):
+                got.append(list(result))
+            return
         ng, pg = want[k]
         for no in options(ng, "nmos", used):
             for po in options(pg, "pmos", used | ({no[0]} if no else set())):
@@ -263,21 +314,22 @@ def given_order(fingers: list[Finger], entries: list[str], name: str) -> list[Sl
                 if result and not joins(result[-1], s):
                     continue
                 result.append(s)
-                if rec(k + 1, used | {x[0] for x in (no, po) if x}):
-                    return True
+                rec(k + 1, used | {x[0] for x in (no, po) if x})
                 result.pop()
-        return False
+                if len(got) >= most:
+                    return
 
     for k, (ng, pg) in enumerate(want):
         for g, kind in ((ng, "nmos"), (pg, "pmos")):
             if g is not None and not any(f.kind == kind and f.gate == g for f in pool):
                 raise LayoutError(f"{name}: column {k} ({entries[k]!r}) asks for an "
                                   f"{'nFET' if kind == 'nmos' else 'pFET'} gated by {g}, and there is none")
-    if not rec(0, set()):
+    rec(0, set())
+    if not got:
         counted = {(f.kind, f.gate) for f in pool}
         asked = [(kind, g) for ng, pg in want for kind, g in (("nmos", ng), ("pmos", pg)) if g]
         short = sorted(f"{'n' if k == 'nmos' else 'p'}:{g}" for k, g in counted
                        if sum(a == (k, g) for a in asked) != sum((f.kind, f.gate) == (k, g) for f in pool))
         raise LayoutError(f"{name}: no filling of the given columns joins every run and uses each finger "
                           f"once" + (f"; finger counts differ for {', '.join(short)}" if short else ""))
-    return result
+    return got

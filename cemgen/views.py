@@ -14,8 +14,8 @@ BUILD = Path("build")
 def outputs(build: Path, name: str) -> list[Path]:
     """Every file that a build of one cell writes; later steps read them."""
     return [build / "spice" / f"{name}.spice", build / "magic" / f"{name}.tcl", build / "mag" / f"{name}.mag",
-            build / "views" / "lef" / f"{name}.lef", build / "views" / "verilog" / f"{name}.v",
-            build / "layout" / f"{name}.txt"]
+            build / "mag" / f"{name}.magic.log", build / "views" / "lef" / f"{name}.lef",
+            build / "views" / "verilog" / f"{name}.v", build / "layout" / f"{name}.txt"]
 
 
 def build_cell(path, build: Path = BUILD) -> str:
