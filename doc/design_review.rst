@@ -276,7 +276,8 @@ test named in the last column failed before the repair.
      - An error while building a cell left part of its files in build/, for later steps to read.
      - probe
      - cemgen.views makes every text before writing any file, and removes the cell's files on a failure.
-     - Not covered by a test yet; the test in tests/test_layout.py is being added.
+     - tests/test_layout.py::test_failed_layout_leaves_no_file_of_cell: after a good build, a build
+       that fails in the layout step removes every file of the cell, the Magic log included.
    * - P8
      - ``make update-views`` copied views to lef/ and verilog/ without the checker.
      - probe
