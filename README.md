@@ -107,15 +107,19 @@ bar. The stick order is given in each spec's `[layout]` table.
   them. Every stage sits in the half its spec names.
 - Fingers: each device is split into the fewest fingers that fit its row, with a width of its own,
   so a 0.30 um keeper sits in one row with 0.55 um devices.
-- Order (cemgen.order): columns pair an nFET and a pFET finger of one gate, or of two gates (a split
+- Order (cemgen.order): a column holds an nFET and a pFET finger of one gate, or of two gates (a split
   column). The search follows Euler paths through each row's graph: it continues a diffusion run
-  wherever a column shares the run's end net, and starts a new run after a break only where none
-  does. It is exact within that rule and bounded by the runs that the rest of the graph still
-  needs; past 20,000 steps a half fails with an error that names the cell and the count.
+  wherever a column shares the run's end net, and after a break starts the next run at a net of
+  odd degree in what is left of the row. It is exact within those rules, pruned by the runs that
+  the rest of the graph still needs; past 20,000 steps a half fails with an error that names the
+  cell and the count.
+- The automatic order pairs fingers of one gate only; split columns come from a `[layout]` table.
+  Without their tables the two latch cells find no plan that routes.
 - A spec's `[layout]` table gives the stick order instead: `lower` and `upper` list the columns from
   the left, "G" for an nFET and a pFET gated by G, "N/P" for a split column, "G/" or "/P" for one
   row, "" for an empty column; `tracks.lower.NET = 1.68` puts a net's trunk on a track. The
-  generator then only fills the columns and routes.
+  generator then only fills the columns (trying up to four ways of flipping source and drain that
+  join) and routes.
 - Channel (cemgen.channel): trunks lie on the Metal1 tracks (y = 0.42·k) that the devices leave;
   each net is cut at its terminal columns (doglegs), a constraint graph orders the segments where
   strips rise and fall, and tracks fill from one side in left-edge order, with backtracking over at
