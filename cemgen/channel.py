@@ -417,8 +417,8 @@ def _route_once(ch: Channel, top_down: bool, topo, by_net) -> tuple[Route | None
     """Left-edge assignment with backtracking; on failure, the nets of the segment that stuck.
 
     Segments are taken in left-edge order, each once the constraint graph's segments on its
-    near side are placed, and tried on tracks from the near side (the bottom, or the top):
-    in Metal1 with its pads on its track, then with hung pads or stubs, then as a poly bar.
+    near side are placed, and tried on each track from the near side (the bottom, or the top):
+    first in Metal1 (pads on the track, then hung pads, then pads on stubs), then as a poly bar.
     Where a segment fits nowhere the search goes back one step; it gives up after
     ROUTE_STEPS placements.
     """
