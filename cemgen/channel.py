@@ -194,7 +194,7 @@ def _pad_fits(ch: Channel, placed, term: Term, col: int, y: int) -> bool:
 
 # ROUTER
 
-def _terms_by_net(ch: Channel) -> dict[str, dict[int, list[Term]]]:
+def terms_by_net(ch: Channel) -> dict[str, dict[int, list[Term]]]:
     out: dict[str, dict[int, list[Term]]] = {}
     for t in ch.terms:
         out.setdefault(t.net, {}).setdefault(t.col, []).append(t)
@@ -391,7 +391,7 @@ def _free(cells: dict, net: str, c1: int, c2: int, t: int) -> bool:
 
 def route(ch: Channel, top_down: bool = False) -> Route | None:
     """Route the channel, trying star topologies for nets that do not fit as chains."""
-    by_net = _terms_by_net(ch)
+    by_net = terms_by_net(ch)
     topo: dict[str, int] = {}
     for net, cols in by_net.items():
         split = [c for c, ts in cols.items() if {NBOT, PTOP} <= _kinds(ts)]

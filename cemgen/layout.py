@@ -508,9 +508,7 @@ def _land(circuit, halves, cont, links, straps, splits, cmax, width, chans, rout
 
 def _route_half(ch: Channel, strap_cols: set[int]) -> Route | None:
     """Route a channel; failing that, join one-row nets with Metal2 over their row, one and then all."""
-    by_net: dict[str, dict[int, list[Term]]] = {}
-    for t in ch.terms:
-        by_net.setdefault(t.net, {}).setdefault(t.col, []).append(t)
+    by_net = channel.terms_by_net(ch)
     rows = [net for net, cols in by_net.items() if channel.row_only(cols) and net not in ch.pins
             and not any(min(cols) - 2 <= c <= max(cols) + 2 for c in strap_cols)]
     tries = [set()] + [{net} for net in rows] + ([set(rows)] if len(rows) > 1 else [])
