@@ -1,7 +1,7 @@
 """Rectangles of a routed plan: devices, contacts, strips, trunks, poly, straps and the template."""
 from __future__ import annotations
 
-from .layout import HALVES, VIA_N, VIA_P, STRIP_MIN, Half, Plan, node_activ, pside_rects
+from .layout import HALVES, VIA_N, VIA_P, Half, Plan, contact_strip, node_activ, pside_rects
 from .model import RAILS, VDD, VSS
 from .template import (CELL_H, CUT, CUT_ENC, HALF_H, M2_W, NTAP_GAP_HW, NW_HI, NW_LO, NW_SIDE, N_BOT,
                        P_TOP, PITCH, POLY_SP, RAIL_HW, SITE_W, STRIP_HW, TAP_CUT_X0, TAP_HW, TRACK_HW, VIA,
@@ -54,26 +54,15 @@ def _draw_half(plan: Plan, half: Half, R: list[Rect]):
         xc = col_x(nd.col)
         h = min(x for x in hs if x)
         lo, hi = (N_BOT, N_BOT + h) if row == "n" else (P_TOP - h, P_TOP)
-        cs = cuts(lo, hi)
-        for y in cs:
+        for y in cuts(lo, hi):
             R.append(Rect("ndc" if row == "n" else "pdc", xc - CUT // 2, y, xc + CUT // 2, y + CUT, net))
-        y1, y2 = cs[0], cs[-1] + CUT
-        if net == VSS and row == "n":
-            y1 = 0
-        elif net == VDD and row == "p":
-            y2 = HALF_H
-        else:
-            reach = route.reach.get((row, nd.col))
-            if reach is not None:
-                ty = tracks[reach[1]]
-                y1, y2 = (y1, max(y2, ty + TRACK_HW)) if row == "n" else (min(y1, ty - TRACK_HW), y2)
-            if nd.col in straps:
-                v = max(VIA_N, (y1 + y2) // 2) if row == "n" else min(VIA_P, (y1 + y2) // 2)
-                v -= v % 5
-                strap_y[(row, nd.col)] = v
-                y1, y2 = min(y1, v - VIA // 2 - VIA_END), max(y2, v + VIA // 2 + VIA_END)
-            if y2 - y1 < STRIP_MIN:
-                y1, y2 = (y1, y1 + STRIP_MIN) if row == "n" else (y2 - STRIP_MIN, y2)
+        y1, y2, via = contact_strip(row, hs, net, nd.col in straps)
+        if via is not None:
+            strap_y[(row, nd.col)] = via
+        reach = route.reach.get((row, nd.col))
+        if reach is not None:
+            ty = tracks[reach[1]]
+            y1, y2 = (y1, max(y2, ty + TRACK_HW)) if row == "n" else (min(y1, ty - TRACK_HW), y2)
         strips[(row, nd.col)] = [y1, y2, net]
     # METAL2 OVER A ROW
     for net, row, cols in route.m2_rows:

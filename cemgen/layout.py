@@ -150,6 +150,24 @@ def strip_span(row: str, hs: tuple[int, int]) -> tuple[int, int]:
     return cs[0], cs[-1] + CUT
 
 
+def contact_strip(row: str, hs: tuple[int, int], net: str, strapped: bool) -> tuple[int, int, int | None]:
+    """A contact strip before the channel: to its rail, around a strap's Via1, at least M1.d long.
+
+    Returns the strip's bottom and top and the strap's Via1 centre, if any.
+    """
+    lo, hi = strip_span(row, hs)
+    if net == (VSS if row == "n" else VDD):
+        return (0, hi, None) if row == "n" else (lo, HALF_H, None)
+    via = None
+    if strapped:
+        via = max(VIA_N, (lo + hi) // 2) if row == "n" else min(VIA_P, (lo + hi) // 2)
+        via -= via % 5
+        lo, hi = min(lo, via - VIA // 2 - VIA_END), max(hi, via + VIA // 2 + VIA_END)
+    if hi - lo < STRIP_MIN:
+        lo, hi = (lo, lo + STRIP_MIN) if row == "n" else (hi - STRIP_MIN, hi)
+    return lo, hi, via
+
+
 # CROSSINGS
 
 @dataclass(frozen=True)
@@ -336,16 +354,9 @@ def build_channel(circuit: Circuit, h: Half, cont: set[tuple[str, int]], links: 
             if net in RAILS and net != (VSS if row == "n" else VDD):
                 raise LayoutError(f"{name}: {net} on the {row}FET row at column {nd.col}")
             try:
-                lo, hi = strip_span(row, hs)
+                lo, hi, _ = contact_strip(row, hs, net, (net, nd.col) in straps)
             except LayoutError as e:
                 raise LayoutError(f"{name}: {e} at column {nd.col}") from None
-            if net in RAILS:
-                lo, hi = (0, hi) if row == "n" else (lo, HALF_H)
-            elif (net, nd.col) in straps:
-                via = max(VIA_N, (lo + hi) // 2) if row == "n" else min(VIA_P, (lo + hi) // 2)
-                lo, hi = min(lo, via - VIA // 2 - VIA_END), max(hi, via + VIA // 2 + VIA_END)
-            if hi - lo < STRIP_MIN:
-                lo, hi = (lo, lo + STRIP_MIN) if row == "n" else (hi - STRIP_MIN, hi)
             for t, y in enumerate(TRACKS):
                 if y - TRACK_HW < hi + M1_SP and y + TRACK_HW > lo - M1_SP:
                     fixed[(nd.col, t)] = net
