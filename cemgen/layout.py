@@ -412,7 +412,6 @@ class Plan:
     links: Links
     contacted: dict[str, set[tuple[str, int]]]
     straps: set[tuple[str, int]]
-    cols: int                                   # last grid column used
     width: int
     channels: dict[str, Channel] = field(default_factory=dict)
     splits: set[tuple[str, int]] = field(default_factory=set)
@@ -514,7 +513,7 @@ def _land(circuit, halves, cont, links, straps, splits, cmax, width, chans, rout
             chans[name].pin_pads.discard(pin)
         else:
             return None
-    return Plan(circuit, halves, routes, links, cont, set(straps), cmax, width, chans, set(splits))
+    return Plan(circuit, halves, routes, links, cont, set(straps), width, chans, set(splits))
 
 
 def _route_half(ch: Channel, strap_cols: set[int]) -> Route | None:
