@@ -119,6 +119,14 @@ def _variants(s: Slot) -> list[Slot]:
     return out
 
 
+def _degrees(edges: list[tuple[str, str]]) -> dict[str, int]:
+    deg: dict[str, int] = {}
+    for a, b in edges:
+        deg[a] = deg.get(a, 0) + 1
+        deg[b] = deg.get(b, 0) + 1
+    return deg
+
+
 def _runs(edges: list[tuple[str, str]]) -> tuple[int, set[str]]:
     """Least diffusion runs that cover these edges, and the nets they touch."""
     parent: dict[str, str] = {}
@@ -130,10 +138,8 @@ def _runs(edges: list[tuple[str, str]]) -> tuple[int, set[str]]:
             x = parent[x]
         return x
 
-    deg: dict[str, int] = {}
+    deg = _degrees(edges)
     for a, b in edges:
-        deg[a] = deg.get(a, 0) + 1
-        deg[b] = deg.get(b, 0) + 1
         parent[find(a)] = find(b)
     odd: dict[str, int] = {}
     for v, d in deg.items():
@@ -163,11 +169,7 @@ def least_breaks(rest: list[Slot], last: Slot | None) -> int:
 
 
 def _odd(edges: list[tuple[str, str]]) -> set[str]:
-    deg: dict[str, int] = {}
-    for a, b in edges:
-        deg[a] = deg.get(a, 0) + 1
-        deg[b] = deg.get(b, 0) + 1
-    return {v for v, d in deg.items() if d % 2}
+    return {v for v, d in _degrees(edges).items() if d % 2}
 
 
 def _run_starts(moves, rest: list[Slot]):
@@ -186,10 +188,11 @@ def order_columns(cols: list[Slot], name: str = "", steps: int = ORDER_STEPS,
                   keep: int = ORDER_KEEP) -> list[list[Slot]]:
     """Column orders with the fewest diffusion breaks, breaks drawn as empty slots.
 
-    The search continues a run whenever some column can, and otherwise starts a new run
-    after a break; it is exact within that rule, pruned by the runs that the remaining nFET
-    and pFET graphs still need. It fails rather than return an order that it could not
-    finish judging within `steps`.
+    The search continues a run whenever some column can; otherwise it starts a new run after a
+    break, at a net of odd degree in what is left of the row where there is one. It is exact
+    within those rules, pruned by the runs that the remaining nFET and pFET graphs still need
+    and by a lower bound kept for each state already searched. It fails rather than return an
+    order that it could not finish judging within `steps`.
     """
     if not cols:
         return [[]]
@@ -265,11 +268,6 @@ def parse_entry(text: str) -> tuple[str | None, str | None]:
         return (n.strip() or None, p.strip() or None)
     t = text.strip()
     return (t or None, t or None)
-
-
-def given_order(fingers: list[Finger], entries: list[str], name: str) -> list[Slot]:
-    """The first filling of the designer's columns; see given_orders."""
-    return given_orders(fingers, entries, name, 1)[0]
 
 
 def given_orders(fingers: list[Finger], entries: list[str], name: str, most: int = GIVEN_FILLINGS) -> list[list[Slot]]:

@@ -18,13 +18,17 @@ def outputs(build: Path, name: str) -> list[Path]:
             build / "views" / "verilog" / f"{name}.v", build / "layout" / f"{name}.txt"]
 
 
+def _remove(build: Path, name: str):
+    for p in outputs(build, name):
+        p.unlink(missing_ok=True)
+
+
 def build_cell(path, build: Path = BUILD) -> str:
     """All texts are made before any file is written, and a failure removes what was written,
     so that no step after this one reads a half-built cell."""
     sp = specmod.load(path) if not isinstance(path, specmod.Spec) else path
     name = sp.name
-    for p in outputs(build, name):
-        p.unlink(missing_ok=True)
+    _remove(build, name)
     try:
         circuit = network.build(sp)
         plan = layout.plan_cell(circuit, sp.layout, sp.source)
@@ -39,8 +43,7 @@ def build_cell(path, build: Path = BUILD) -> str:
         files.write(build / "views" / "verilog" / f"{name}.v", texts["v"])
         files.write(build / "layout" / f"{name}.txt", texts["txt"])
     except BaseException:
-        for p in outputs(build, name):
-            p.unlink(missing_ok=True)
+        _remove(build, name)
         raise
     return f"{name}: {drawn.width / 1000:.2f} x 7.56 um, Magic DRC count {magic.drc_count(log)}"
 
