@@ -167,7 +167,7 @@ def resolve(c: model.Circuit, inputs: dict[str, int], stored: dict[str, int] | N
 
 
 # CHECK
-# 12 bits give 4096 states, a few seconds; cem_lat2rd_1 has 6.
+# 12 bits give 4096 states (test_limit_at_12_bits steps them in about 1 s); cem_lat2rd_1 has 6.
 MAX_STATE_BITS = 12
 
 
