@@ -10,7 +10,15 @@ TIMES   := build/ci-times.csv
 stage = @mkdir -p build; t0=$$(date +%s.%N); $(2); rc=$$?; t1=$$(date +%s.%N); \
 	echo "$(1),$$(awk "BEGIN{printf \"%.1f\", $$t1 - $$t0}")" >> $(TIMES); exit $$rc
 
-.PHONY: views switch extract cells update-views drc lvs test check clean
+.PHONY: views switch extract cells update-views drc lvs test check clean block
+
+include flow/gls.mk
+
+# THE REGISTER FILE BLOCK
+KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+BLOCK   := build/block
+ROWLEFS := $(sort $(wildcard lef/cem_*.lef))
+CELLGDS := $(foreach n,$(NAMES),build/extracted/$(n).gds)
 
 views:
 	$(PYTHON) -m cemgen.views $(SPECS)
@@ -30,6 +38,18 @@ update-views: switch views
 	cp build/views/lef/*.lef lef/
 	cp build/views/verilog/*.v verilog/
 
+# array netlist, Yosys, OpenROAD, then one GDS by KLayout; the cells' GDS come from signoff extract
+block:
+	@test -z "$$(for f in $(CELLGDS); do test -f $$f || echo $$f; done)" || $(MAKE) --no-print-directory extract
+	mkdir -p $(BLOCK)
+	$(PYTHON) -m cemgen.array flow/rf4x4.toml --counts
+	yosys -q -c flow/synth.tcl -l $(BLOCK)/synth.log > /dev/null
+	openroad -exit -no_init flow/pnr.tcl > $(BLOCK)/pnr.log 2>&1 || { tail -n 30 $(BLOCK)/pnr.log; exit 1; }
+	grep -E "Design area|violations" $(BLOCK)/pnr.log | tail -n 2
+	klayout -zz -r flow/def2gds.py -rd top=rf4x4 -rd def_file=$(BLOCK)/rf4x4.def -rd out_file=$(BLOCK)/rf4x4.gds \
+		-rd lefs="$(KIT)/lef/sg13g2_tech.lef $(KIT)/lef/sg13g2_stdcell.lef lef/cemgen_dh.lef $(ROWLEFS)" \
+		-rd gds="$(KIT)/gds/sg13g2_stdcell.gds $(CELLGDS)"
+
 drc:
 	$(SIGNOFF) run $(CONFIG) --only drc
 
@@ -43,6 +63,8 @@ check:
 	@mkdir -p build; echo "stage,seconds" > $(TIMES)
 	$(call stage,test,$(MAKE) --no-print-directory test)
 	$(call stage,cells,$(MAKE) --no-print-directory cells)
+	$(call stage,block,$(MAKE) --no-print-directory block)
+	$(call stage,gls,$(MAKE) --no-print-directory gls)
 	$(call stage,signoff,$(SIGNOFF) run $(CONFIG) > build/signoff.txt 2>&1; cat build/signoff.txt; \
 		tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)')
 	@echo "== signoff/pending"; grep -E '^[a-z]' signoff/pending || true

@@ -102,15 +102,36 @@ class Route:
     poly: list[tuple[str, int, int, int, int]] = field(default_factory=list)   # pads, bridges, bars, reaches
     bars: list[tuple[str, int, int, int]] = field(default_factory=list)    # net, c1, c2, track
     m2_rows: list[tuple[str, str, list[int]]] = field(default_factory=list)  # net, row, columns
+    landing_options: dict[str, list[Landing]] = field(default_factory=dict)  # pin -> where a Via1 may go
+    cells: dict = field(default_factory=dict, repr=False)                    # Metal1 held, (column, track) -> net
+
+
+@dataclass(frozen=True)
+class Landing:
+    """A Via1 under a Metal2 track on a pin's trunk, grown to c1..c2 if it must be."""
+    x: int
+    track: int
+    seg: tuple[str, int, int, int]       # the trunk as routed
+    c1: int
+    c2: int
+
+    @property
+    def growth(self) -> int:
+        return (self.seg[1] - self.c1) + (self.c2 - self.seg[2])
 
 
 # LANDINGS
 
-def landing_x(x1: int, x2: int) -> int | None:
-    """A Metal2 track (x = 0.48 k) where a Via1 fits in Metal1 from x1 to x2."""
+def landing_xs(x1: int, x2: int) -> list[int]:
+    """Metal2 tracks (x = 0.48 k) where a Via1 fits in Metal1 from x1 to x2, left to right."""
     lo, hi = x1 + VIA // 2 + VIA_END, x2 - VIA // 2 - VIA_END
-    x = -(-lo // SITE_W) * SITE_W
-    return x if x <= hi else None
+    return list(range(-(-lo // SITE_W) * SITE_W, hi + 1, SITE_W))
+
+
+def landing_x(x1: int, x2: int) -> int | None:
+    """The leftmost of landing_xs, if any."""
+    xs = landing_xs(x1, x2)
+    return xs[0] if xs else None
 
 
 def seg_landing(c1: int, c2: int) -> int | None:
@@ -649,31 +670,49 @@ def _pin_pads(ch: Channel, r: Route, by_net, cells) -> bool:
 
 
 def _land_pins(ch: Channel, r: Route, cells):
-    """Each pin of this half may hold a Via1 under a Metal2 track; a trunk may grow to reach one."""
+    """Each pin of this half may hold a Via1 under a Metal2 track; a trunk may grow to reach one.
+    Every such place is kept, so that the cell can give its pins places that the router can
+    reach together (layout.choose_landings); the first stands until then."""
+    r.cells = cells
     for pin in sorted(ch.pins):
-        mine = [(i, s) for i, s in enumerate(r.segs) if s[0] == pin]
-        found = None
-        for i, (net, c1, c2, t) in mine:
-            x = seg_landing(c1, c2)
-            if x is not None:
-                found = (x, t)
-                break
-        for grow in range(1, STRETCH + 1):
-            if found or not mine:
-                break
-            others = {k: v for k, v in cells.items() if v != pin}
-            for i, (net, c1, c2, t) in mine:
-                for a, b in ((c1 - grow, c2), (c1, c2 + grow)):
-                    if a < ch.cmin or b > ch.cmax or seg_landing(a, b) is None:
-                        continue
-                    if not _free(others, pin, a, b, t):
-                        continue
-                    r.segs[i] = (net, a, b, t)
-                    for c in range(a, b + 1):
-                        cells[(c, t)] = pin
-                    found = (seg_landing(a, b), t)
-                    break
-                if found:
-                    break
-        if found:
-            r.landings[pin] = found
+        opts = landing_options(ch, r, pin)
+        r.landing_options[pin] = opts
+        if opts:
+            r.landings[pin] = (opts[0].x, opts[0].track)
+
+
+def landing_options(ch: Channel, r: Route, pin: str) -> list[Landing]:
+    """Landings on the pin's trunks as routed, then on trunks grown by 1 .. STRETCH columns."""
+    mine = [s for s in r.segs if s[0] == pin]
+    others = {k: v for k, v in r.cells.items() if v != pin}
+    out: list[Landing] = []
+    seen: set[tuple[int, int]] = set()
+
+    def add(s, a, b):
+        for x in landing_xs(col_x(a) - STRIP_HW, col_x(b) + STRIP_HW):
+            if (x, s[3]) not in seen:
+                seen.add((x, s[3]))
+                out.append(Landing(x, s[3], s, a, b))
+
+    for s in mine:
+        add(s, s[1], s[2])
+    for grow in range(1, STRETCH + 1):
+        for s in mine:
+            _, c1, c2, t = s
+            for a, b in ((c1 - grow, c2), (c1, c2 + grow)):
+                if a >= ch.cmin and b <= ch.cmax and _free(others, pin, a, b, t):
+                    add(s, a, b)
+    return out
+
+
+def apply_landing(r: Route, pin: str, lnd: Landing) -> bool:
+    """Grow the trunk that a landing needs and hold its Metal1; False if another net holds it."""
+    net, c1, c2, t = lnd.seg
+    if lnd.growth:
+        if lnd.seg not in r.segs or not _free(r.cells, pin, lnd.c1, lnd.c2, t):
+            return False
+        r.segs[r.segs.index(lnd.seg)] = (net, lnd.c1, lnd.c2, t)
+        for c in range(lnd.c1, lnd.c2 + 1):
+            r.cells[(c, t)] = pin
+    r.landings[pin] = (lnd.x, t)
+    return True

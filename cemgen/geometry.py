@@ -21,6 +21,13 @@ def draw(plan: Plan) -> Drawn:
     return out
 
 
+def half_rects(plan: Plan, name: str) -> list[Rect]:
+    """The rectangles of one half in its own frame (the upper half not mirrored)."""
+    rects: list[Rect] = []
+    _draw_half(plan, plan.halves[name], rects)
+    return rects
+
+
 def _row(plan: Plan, half: Half):
     for nd in half.nodes():
         for row, net, hs in (("n", nd.n, nd.n_h), ("p", nd.p, nd.p_h)):

@@ -7,6 +7,7 @@ the VDD rail, builds each half's channel problem, and keeps the narrowest plan t
 """
 from __future__ import annotations
 
+import copy
 import itertools
 from dataclasses import dataclass, field
 
@@ -17,12 +18,13 @@ from .order import Slot, breaks, columns_of, fingers_of, given_orders, order_col
 from .template import (CUT, ENDCAP, GATE_L, HALF_H, M1_SP, M2_RAIL_KEEP, N_BOT, N_MAX_TOP, NODE_HW,
                        P_MIN_BOT, P_TOP, PITCH, POLY_ACT, PSIDE, PSIDE_FAR, PSIDE_NEAR, PTAB, SITE_W,
                        STEP_PAST, TRACK_HW, TRACK_PITCH, VIA, VIA_END, W_CONTACTED, LayoutError, col_x,
-                       cuts, snap)
+                       cuts, snap, M2_SP, M2_W)
 
 TRACKS = list(range(2 * TRACK_PITCH, HALF_H - TRACK_PITCH, TRACK_PITCH))   # 0.84 to 2.94 um
 HALVES = ("lower", "upper")
 OTHER = {"lower": "upper", "upper": "lower"}
 STRAP_NODES = 6          # full-strip nodes of one half whose strap subsets are all tried; more are refused
+LANDING_TRIES = 20_000   # landing combinations tried for one plan before it is given up
 STRIP_MIN = 350          # Metal1 strip length that meets M1.d at 0.26 um wide
 VIA_N = M2_RAIL_KEEP + VIA // 2 + VIA_END       # lowest Via1 centre in a half
 VIA_P = HALF_H - VIA_N                           # highest
@@ -513,7 +515,101 @@ def _land(circuit, halves, cont, links, straps, splits, cmax, width, chans, rout
             chans[name].pin_pads.discard(pin)
         else:
             return None
-    return Plan(circuit, halves, routes, links, cont, set(straps), width, chans, set(splits))
+    return choose_landings(Plan(circuit, halves, routes, links, cont, set(straps), width, chans, set(splits)))
+
+
+# PIN ACCESS
+V1_SP = 220              # V1.b: the router's Via1 to any Via1 of the cell (the LEF lists them as OBS)
+
+
+def _pad_clear(x: int, y: int, net: str, m2: list, cuts: list, width: int) -> bool:
+    """A router's Via1 at (x, y) and its Metal2 pad keep V1.b from the cell's Via1, M2.b from other
+    nets' Metal2, the rail keep-out, and off the cell's side tracks (a neighbour's pin may take them)."""
+    if not SITE_W <= x <= width - SITE_W or not VIA_N <= y <= VIA_P:
+        return False
+
+    def near(box, rects, gap, same_ok):
+        x1, y1, x2, y2 = box
+        return any(not (same_ok and r.net == net) and r.x1 - gap < x2 and x1 < r.x2 + gap and
+                   r.y1 - gap < y2 and y1 < r.y2 + gap for r in rects)
+
+    cut = (x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+    pad = (x - M2_W // 2, y - VIA // 2 - VIA_END, x + M2_W // 2, y + VIA // 2 + VIA_END)
+    return not near(cut, cuts, V1_SP, False) and not near(pad, m2, M2_SP, True)
+
+
+def choose_landings(plan: Plan) -> Plan | None:
+    """Give every pin a place that a router can reach beside the others: a Via1 landing clear of
+    the cell's Metal2 and Via1 and off the side tracks, no two pins of a half on one Metal2 track;
+    or the pin's own Metal2, where it has some. Pins of different halves share a track only where
+    nothing else fits. None if no choice works."""
+    from .geometry import half_rects
+    cands: dict[str, list[tuple[str, channel.Landing | None]]] = {}
+    for name in HALVES:
+        r = plan.routes[name]
+        drawn = half_rects(plan, name)
+        m2 = [x for x in drawn if x.layer == "metal2"]
+        cuts = [x for x in drawn if x.layer == "via1"]
+        for pin, opts in r.landing_options.items():
+            for o in opts:
+                if _pad_clear(o.x, r.tracks[o.track], pin, m2, cuts, plan.width):
+                    cands.setdefault(pin, []).append((name, o))
+            if any(x.net == pin for x in m2):
+                cands.setdefault(pin, []).append((name, None))
+    pins = sorted(set(plan.circuit.inputs) | set(plan.circuit.outputs), key=lambda p: (len(cands.get(p, [])), p))
+    if any(p not in cands for p in pins):
+        return None
+    best, steps = None, 0
+
+    def cost(pick):
+        xs = [(n, o.x) for n, o in pick.values() if o is not None]
+        shared = len(xs) - len({x for _, x in xs})
+        return shared, sum(o.growth for _, o in pick.values() if o is not None), xs
+
+    def clash(name, o, pick):
+        for n, q in pick.values():
+            if q is None or n != name:
+                continue
+            if q.x == o.x:
+                return True
+            if q.track == o.track and q.growth + o.growth and q.c1 - 1 <= o.c2 and o.c1 <= q.c2 + 1:
+                return True
+        return False
+
+    def rec(i, pick):
+        nonlocal best, steps
+        steps += 1
+        if steps > LANDING_TRIES:
+            return
+        if i == len(pins):
+            if best is None or cost(pick) < cost(best):
+                best = dict(pick)
+            return
+        for name, o in cands[pins[i]]:
+            if o is not None and clash(name, o, pick):
+                continue
+            pick[pins[i]] = (name, o)
+            rec(i + 1, pick)
+            del pick[pins[i]]
+
+    rec(0, {})
+    if best is None:
+        return None
+    routes = {name: copy.deepcopy(r) for name, r in plan.routes.items()}
+    for r in routes.values():
+        r.landings = {}
+    for pin, (name, o) in sorted(best.items()):
+        if o is None:
+            # reached on its Metal2; the label still goes on its Metal1, where nothing must grow
+            o = next((q for q in routes[name].landing_options.get(pin, []) if not q.growth), None)
+            if o is None:
+                return None
+        if not channel.apply_landing(routes[name], pin, o):
+            return None
+    for r in routes.values():
+        r.segs.sort(key=lambda x: (x[3], x[1], x[0]))
+    plan.routes = routes
+    return plan
 
 
 def _route_half(ch: Channel, strap_cols: set[int]) -> Route | None:

@@ -5,7 +5,7 @@ from .template import CELL_H, SITE_W, Drawn
 from .model import VDD, VSS, Circuit
 
 HEAD = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
-LAYERS = {"metal1": "Metal1", "metal2": "Metal2"}
+LAYERS = {"metal1": "Metal1", "metal2": "Metal2", "via1": "Via1"}
 
 
 def um(v: int) -> str:
@@ -19,10 +19,10 @@ def site() -> str:
             f"  SIZE {um(SITE_W)} BY {um(CELL_H)} ;\nEND cemgen_dh\n\nEND LIBRARY\n")
 
 
-def _rects(drawn: Drawn, pick) -> dict[str, list[tuple[int, int, int, int]]]:
+def _rects(drawn: Drawn, pick, layers=("metal1", "metal2")) -> dict[str, list[tuple[int, int, int, int]]]:
     out: dict[str, list] = {}
     for r in drawn.rects:
-        if r.layer in LAYERS and pick(r.net):
+        if r.layer in layers and pick(r.net):
             box = (r.x1, r.y1, r.x2, r.y2)
             lst = out.setdefault(LAYERS[r.layer], [])
             if box not in lst:
@@ -56,7 +56,8 @@ def cell(circuit: Circuit, drawn: Drawn, source: str) -> str:
         lines += [f"  PIN {pin}", *head, "    PORT"]
         lines += _layers(_rects(drawn, lambda n, p=pin: n == p), "      ")
         lines += ["    END", f"  END {pin}"]
-    obs = _rects(drawn, lambda n: n not in pins)
+    # every Via1 of the cell is an obstruction, so that a router's Via1 keeps V1.b from it
+    obs = _rects(drawn, lambda n: n not in pins) | _rects(drawn, lambda n: True, ("via1",))
     if obs:
         lines += ["  OBS", *_layers(obs, "    "), "  END"]
     lines += [f"END {name}", "", "END LIBRARY", ""]

@@ -1,7 +1,7 @@
 import pytest
 
 from cemgen import channel
-from cemgen.channel import BOTH, GFULL, NBOT, PTOP, Channel, Term, landing_x, route, seg_landing
+from cemgen.channel import BOTH, GFULL, NBOT, PTOP, Channel, Term, apply_landing, landing_x, route, seg_landing
 from cemgen.layout import TRACKS
 from cemgen.template import (GATE_L, M1_AREA, N_BOT, P_TOP, PAD_ACT, SITE_W, STRIP_HW, TRACK_HW, VIA,
                              VIA_END, col_x)
@@ -151,8 +151,12 @@ def test_pin_trunk_grows_to_landing():
     plain = route(make(terms))
     assert [s[:3] for s in plain.segs] == [("A", 3, 4)] and plain.landings == {}
     r = route(make(terms, pins={"A"}))
+    assert [s[1:3] for s in r.segs] == [(3, 4)]          # grown only once a landing is chosen
+    first = r.landing_options["A"][0]
+    assert (first.c1, first.c2) in ((2, 4), (3, 5)) and first.growth == 1
+    assert apply_landing(r, "A", first)
     [(net, c1, c2, t)] = r.segs
-    assert (c1, c2) in ((2, 4), (3, 5))
+    assert (c1, c2) == (first.c1, first.c2)
     x, tl = r.landings["A"]
     assert x % SITE_W == 0 and tl == t
     h = VIA // 2 + VIA_END
