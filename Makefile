@@ -45,7 +45,7 @@ block:
 	$(PYTHON) -m cemgen.array flow/rf4x4.toml --counts
 	yosys -q -c flow/synth.tcl -l $(BLOCK)/synth.log > /dev/null
 	openroad -exit -no_init flow/pnr.tcl > $(BLOCK)/pnr.log 2>&1 || { tail -n 30 $(BLOCK)/pnr.log; exit 1; }
-	grep -E "Design area|violations" $(BLOCK)/pnr.log | tail -n 2
+	cat $(BLOCK)/area.rpt
 	klayout -zz -r flow/def2gds.py -rd top=rf4x4 -rd def_file=$(BLOCK)/rf4x4.def -rd out_file=$(BLOCK)/rf4x4.gds \
 		-rd lefs="$(KIT)/lef/sg13g2_tech.lef $(KIT)/lef/sg13g2_stdcell.lef lef/cemgen_dh.lef $(ROWLEFS)" \
 		-rd gds="$(KIT)/gds/sg13g2_stdcell.gds $(CELLGDS)"

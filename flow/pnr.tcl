@@ -4,6 +4,7 @@ set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 set out build/block
 set top rf4x4
+set nbits 16             ;# words x bits, for the core area per bit
 
 # READ
 read_lef $kit/lef/sg13g2_tech.lef
@@ -14,9 +15,9 @@ read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_verilog $out/$top.v
 link_design $top
 
-# FLOORPLAN: 14 kit rows (an even count, so 7 double-height rows) by 100 sites
+# FLOORPLAN: 10 kit rows (an even count, so 5 double-height rows) by 80 sites, 70% filled
 initialize_floorplan -site CoreSite -additional_sites cemgen_dh -row_parity EVEN \
-    -die_area {0 0 57.6 60.48} -core_area {4.8 3.78 52.8 56.7}
+    -die_area {0 0 48.0 45.36} -core_area {4.8 3.78 43.2 41.58}
 # tracks from the tech LEF's pitches, not the platform's make_tracks.tcl
 make_tracks
 place_pins -hor_layers Metal3 -ver_layers Metal2
@@ -42,6 +43,7 @@ check_placement -verbose
 set_routing_layers -signal Metal2-Metal5
 global_route -congestion_report_file $out/congestion.rpt
 detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 64 -verbose 0
+if {[file size $out/route_drc.rpt] > 0} { error "detailed route left violations: $out/route_drc.rpt" }
 check_antennas
 
 # FILL
@@ -58,3 +60,33 @@ write_db $out/$top.odb
 write_def $out/$top.def
 write_verilog -remove_cells {sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8} $out/${top}_routed.v
 report_design_area
+
+# AREA REPORT: core, cells by kind (fill apart), utilisation, core area per bit
+set block [ord::get_db_block]
+set dbu [$block getDbUnitsPerMicron]
+set core [$block getCoreArea]
+set core_w [expr {[$core dx] / double($dbu)}]
+set core_h [expr {[$core dy] / double($dbu)}]
+array set count {}
+array set area {}
+set cells 0.0
+foreach inst [$block getInsts] {
+    set m [$inst getMaster]
+    set name [$m getName]
+    if {[string match sg13g2_fill_* $name]} { continue }
+    set a [expr {[$m getWidth] * [$m getHeight] / double($dbu) / $dbu}]
+    if {![info exists count($name)]} { set count($name) 0; set area($name) 0.0 }
+    incr count($name)
+    set area($name) [expr {$area($name) + $a}]
+    set cells [expr {$cells + $a}]
+}
+set f [open $out/area.rpt w]
+puts $f [format "core_um %.2f x %.2f" $core_w $core_h]
+puts $f [format "core_area_um2 %.2f" [expr {$core_w * $core_h}]]
+puts $f [format "cell_area_um2 %.2f" $cells]
+puts $f [format "utilisation %.3f" [expr {$cells / ($core_w * $core_h)}]]
+puts $f [format "core_area_per_bit_um2 %.2f" [expr {$core_w * $core_h / $nbits}]]
+foreach name [lsort [array names count]] {
+    puts $f [format "cell %s %d %.2f" $name $count($name) $area($name)]
+}
+close $f

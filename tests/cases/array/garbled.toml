@@ -1,0 +1,3 @@
+[array]
+words = 4
+bits = 

@@ -1,0 +1,2 @@
+[array]
+words = 4

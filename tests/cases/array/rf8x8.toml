@@ -1,0 +1,3 @@
+[array]
+words = 8
+bits = 8

@@ -1,0 +1,4 @@
+[array]
+words = 4
+bits = 4
+ports = 2

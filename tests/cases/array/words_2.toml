@@ -1,0 +1,3 @@
+[array]
+words = 2
+bits = 4

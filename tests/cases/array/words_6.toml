@@ -1,0 +1,3 @@
+[array]
+words = 6
+bits = 4
