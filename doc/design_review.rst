@@ -99,7 +99,9 @@ First review
        power grid built before placement, is a later issue.
      - tests/test_layout.py::test_template checks the Metal2 keep-out on every cell. cem_wdrv_2,
        cem_wlbuf_4 and cem_a22oi_rd_1 each cross in GatPoly and pass signoff drc, lvs and abutment.
-       signoff routed comes with the block.
+       In the 4x4 block (flow/pnr.tcl) the grid is built before placement, with TopMetal1 straps across
+       the array whose via stacks land on the rails; ``signoff run --only routed`` passed its DRC and
+       LVS (doc/rf.rst, Figures).
    * - O2
      - With the literal rule, the hand-worked gate Y = !(A&(B+C)) fails its own comparison.
      - blocker
@@ -123,9 +125,11 @@ First review
    * - O4
      - The gate-level simulation with our specify delays misorders the write-closing edge.
      - serious
-     - Later issue (block): gate-level simulation without specify delays, a stated hold margin and a
-       write-path bench at three corners.
-     - Not built yet.
+     - flow/tb_rf4x4.v runs without specify delays and says it checks function only. The write scheme
+       closes WE on CLK falling, half a period before the write data move, so zero-delay simulation has
+       no race at the closing edge; doc/rf.rst states a minimum hold margin of 1.5 ns at a 4 ns clock.
+     - ``make gls`` in ``make check``; the fault rf_we_swapped (two words' WE lines exchanged) fails
+       it. The write-path bench: see S2.
    * - O5
      - As L2: a size that just meets slow misses typical by 6 to 36 ps.
      - serious
@@ -155,10 +159,13 @@ Second review: findings
    * - S2
      - signoff cannot run the write-path bench at the fast corner, where the hold margin is smallest.
      - serious
-     - Later issue (routed register file, issue 7): the write-path bench is a ``command`` bench that writes
-       its own typical, slow and fast decks and states ``no_corners`` with its reason.
-     - Not built yet: the write-path bench comes with the routed register file in issue 7. The case stands
-       as miss:block:write_hold_routed in signoff/pending.
+     - The write-path bench ``write_hold`` is a ``command`` bench (cemgen.writepath) that writes its own
+       typical, slow and fast decks from benches/write_hold.sp with the routed block's parasitics, and
+       states ``no_corners`` with its reason; its three [[spec]] rows run at the typical corner only,
+       because the command reads no corner of signoff's.
+     - ``signoff run --only spec`` gave 2085.7, 2138.6 and 2057.1 ps against the 1500 ps minimum
+       (doc/write_hold.rst); tests/test_writepath.py holds the check at 1499.9 and 1500 ps.
+       miss:block:write_hold_routed is gone from signoff/pending.
    * - S3
      - The area goals cannot give the 0.5 ratio, and B3's "8 sites fit" was wrong: the half with one bit
        and the WE inverter needs a diffusion break, 9 sites, 32.66 um² against 30.84.
@@ -292,3 +299,41 @@ test named in the last column failed before the repair.
        count.
      - tests/test_switch.py::test_limit_at_12_bits, test_limit_past_12_bits (13 inputs, or 12 inputs and a
        stored bit) and test_cli_limit.
+
+The routed block
+----------------
+
+Findings of the first place and route of the 4x4 register file (doc/rf.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 30 32
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - OpenROAD's detailed router finds no pin access for cem_lat2_1 and cem_lat2rd_1: D0 and WE can
+       each take a Via1 only under the Metal2 track at x = 0.96 um, 0.42 um apart.
+     - blocker
+     - cemgen.layout.choose_landings gives every pin a landing clear of the cell's Metal2 and Via1, off
+       the side tracks, no two pins of a half on one Metal2 track; a trunk grows up to four columns.
+     - tests/test_access.py (spacing just under and at M2.b and V1.b, both orders of options, no
+       choice, the built cells); the block routes with an empty route_drc.rpt.
+   * - R2
+     - The router puts its Via1 across a Via1 of a cem_lat2rd_1 strap that the LEF did not show (V1.a).
+     - blocker
+     - The LEF lists every Via1 of a cell as an obstruction; a pin with Metal2 of its own may be
+       reached there.
+     - ``signoff run --only routed``: drc passes.
+   * - R3
+     - OpenROAD 26Q2 leaves Metal2 and Metal3 islands of two stacked vias under 0.144 um² (M2.d, M3.d)
+       and reports no violation.
+     - serious
+     - flow/def2gds.py lengthens each island along its layer's direction where it keeps 0.21 um from
+       other metal, in the GDS's top cell, and stops where one has no room.
+     - ``signoff run --only routed``: drc passes with 43 patches. tests/test_def2gds.py: an island on
+       Metal2 and Metal3, the area at and just under 0.144 um², a neighbour on either side, no room.
+

@@ -14,7 +14,7 @@ clean in the kit's DRC and LVS, works after extraction, abuts kit cells, and rou
 | command | what it does |
 |---|---|
 | `make cells` | builds the library: netlists, Magic layouts, LEF and Verilog in build/, the switch-level check, and `signoff extract` |
-| `make check` | passes the tests: pytest, `make cells`, then `signoff run signoff/cemgen.toml`, which must end in SIGNOFF PASS or SIGNOFF OPEN; it then prints signoff/pending |
+| `make check` | passes the tests: pytest, `make cells`, `make block` (the routed 4x4 register file), `make gls` (its gate-level simulation), then `signoff run signoff/cemgen.toml`, which must end in SIGNOFF PASS or SIGNOFF OPEN; it then prints signoff/pending |
 
 `make update-views` copies the built LEF and Verilog into lef/ and verilog/ for a commit. `make clean`
 removes build/.
@@ -23,6 +23,9 @@ The project needs these tools on PATH, with `PDK_ROOT` pointing at a folder that
 - `signoff`, the project's tested sign-off command (`signoff help`). Only a run whose last line is
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 - Magic 8.3, KLayout, netgen and ngspice, which signoff and the generator call.
+- Yosys, OpenROAD and Icarus Verilog (iverilog, vvp) for the block, and OpenROAD-flow-scripts at
+  `FLOW_HOME` for the platform's extraction rules (rcx_patterns.rules), which flow/pnr.tcl reads
+  where they lie.
 - Python 3.11 with pytest, GNU make, patch and awk. .ci/run installs the Debian and Python packages.
 
 ## Template
@@ -132,14 +135,30 @@ bar. The stick order is given in each spec's `[layout]` table.
 - Crossings: pFET gates of one net in one column of both halves form one poly line through the VDD
   rail. A net that needs to cross otherwise (a drain net as well as a gate net) runs its pFET gate on
   into the other half, or crosses in a column free of pFET Activ in both halves.
+- Pin access (cemgen.layout.choose_landings): every pin gets a Via1 landing on its trunk under a
+  Metal2 track that a router can use beside the other pins: clear of the cell's Metal2 (M2.b) and
+  Via1 (V1.b), off the side tracks, and no two pins of a half on one track; a trunk grows by up to
+  four columns to reach one. A pin with Metal2 of its own may be reached there. The LEF lists every
+  Via1 of the cell as an obstruction. A pin's Metal2 strap lies on its contact column, which is not
+  always on x = 0.48·k (RBL0 and RBL1 of cem_lat2rd_1 are centred on 5.40 um), so the template's
+  Metal2 pin rule is not met there; the block still routed, and passed DRC and LVS, with them.
 - build/layout/NAME.txt prints each cell's plan.
+
+## The register file block
+
+`make block` builds a 4-word by 4-bit register file from all five release-1 cells: cemgen.array
+writes the storage array, Yosys maps the control to sg13g2_stdcell, OpenROAD places and routes it on
+kit rows and cemgen_dh rows, and KLayout merges one GDS. signoff's `routed` check runs DRC and LVS
+on it. doc/rf.rst gives the organisation, the write scheme and its hold margin, the flow and the
+block's figures; doc/write_hold.rst the write-path bench.
 
 ## Repository
 
 | path | contents |
 |---|---|
-| cemgen/ | spec, boolean, network, switch (checker), template, order, channel, layout (the plan), geometry, magic, lef, verilog, views (the `make views` driver) |
+| cemgen/ | spec, boolean, network, switch (checker), template, order, channel, layout (the plan), geometry, magic, lef, verilog, views (the `make views` driver), array (the register file's storage array), writepath (the write-path bench) |
 | cells/ | one TOML spec per cell |
+| flow/ | the register file: rf4x4.v (control RTL), rf4x4.toml (array size), gen/ (the array, generated), synth.tcl, pnr.tcl, def2gds.py, tb_rf4x4.v and gls.mk |
 | lef/, verilog/ | committed views, generated, held to the build by signoff's `[[rebuilt]]` |
 | signoff/ | cemgen.limits.toml (the locked specification), cemgen.toml, pending |
 | tests/ | pytest; cases/ holds our inputs, faults/ the planted-fault patches |
