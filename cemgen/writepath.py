@@ -9,6 +9,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .array import Instance
+
 ROOT = Path(__file__).resolve().parent.parent
 SPEF = ROOT / "build" / "block" / "rf4x4.spef"
 NETLIST = ROOT / "build" / "block" / "rf4x4_routed.v"
@@ -41,13 +43,6 @@ class Net:
     name: str
     c: float            # F, ground and coupling together
     r: float | None     # ohm, every *RES segment; None where the SPEF has none
-
-
-@dataclass
-class Instance:
-    cell: str
-    name: str
-    pins: dict[str, str]
 
 
 @dataclass
