@@ -15,9 +15,9 @@ read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_verilog $out/$top.v
 link_design $top
 
-# FLOORPLAN: 10 kit rows (an even count, so 5 double-height rows) by 80 sites, 70% filled
+# FLOORPLAN: 8 kit rows (an even count, so 4 double-height rows) by 80 sites, 87% filled
 initialize_floorplan -site CoreSite -additional_sites cemgen_dh -row_parity EVEN \
-    -die_area {0 0 48.0 45.36} -core_area {4.8 3.78 43.2 41.58}
+    -die_area {0 0 48.0 37.8} -core_area {4.8 3.78 43.2 34.02}
 # tracks from the tech LEF's pitches, not the platform's make_tracks.tcl
 make_tracks
 place_pins -hor_layers Metal3 -ver_layers Metal2
