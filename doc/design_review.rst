@@ -163,7 +163,7 @@ Second review: findings
        typical, slow and fast decks from benches/write_hold.sp with the routed block's parasitics, and
        states ``no_corners`` with its reason; its three [[spec]] rows run at the typical corner only,
        because the command reads no corner of signoff's.
-     - ``signoff run --only spec`` gave 2085.7, 2138.6 and 2057.1 ps against the 1500 ps minimum
+     - ``signoff run --only spec`` at f921ddf gave 2077.5, 2126.2 and 2051.6 ps against the 1500 ps minimum
        (doc/write_hold.rst); tests/test_writepath.py holds the check at 1499.9 and 1500 ps.
        miss:block:write_hold_routed is gone from signoff/pending.
    * - S3
@@ -334,6 +334,6 @@ Findings of the first place and route of the 4x4 register file (doc/rf.rst).
      - serious
      - flow/def2gds.py lengthens each island along its layer's direction where it keeps 0.21 um from
        other metal, in the GDS's top cell, and stops where one has no room.
-     - ``signoff run --only routed``: drc passes with 43 patches. tests/test_def2gds.py: an island on
+     - ``signoff run --only routed``: drc passes with 49 patches (the 87% core). tests/test_def2gds.py: an island on
        Metal2 and Metal3, the area at and just under 0.144 um², a neighbour on either side, no room.
 

@@ -80,7 +80,8 @@ Place and route
 ---------------
 
 - flow/pnr.tcl reads the tech, kit, cemgen and site LEFs and runs ``initialize_floorplan -site
-  CoreSite -additional_sites cemgen_dh -row_parity EVEN``: 10 kit rows, so 5 double-height rows.
+  CoreSite -additional_sites cemgen_dh -row_parity EVEN``: 8 kit rows, so 4 double-height rows,
+  by 80 sites.
 - Tracks come from the tech LEF by a bare ``make_tracks`` (Metal1 0.42 um, Metal2 0.48 um).
 - The power grid is built before placement: Metal1 followpins on every rail, TopMetal1 straps 2.2 um
   wide at a 22 um pitch, joined to the rails by via stacks, with the block's VDD and VSS pins on
@@ -111,13 +112,13 @@ Two things the first routes found:
 Figures
 -------
 
-From build/block/area.rpt of ``make block`` at commit e6893b1 (2026-12-20, OpenROAD 26Q2):
+From build/block/area.rpt of ``make block`` at commit f921ddf (2026-12-20, OpenROAD 26Q2):
 
 ========================= ============================
-core                      38.40 x 37.80 um (1451.52 um²)
+core                      38.40 x 30.24 um (1161.22 um²)
 cell area, fill apart     1010.62 um²
-utilisation               69.6%
-core area per bit         90.72 um²
+utilisation               87.0%
+core area per bit         72.58 um²
 ========================= ============================
 
 ================= ===== ==========
@@ -143,5 +144,7 @@ sg13g2_tiehi      1     7.26
 - At 4x4 the kit cells of the control (flops, clock gates and gates: 430 um²) take more area than
   the storage and read cells together (377 um²). We make no comparison with a register file of kit cells alone here; that is
   the area study's.
-- The core was chosen by hand (70% filled) and routed at the first try; the smallest core that routes
-  was not searched for.
+- The core was chosen by hand. Probes of this flow on the same netlist routed with 10 kit rows by 80
+  sites (70%), with 8 rows by 80 sites (87%, the one kept) and by 76 sites (92%, not taken through
+  signoff); at 74 sites (94%) detailed placement failed. We keep 80 sites for room when release 2
+  cells join the block; the search for the smallest core is the area study's.

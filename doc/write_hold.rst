@@ -33,10 +33,10 @@ ngspice in batch on one thread. Its run folder is $SIGNOFF_DIR under signoff, el
 Results
 -------
 
-Run: ``python3 -m cemgen.writepath`` on 2026-12-20 at about 14:48 UTC, ngspice-45, on the SPEF
-dated 14:34:41 of that day. The pick was word line array_wl[2] (3.875 fF, two cem_lat2_1) and
-bitline array_bl[0] (8.019 fF, two cem_lat2rd_1 and two cem_lat2_1); the measured cell is
-array_lat_w2_b0, pin D0. Decks and logs: build/writepath/write_hold_{typ,slow,fast}.sp and .log.
+Run: ``signoff run signoff/cemgen.toml --only spec`` at commit f921ddf (2026-12-20), ngspice-45, on
+the block of ``make block`` at that commit (8 kit rows by 80 sites). The pick was word line
+array_wl[0] (4.595 fF, two cem_lat2rd_1) and bitline array_bl[2] (4.417 fF); the measured cell is
+array_lat_w0_b2, pin D0. Decks and logs: build/signoff/cemgen/spec/write_hold/typ_1p20V_25C/.
 
 .. list-table::
    :header-rows: 1
@@ -49,29 +49,31 @@ array_lat_w2_b0, pin D0. Decks and logs: build/writepath/write_hold_{typ,slow,fa
      - write_ok, held_ok
    * - typ
      - mos_tt, 1.20 V, 25 C
-     - 2085.7
-     - 2097.7
-     - 2085.7
+     - 2077.5
+     - 2090.5
+     - 2077.5
      - 1, 1
    * - slow
      - mos_ss, 1.08 V, 125 C
-     - 2138.6
-     - 2159.7
-     - 2138.6
+     - 2126.2
+     - 2148.4
+     - 2126.2
      - 1, 1
    * - fast
      - mos_ff, 1.32 V, -40 C
-     - 2057.1
-     - 2065.7
-     - 2057.1
+     - 2051.6
+     - 2060.7
+     - 2051.6
      - 1, 1
 
-``write_hold.margin_ps`` = 2057.1 (fast), 557 ps above the 1500 ps minimum. The fast corner is the
-worst because the data path leads the WE path by a fixed share of the delays, which shrink there.
+The least margin, ``margin_ps``, is 2051.6 ps at the fast corner, 552 ps above the 1500 ps minimum.
+The fast corner is the worst because the data path leads the WE path by a fixed share of the
+delays, which shrink there.
 
-An earlier run on the SPEF dated 14:27:03 picked array_wl[1] (4.861 fF) and array_bl[2]
-(4.531 fF), cell array_lat_w1_b2 (cem_lat2rd_1), and gave 2082.2, 2133.6 and 2054.5 ps; the block
-was rebuilt between the two runs.
+Earlier runs of ``python3 -m cemgen.writepath`` on blocks of 10 kit rows by 80 sites gave 2082.2,
+2133.6 and 2054.5 ps (word line array_wl[1], bitline array_bl[2]) and 2085.7, 2138.6 and 2057.1 ps
+(array_wl[2], array_bl[0], cell array_lat_w2_b0); the hand estimate below was made against the
+second of these.
 
 Hand estimate
 -------------
@@ -105,7 +107,8 @@ net, the Elmore delay 0.69 R (C/2 + pin C) to the far end of its pi.
    * - CLK pins, 4 clock gates and 4 flops (Liberty), falling, rising
      - 29.75, 31.79 fF
 
-The simulated stage times come from the typical log of the run above (its ``clk_fall``,
+The simulated stage times come from the typical log of that second earlier run (10 kit rows,
+array_wl[2] and array_bl[0]) (its ``clk_fall``,
 ``gclk_fall``, ``wl_fall``, ``clk_rise``, ``q_move`` and ``bl_move`` measures). Both edges are
 measured from the ideal source's 50% point.
 
