@@ -2,9 +2,8 @@
 import importlib.util
 from pathlib import Path
 
+import pya                      # the klayout package that .ci/run installs
 import pytest
-
-pya = pytest.importorskip("pya")
 
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("def2gds", ROOT / "flow" / "def2gds.py")

@@ -26,7 +26,8 @@ The project needs these tools on PATH, with `PDK_ROOT` pointing at a folder that
 - Yosys, OpenROAD and Icarus Verilog (iverilog, vvp) for the block, and OpenROAD-flow-scripts at
   `FLOW_HOME` for the platform's extraction rules (rcx_patterns.rules), which flow/pnr.tcl reads
   where they lie.
-- Python 3.11 with pytest, GNU make, patch and awk. .ci/run installs the Debian and Python packages.
+- Python 3.11 with pytest and the klayout package (for the tests of flow/def2gds.py), GNU make, patch
+  and awk. .ci/run installs the Debian and Python packages.
 
 ## Template
 
