@@ -126,3 +126,27 @@ def test_cells_pins_have_distinct_tracks_in_each_half(cell):
         xs = [x for x, _ in plan.routes[name].landings.values()]
         assert len(xs) == len(set(xs))
         assert all(SITE_W <= x <= plan.width - SITE_W for x in xs)
+
+
+# THE TEMPLATE'S METAL2 PIN RULE
+def lef_pin_metal2(path):
+    """(pin, x1, x2) of each Metal2 RECT inside a PIN of a LEF file, in nm."""
+    out, pin, layer = [], None, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            pin = words[1]
+        elif words[:1] == ["END"] and len(words) > 1 and words[1] == pin:
+            pin = None
+        elif words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"] and pin and layer == "Metal2":
+            out.append((pin, round(float(words[1]) * 1000), round(float(words[3]) * 1000)))
+    return out
+
+
+@pytest.mark.parametrize("cell", ["cem_lat2_1", "cem_lat2rd_1", "cem_a22oi_rd_1", "cem_wdrv_2", "cem_wlbuf_4"])
+def test_metal2_pins_centred_on_tracks(cell):
+    # the template: Metal2 pins centred on x = 0.48 k
+    off = [(pin, x1, x2) for pin, x1, x2 in lef_pin_metal2(ROOT / "lef" / f"{cell}.lef") if (x1 + x2) // 2 % SITE_W]
+    assert not off, f"{cell}: Metal2 pin shapes off the 0.48 um tracks: {off}"
