@@ -58,13 +58,14 @@ Write scheme and hold margin
   CLK's high phase, taken from an address that settled before CLK rose.
 - The write data are registered on the same rising edge and held for a whole period.
 - WE therefore closes on CLK falling, half a period before the data at the cells' D pins can move.
-  We state a minimum hold margin of **1.5 ns at a 4 ns clock** (50% duty): the 2 ns low phase less
-  whatever the WE path lags the data path.
+  We state a minimum hold margin of **1.5 ns at a 4 ns clock** (50% duty). The margin is the 2 ns
+  low phase plus the data path's delay from CLK rising less the WE path's from CLK falling.
 - The write-path bench (``write_hold`` in signoff/cemgen.toml) measures the margin at typical, slow
   and fast on the extracted cells with the routed block's parasitics, and fails under 1.5 ns. Its
   note is doc/write_hold.rst.
 - The write itself must finish inside the high phase: clock-to-Q of the data register, cem_wdrv_2 and
-  the latch's D to storage node.
+  the latch's D to storage node. The bench fails if a write does not take or a stored bit does not
+  hold (its write_ok and held_ok figures).
 
 Gate-level simulation
 ---------------------
