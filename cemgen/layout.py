@@ -24,7 +24,7 @@ TRACKS = list(range(2 * TRACK_PITCH, HALF_H - TRACK_PITCH, TRACK_PITCH))   # 0.8
 HALVES = ("lower", "upper")
 OTHER = {"lower": "upper", "upper": "lower"}
 STRAP_NODES = 6          # full-strip nodes of one half whose strap subsets are all tried; more are refused
-LANDING_TRIES = 20_000   # landing combinations tried for one plan before it is given up
+LANDING_TRIES = 20_000   # landing search steps for one plan; past it the best choice found so far stands
 STRIP_MIN = 350          # Metal1 strip length that meets M1.d at 0.26 um wide
 VIA_N = M2_RAIL_KEEP + VIA // 2 + VIA_END       # lowest Via1 centre in a half
 VIA_P = HALF_H - VIA_N                           # highest
@@ -554,8 +554,11 @@ def choose_landings(plan: Plan) -> Plan | None:
             for o in opts:
                 if _pad_clear(o.x, r.tracks[o.track], pin, m2, cuts, plan.width):
                     cands.setdefault(pin, []).append((name, o))
-            if any(x.net == pin for x in m2):
+            # reached on its own Metal2, the pin's label needs Metal1 that does not grow
+            if any(x.net == pin for x in m2) and any(not o.growth for o in opts):
                 cands.setdefault(pin, []).append((name, None))
+    for pin in cands:
+        cands[pin].sort(key=lambda c: c[1].growth if c[1] is not None else 0)
     pins = sorted(set(plan.circuit.inputs) | set(plan.circuit.outputs), key=lambda p: (len(cands.get(p, [])), p))
     if any(p not in cands for p in pins):
         return None

@@ -145,6 +145,8 @@ def read_spef(path: str | Path) -> dict[str, Net]:
             name = names.get(words[1], words[1]) if words[1].startswith("*") else words[1]
             if name.startswith("*"):
                 raise WritePathError(f"{path}:{n}: garbled SPEF: {words[1]} is not in the *NAME_MAP")
+            if plain(name) in nets:
+                raise WritePathError(f"{path}:{n}: garbled SPEF: net {plain(name)} is given twice")
             net = Net(plain(name), _number(path, n, words[2]) * c_unit, None)
             section, mapping = "", False
         elif key == "*END":
@@ -206,6 +208,14 @@ def widest(nets: dict[str, Net], names) -> str:
     return max(names, key=lambda name: (_net(nets, name).c, -names.index(name)))
 
 
+def least(nets: dict[str, Net], names) -> str:
+    """The net of names with the least C; the first in name order on a tie."""
+    names = sorted(set(names))
+    if not names:
+        raise WritePathError("no net to pick from")
+    return min(names, key=lambda name: (_net(nets, name).c, names.index(name)))
+
+
 def _driver(instances, cell, pin, net, what) -> Instance:
     found = [one for one in instances if one.cell == cell and one.pins.get(pin) == net]
     if len(found) != 1:
@@ -214,7 +224,8 @@ def _driver(instances, cell, pin, net, what) -> Instance:
 
 
 def trace(instances: list[Instance], nets: dict[str, Net]) -> WritePath:
-    """The write path of the word with the widest word line and the bit with the widest bitline."""
+    """The write path where hold is tightest: the word line of most C, which closes WE last, and
+    the bitline of least C, where the data move first."""
     store = [one for one in instances if one.cell in STORE]
     if not store:
         raise WritePathError(f"the routed netlist has no {' or '.join(STORE)}")
@@ -222,7 +233,7 @@ def trace(instances: list[Instance], nets: dict[str, Net]) -> WritePath:
         if missing := [pin for pin in ("WE", "D0", "D1") if pin not in one.pins]:
             raise WritePathError(f"{one.name} has no net on {missing[0]}")
     wl = widest(nets, [one.pins["WE"] for one in store])
-    bl = widest(nets, [one.pins[pin] for one in store for pin in ("D0", "D1")])
+    bl = least(nets, [one.pins[pin] for one in store for pin in ("D0", "D1")])
     line = _driver(instances, LINE, "X", wl, "word line")
     gate = _driver(instances, GATE, "GCLK", line.pins["A"], "clock gate output")
     write = _driver(instances, WRITE, "X", bl, "bitline")
@@ -235,9 +246,10 @@ def trace(instances: list[Instance], nets: dict[str, Net]) -> WritePath:
     both = [one for one in word if one in bit]
     if len(both) != 1:
         raise WritePathError(f"{len(both)} cells sit on both {wl} and {bl}, not one")
-    loads = [one for one in instances if one.pins.get("CLK") == clk and one not in (gate, flop)]
-    if odd := [one.name for one in loads if one.cell not in (GATE, FLOP)]:
-        raise WritePathError(f"{clk} also clocks {odd[0]}, which the bench does not model")
+    on_clk = [one for one in instances if clk in one.pins.values() and one not in (gate, flop)]
+    if odd := [one.name for one in on_clk if one.cell not in (GATE, FLOP) or one.pins.get("CLK") != clk]:
+        raise WritePathError(f"{clk} also reaches {odd[0]}, which the bench does not model")
+    loads = on_clk
     dpin = "D0" if both[0].pins["D0"] == bl else "D1"
     return WritePath(clk, gate, line, flop, write, both[0], dpin, word, bit, loads)
 

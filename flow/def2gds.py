@@ -40,7 +40,8 @@ def patch_min_area(layout, cell):
                 else:
                     cand = pya.Box(box.left, box.bottom + lo, box.right, box.bottom + lo + need)
                 cand = cand + box
-                if (pya.Region(cand).sized(SPACE - 1) & others).is_empty():
+                # shapes that only touch do not overlap, so a gap of exactly SPACE passes
+                if (pya.Region(cand).sized(SPACE) & others).is_empty():
                     cell.shapes(li).insert(cand)
                     metal.insert(cand)
                     metal.merge()
