@@ -163,7 +163,7 @@ Second review: findings
        typical, slow and fast decks from benches/write_hold.sp with the routed block's parasitics, and
        states ``no_corners`` with its reason; its three [[spec]] rows run at the typical corner only,
        because the command reads no corner of signoff's.
-     - ``signoff run --only spec`` at f921ddf gave 2077.5, 2126.2 and 2051.6 ps against the 1500 ps minimum
+     - ``signoff run --only spec`` at f782b14 gave 2076.5, 2124.7 and 2050.8 ps against the 1500 ps minimum
        (doc/write_hold.rst); tests/test_writepath.py holds the check at 1499.9 and 1500 ps.
        miss:block:write_hold_routed is gone from signoff/pending.
    * - S3
@@ -204,7 +204,9 @@ goes into that part's build, and each case stands as a ``miss:`` row in signoff/
        alone, and no check sees it.
      - The write-path bench takes the routed block's clock, WE and data parasitics, at typical, slow and
        fast, for the widest word, and fails CI below the stated minimum margin.
-     - miss:block:write_hold_routed
+     - miss:block:write_hold_routed, closed in issue 7: the bench ``write_hold`` takes the routed word
+       line of most C (the widest word) and the bitline of least C, and its three rows pass in
+       ``signoff run`` (see S2).
    * - 2
      - cem_lat2rd_1 has no Q pin. The path from WE and D to RBL while RE is 1 has no Liberty arc, so
        OpenSTA misses the read-after-write path.

@@ -9,10 +9,12 @@ the typical corner.
 What is run
 -----------
 
-``python3 -m cemgen.writepath`` reads the block's SPEF and routed netlist, picks the word whose word
-line has the largest extracted C and the bit whose bitline has the largest, fills the template
-benches/write_hold.sp once per corner and runs the three decks one after another, each as one
-ngspice in batch on one thread. Its run folder is $SIGNOFF_DIR under signoff, else build/writepath/.
+``python3 -m cemgen.writepath`` reads the block's SPEF and routed netlist and picks where hold is
+tightest: the word line of most extracted C, which closes WE last, and the bitline of least C,
+where the data move first. It fills the template benches/write_hold.sp once per corner and runs
+the three decks one after another, each as one ngspice in batch on one thread. Its run folder is
+$SIGNOFF_DIR under signoff, else build/writepath/. It refuses a CLK net that reaches anything but
+the clock gates' and flops' CLK pins, and a SPEF that gives one net twice.
 
 - Path: ideal CLK (4 ns period, 50% duty, 96.6 ps 20-80% edges) through the CLK net into the word's
   sg13g2_lgcp_1 and the bit's sg13g2_dfrbpq_1, the other three clock gates and three flops loading
@@ -33,10 +35,10 @@ ngspice in batch on one thread. Its run folder is $SIGNOFF_DIR under signoff, el
 Results
 -------
 
-Run: ``signoff run signoff/cemgen.toml --only spec`` at commit f921ddf (2026-12-20), ngspice-45, on
-the block of ``make block`` at that commit (8 kit rows by 80 sites). The pick was word line
-array_wl[0] (4.595 fF, two cem_lat2rd_1) and bitline array_bl[2] (4.417 fF); the measured cell is
-array_lat_w0_b2, pin D0. Decks and logs: build/signoff/cemgen/spec/write_hold/typ_1p20V_25C/.
+Run: ``signoff run signoff/cemgen.toml --only routed,spec`` at commit f782b14 (2026-12-20),
+ngspice-45, on the block of ``make block`` at that commit (8 kit rows by 80 sites). The pick was
+word line array_wl[0] (4.595 fF, two cem_lat2rd_1) and bitline array_bl[3] (3.197 fF); the measured
+cell is array_lat_w0_b2, pin D1. Decks and logs: build/signoff/cemgen/spec/write_hold/typ_1p20V_25C/.
 
 .. list-table::
    :header-rows: 1
@@ -49,31 +51,35 @@ array_lat_w0_b2, pin D0. Decks and logs: build/signoff/cemgen/spec/write_hold/ty
      - write_ok, held_ok
    * - typ
      - mos_tt, 1.20 V, 25 C
-     - 2077.5
-     - 2090.5
-     - 2077.5
+     - 2076.5
+     - 2089.3
+     - 2076.5
      - 1, 1
    * - slow
      - mos_ss, 1.08 V, 125 C
-     - 2126.2
-     - 2148.4
-     - 2126.2
+     - 2124.7
+     - 2146.7
+     - 2124.7
      - 1, 1
    * - fast
      - mos_ff, 1.32 V, -40 C
-     - 2051.6
-     - 2060.7
-     - 2051.6
+     - 2050.8
+     - 2059.9
+     - 2050.8
      - 1, 1
 
-The least margin, ``margin_ps``, is 2051.6 ps at the fast corner, 552 ps above the 1500 ps minimum.
+The least margin, ``margin_ps``, is 2050.8 ps at the fast corner, 551 ps above the 1500 ps minimum.
 The fast corner is the worst because the data path leads the WE path by a fixed share of the
 delays, which shrink there.
 
-Earlier runs of ``python3 -m cemgen.writepath`` on blocks of 10 kit rows by 80 sites gave 2082.2,
-2133.6 and 2054.5 ps (word line array_wl[1], bitline array_bl[2]) and 2085.7, 2138.6 and 2057.1 ps
-(array_wl[2], array_bl[0], cell array_lat_w2_b0); the hand estimate below was made against the
-second of these.
+Before f782b14 the bench picked the bitline of most C, which is the best case for hold, not the
+worst; on the same block it gave 2077.5, 2126.2 and 2051.6 ps (bitline array_bl[2], 4.417 fF), so
+the pick moves the margin by about 1 ps here.
+
+Earlier runs of ``python3 -m cemgen.writepath`` with that pick, on blocks of 10 kit rows by 80
+sites, gave 2082.2, 2133.6 and 2054.5 ps (word line array_wl[1], bitline array_bl[2]) and 2085.7,
+2138.6 and 2057.1 ps (array_wl[2], array_bl[0], cell array_lat_w2_b0); the hand estimate below was
+made against the second of these.
 
 Hand estimate
 -------------
