@@ -1,4 +1,4 @@
-"""Shared test helpers: case paths and hand-built circuits."""
+"""Shared test helpers: case paths, hand-built circuits, pin-access plans and small layouts."""
 from pathlib import Path
 
 from cemgen import boolean, model, network, spec
@@ -64,3 +64,55 @@ def same_topology(sp: spec.Spec) -> model.Circuit:
         np_ += sum(d.kind == "pmos" for d in st.devices)
         stages.append(st)
     return model.Circuit(sp.name, sp.inputs, sp.outputs, {o: boolean.fmt(e) for o, e in sp.function.items()}, stages)
+
+
+# PIN ACCESS: a plan with given landing options and nothing drawn
+ACCESS_W = 4800
+
+
+def lnd(pin, x, track, c1=2, c2=6, seg=None):
+    from cemgen.channel import Landing
+    return Landing(x, track, seg or (pin, c1, c2, track), c1, c2)
+
+
+def fake_plan(options, pins):
+    from types import SimpleNamespace
+
+    from cemgen import layout
+    from cemgen.channel import Route
+    routes = {}
+    for name in layout.HALVES:
+        r = Route(tracks=[840, 1260, 1680, 2100, 2520])
+        r.landing_options = options.get(name, {})
+        r.segs = sorted({o.seg for opts in r.landing_options.values() for o in opts})
+        routes[name] = r
+    return SimpleNamespace(routes=routes, width=ACCESS_W,
+                           circuit=SimpleNamespace(inputs=list(pins), outputs=[], name="cut"))
+
+
+# SMALL LAYOUTS for flow/def2gds.py
+def def2gds():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("def2gds", ROOT / "flow" / "def2gds.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def gds(*shapes):
+    """A layout (1 nm) with one top cell holding ((layer, datatype), box) shapes."""
+    import pya
+    ly = pya.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("top")
+    for (layer, dt), box in shapes:
+        top.shapes(ly.layer(layer, dt)).insert(pya.Box(*box))
+    return ly, top
+
+
+def merged(ly, top, layer):
+    """A GDS layer's shapes under top, datatype 0, merged."""
+    import pya
+    r = pya.Region(top.begin_shapes_rec(ly.layer(layer, 0)))
+    r.merge()
+    return r

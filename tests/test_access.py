@@ -1,16 +1,15 @@
 """Pin access: every pin of a cell gets a place that a router can reach beside the others."""
 from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
 
 from cemgen import geometry, layout
-from cemgen.channel import Landing, Route
+from cemgen.channel import Landing
 from cemgen.layout import VIA_N, VIA_P, _pad_clear, choose_landings
 from cemgen.template import M2_SP, M2_W, SITE_W, VIA, VIA_END, Rect
+from helpers import ACCESS_W as W, fake_plan, lnd
 
 ROOT = Path(__file__).resolve().parent.parent
-W = 10 * SITE_W
 Y = 1680
 
 
@@ -62,21 +61,6 @@ def test_pad_reaches_past_the_via_along_metal2():
 
 
 # CHOICE
-def fake_plan(options: dict[str, dict[str, list[Landing]]], pins):
-    routes = {}
-    for name in layout.HALVES:
-        r = Route(tracks=[840, 1260, 1680, 2100, 2520])
-        r.landing_options = options.get(name, {})
-        r.segs = sorted({o.seg for opts in r.landing_options.values() for o in opts})
-        routes[name] = r
-    return SimpleNamespace(routes=routes, width=W,
-                           circuit=SimpleNamespace(inputs=list(pins), outputs=[], name="cut"))
-
-
-def lnd(pin, x, track, c1=2, c2=6):
-    return Landing(x, track, (pin, c1, c2, track), c1, c2)
-
-
 @pytest.fixture
 def no_metal2(monkeypatch):
     monkeypatch.setattr(geometry, "half_rects", lambda plan, name: [])

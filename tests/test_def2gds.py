@@ -1,31 +1,15 @@
 """The minimum area patches of flow/def2gds.py, on small layouts (no DEF, no kit)."""
-import importlib.util
-from pathlib import Path
-
 import pya                      # the klayout package that .ci/run installs
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("def2gds", ROOT / "flow" / "def2gds.py")
-def2gds = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(def2gds)
+from helpers import def2gds as load_def2gds, gds as layout, merged
 
+def2gds = load_def2gds()
 M2, M3 = (10, 0), (30, 0)
 
 
-def layout(*shapes):
-    ly = pya.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell("top")
-    for (layer, dt), box in shapes:
-        top.shapes(ly.layer(layer, dt)).insert(pya.Box(*box))
-    return ly, top
-
-
 def metal(ly, top, layer):
-    r = pya.Region(top.begin_shapes_rec(ly.layer(*layer)))
-    r.merge()
-    return list(r.each())
+    return list(merged(ly, top, layer[0]).each())
 
 
 ISLAND = (0, 0, 210, 290)         # two stacked vias' Metal2: 0.061 um2

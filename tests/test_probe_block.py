@@ -1,25 +1,23 @@
 """Probes of the register-file code: the array, pin access, the LEF obstructions, the minimum area
 patches and the write-path bench. Unit level only: no ngspice, no OpenROAD, no kit files."""
-import importlib.util
 from pathlib import Path
 from types import SimpleNamespace
 
 import pya
 import pytest
 
-from cemgen import array, geometry, layout, lef
+from cemgen import array, geometry, lef
 from cemgen.channel import Landing, Route, apply_landing
 from cemgen.layout import choose_landings
 from cemgen.template import SITE_W, Rect
 from cemgen.writepath import Net, WritePathError, read_netlist, read_spef, store_lines, trace, widest
 from cemgen.array import Instance
+from helpers import def2gds as load_def2gds, fake_plan, gds, lnd, merged
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "probe_block"
 
-spec = importlib.util.spec_from_file_location("def2gds", ROOT / "flow" / "def2gds.py")
-def2gds = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(def2gds)
+def2gds = load_def2gds()
 
 
 # ARRAY
@@ -53,22 +51,6 @@ def test_array_rejects_a_float_word_count(tmp_path):
 
 
 # PIN ACCESS
-W = 10 * SITE_W
-
-
-def lnd(pin, x, track, c1=2, c2=6, seg=None):
-    return Landing(x, track, seg or (pin, c1, c2, track), c1, c2)
-
-
-def fake_plan(options, pins):
-    routes = {}
-    for name in layout.HALVES:
-        r = Route(tracks=[840, 1260, 1680, 2100, 2520])
-        r.landing_options = options.get(name, {})
-        r.segs = sorted({o.seg for opts in r.landing_options.values() for o in opts})
-        routes[name] = r
-    return SimpleNamespace(routes=routes, width=W,
-                           circuit=SimpleNamespace(inputs=list(pins), outputs=[], name="cut"))
 
 
 def test_pin_with_metal2_falls_back_to_a_grown_landing(monkeypatch):
@@ -132,21 +114,6 @@ def test_lef_lists_every_via1_as_an_obstruction():
 
 
 # MINIMUM AREA
-def gds(*shapes):
-    ly = pya.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell("top")
-    for (layer, dt), box in shapes:
-        top.shapes(ly.layer(layer, dt)).insert(pya.Box(*box))
-    return ly, top
-
-
-def merged(ly, top, layer):
-    r = pya.Region(top.begin_shapes_rec(ly.layer(layer, 0)))
-    r.merge()
-    return r
-
-
 def test_patch_keeps_space_to_a_neighbour_209_nm_away():
     # the centred patch of ISLAND spans -205 .. 495; neighbours 209 nm past each end: no room
     island = (0, 0, 210, 290)
