@@ -145,7 +145,7 @@ sg13g2_tiehi      1     7.26
 - At 4x4 the kit cells of the control (flops, clock gates and gates: 430 um²) take more area than
   the storage and read cells together (377 um²). We make no comparison with a register file of kit cells alone here; that is
   the area study's.
-- The core was chosen by hand. Probes of this flow on the same netlist routed with 10 kit rows by 80
+- The core size is a fixed value in flow/pnr.tcl, not the result of a search. Probes of this flow on the same netlist routed with 10 kit rows by 80
   sites (70%), with 8 rows by 80 sites (87%, the one kept) and by 76 sites (92%, not taken through
   signoff); at 74 sites (94%) detailed placement failed. We keep 80 sites for room when release 2
   cells join the block; the search for the smallest core is the area study's.
