@@ -139,13 +139,14 @@ sg13g2_inv_1      3     16.33
 sg13g2_tiehi      1     7.26
 ================= ===== ==========
 
-- The same run's ``signoff run signoff/cemgen.toml --only routed`` passed drc (no marker) and lvs
-  (578 devices match), and found all five release-1 cells in the block as now drawn. Its other six
-  items are the release 2 and 3 cells, not drawn yet, each a row of signoff/pending.
-- At 4x4 the kit cells of the control (flops, clock gates and gates: 430 um²) take more area than
-  the storage and read cells together (377 um²). We make no comparison with a register file of kit cells alone here; that is
-  the area study's.
-- The core size is a fixed value in flow/pnr.tcl, not the result of a search. Probes of this flow on the same netlist routed with 10 kit rows by 80
-  sites (70%), with 8 rows by 80 sites (87%, the one kept) and by 76 sites (92%, not taken through
-  signoff); at 74 sites (94%) detailed placement failed. We keep 80 sites for room when release 2
-  cells join the block; the search for the smallest core is the area study's.
+- The same run's ``signoff run signoff/cemgen.toml --only routed`` passed drc (no marker) and lvs (578
+  devices match), and found all five release-1 cells in the block as now drawn. Its other six items
+  are the release 2 and 3 cells, not drawn yet, each a row of signoff/pending.
+- At 4x4 the kit cells of the control (flops, clock gates and gates: 430 um²) take more area than the
+  storage and read cells together (377 um²). We make no comparison with a register file of kit cells
+  alone here; that is the area study's.
+- The core size is a fixed value in flow/pnr.tcl, not the result of a search. Probes of this flow on the
+  same netlist routed with 10 kit rows by 80 sites (70%), with 8 rows by 80 sites (87%, the one kept)
+  and by 76 sites (92%, not taken through signoff); at 74 sites (94%) detailed placement failed. We
+  keep 80 sites for room when release 2 cells join the block; the search for the smallest core is the
+  area study's.
