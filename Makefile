@@ -43,7 +43,8 @@ block:
 	@test -z "$$(for f in $(CELLGDS); do test -f $$f || echo $$f; done)" || $(MAKE) --no-print-directory extract
 	mkdir -p $(BLOCK)
 	$(PYTHON) -m cemgen.array flow/rf4x4.toml --counts
-	yosys -q -c flow/synth.tcl -l $(BLOCK)/synth.log > /dev/null
+	yosys -q -c flow/synth.tcl -l $(BLOCK)/synth.log > /dev/null 2>&1 || { tail -n 30 $(BLOCK)/synth.log; exit 1; }
+	@echo "yosys: $$(grep -c '^Warning: ' $(BLOCK)/synth.log) warnings in $(BLOCK)/synth.log"
 	openroad -exit -no_init flow/pnr.tcl > $(BLOCK)/pnr.log 2>&1 || { tail -n 30 $(BLOCK)/pnr.log; exit 1; }
 	cat $(BLOCK)/area.rpt
 	klayout -zz -r flow/def2gds.py -rd top=rf4x4 -rd def_file=$(BLOCK)/rf4x4.def -rd out_file=$(BLOCK)/rf4x4.gds \
