@@ -174,18 +174,18 @@ def _bar_fits(ch: Channel, placed, net: str, a: Term, b: Term, y: int) -> bool:
     clear = [rects[0]] + [r for t, r in zip((a, b), rects[1:]) if t.kind == ARRIVE]
     for act in ch.activ:
         for r in clear:
-            if not _apart(r, act, POLY_ACT):
+            if not apart(r, act, POLY_ACT):
                 return False
     for other, *o in ch.poly + placed:
         if other == net:
             continue
         for r in rects:
-            if not _apart(r, o, POLY_SP):
+            if not apart(r, o, POLY_SP):
                 return False
     return True
 
 
-def _apart(a, b, d: int) -> bool:
+def apart(a, b, d: int) -> bool:
     """Rectangles at least d apart along x or along y."""
     return a[2] + d <= b[0] or b[2] + d <= a[0] or a[3] + d <= b[1] or b[3] + d <= a[1]
 
@@ -198,7 +198,7 @@ def _pad_fits(ch: Channel, placed, term: Term, col: int, y: int) -> bool:
         cut = (xp - CUT // 2, y - CUT // 2, xp + CUT // 2, y + CUT // 2)
         # the poly from a gate part to its pad runs over its own column, clear of other Activ
         clear = rects if term.kind == ARRIVE else rects[:1 + (col != term.col)]
-        ch.activ_ok[key] = all(_apart(cut, a, CUT_ACT) and all(_apart(r, a, POLY_ACT) for r in clear)
+        ch.activ_ok[key] = all(apart(cut, a, CUT_ACT) and all(apart(r, a, POLY_ACT) for r in clear)
                                for a in ch.activ)
     if not ch.activ_ok[key]:
         return False
@@ -208,7 +208,7 @@ def _pad_fits(ch: Channel, placed, term: Term, col: int, y: int) -> bool:
         if net == term.net or o[2] <= lo or o[0] >= hi:
             continue
         for r in rects:
-            if not _apart(r, o, POLY_SP):
+            if not apart(r, o, POLY_SP):
                 return False
     return True
 

@@ -529,9 +529,8 @@ def _pad_clear(x: int, y: int, net: str, m2: list, cuts: list, width: int) -> bo
         return False
 
     def near(box, rects, gap, same_ok):
-        x1, y1, x2, y2 = box
-        return any(not (same_ok and r.net == net) and r.x1 - gap < x2 and x1 < r.x2 + gap and
-                   r.y1 - gap < y2 and y1 < r.y2 + gap for r in rects)
+        return any(not (same_ok and r.net == net) and not channel.apart(box, (r.x1, r.y1, r.x2, r.y2), gap)
+                   for r in rects)
 
     cut = (x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
     pad = (x - M2_W // 2, y - VIA // 2 - VIA_END, x + M2_W // 2, y + VIA // 2 + VIA_END)
@@ -603,10 +602,8 @@ def choose_landings(plan: Plan) -> Plan | None:
         r.landings = {}
     for pin, (name, o) in sorted(best.items()):
         if o is None:
-            # reached on its Metal2; the label still goes on its Metal1, where nothing must grow
-            o = next((q for q in routes[name].landing_options.get(pin, []) if not q.growth), None)
-            if o is None:
-                return None
+            # reached on its Metal2; the label goes on Metal1 that does not grow (cands made sure of one)
+            o = next(q for q in routes[name].landing_options[pin] if not q.growth)
         if not channel.apply_landing(routes[name], pin, o):
             return None
     for r in routes.values():
