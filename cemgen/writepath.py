@@ -200,20 +200,22 @@ def read_netlist(path: str | Path) -> list[Instance]:
 
 
 # PICK
-def widest(nets: dict[str, Net], names) -> str:
-    """The net of names with the most C; the first in name order on a tie."""
+def _pick(nets: dict[str, Net], names, sign: int) -> str:
+    """The net of names with the least sign * C; the first in name order on a tie."""
     names = sorted(set(names))
     if not names:
         raise WritePathError("no net to pick from")
-    return max(names, key=lambda name: (_net(nets, name).c, -names.index(name)))
+    return min(names, key=lambda name: (sign * _net(nets, name).c, names.index(name)))
+
+
+def widest(nets: dict[str, Net], names) -> str:
+    """The net of names with the most C; the first in name order on a tie."""
+    return _pick(nets, names, -1)
 
 
 def least(nets: dict[str, Net], names) -> str:
     """The net of names with the least C; the first in name order on a tie."""
-    names = sorted(set(names))
-    if not names:
-        raise WritePathError("no net to pick from")
-    return min(names, key=lambda name: (_net(nets, name).c, names.index(name)))
+    return _pick(nets, names, 1)
 
 
 def _driver(instances, cell, pin, net, what) -> Instance:
