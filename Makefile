@@ -10,7 +10,7 @@ TIMES   := build/ci-times.csv
 stage = @mkdir -p build; t0=$$(date +%s.%N); $(2); rc=$$?; t1=$$(date +%s.%N); \
 	echo "$(1),$$(awk "BEGIN{printf \"%.1f\", $$t1 - $$t0}")" >> $(TIMES); exit $$rc
 
-.PHONY: views switch extract cells update-views drc lvs test check clean block
+.PHONY: views switch extract char cells update-views drc lvs test check clean block
 
 include flow/gls.mk
 
@@ -29,14 +29,27 @@ switch:
 extract: views
 	$(SIGNOFF) extract $(CONFIG) $(NAMES)
 
-# extract and char join here as they are built; Verilog is written with the views for now
-cells: views switch extract
+# CHARACTERISATION
+# tables of both corners from the extracted netlists, Liberty from them, the delay bench decks,
+# Verilog with specify delays from the typical Liberty, and the second calculations (doc/char_checks.rst)
+CORNERS := typ_1p20V_25C slow_1p08V_125C
 
-# the checker judges the cells before their views are committed
-update-views: switch views
-	mkdir -p lef verilog
+char: extract
+	$(PYTHON) -m cemgen.char $(SPECS)
+	for c in $(CORNERS); do $(PYTHON) -m cemgen.liberty build/char/$$c.json -o build/views/lib/cemgen_$$c.lib || exit 1; done
+	$(PYTHON) -m cemgen.char.bench --run $(SPECS)
+	$(PYTHON) -m cemgen.verilog --liberty build/views/lib/cemgen_typ_1p20V_25C.lib -d build/views/verilog $(SPECS)
+	for c in kit hand setup; do $(PYTHON) -m cemgen.char.second $$c || exit 1; done
+
+cells: switch views extract char
+
+# the checker and the characterisation run before the views are committed
+update-views: cells
+	mkdir -p lef lib verilog
 	cp build/views/lef/*.lef lef/
+	cp build/views/lib/*.lib lib/
 	cp build/views/verilog/*.v verilog/
+	cp build/views/benches/delay*.sp benches/
 
 # array netlist, Yosys, OpenROAD, then one GDS by KLayout; the cells' GDS come from signoff extract
 block:
@@ -63,7 +76,8 @@ test:
 check:
 	@mkdir -p build; echo "stage,seconds" > $(TIMES)
 	$(call stage,test,$(MAKE) --no-print-directory test)
-	$(call stage,cells,$(MAKE) --no-print-directory cells)
+	$(call stage,switch views extract,$(MAKE) --no-print-directory switch views extract)
+	$(call stage,char,$(MAKE) --no-print-directory char)
 	$(call stage,block,$(MAKE) --no-print-directory block)
 	$(call stage,gls,$(MAKE) --no-print-directory gls)
 	$(call stage,signoff,$(SIGNOFF) run $(CONFIG) > build/signoff.txt 2>&1; cat build/signoff.txt; \

@@ -4,12 +4,12 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .array import Instance
+from .char import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEF = ROOT / "build" / "block" / "rf4x4.spef"
@@ -31,7 +31,6 @@ R_NONE = 1e-3
 MEASURES = ("we_close_r", "d_move_r", "we_close_f", "d_move_f", "hold_rise_ps", "hold_fall_ps", "margin_ps",
             "q_write1", "q_write0", "q_held0", "q_write1b", "q_held1", "write_ok", "held_ok")
 NGSPICE_MINUTES = 20
-SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10")
 
 
 class WritePathError(ValueError):
@@ -93,11 +92,9 @@ def plain(name: str) -> str:
 
 def _read(path: Path, what: str) -> str:
     try:
-        return Path(path).read_text(errors="replace")
-    except FileNotFoundError:
-        raise WritePathError(f"{path}: no such {what}") from None
-    except OSError as e:
-        raise WritePathError(f"{path}: cannot read the {what}: {e.strerror}") from None
+        return ngspice.read_text(path, what)
+    except ngspice.NgspiceError as e:
+        raise WritePathError(str(e)) from None
 
 
 # SPEF
@@ -330,15 +327,10 @@ def _net(nets, name) -> Net:
 
 
 def models(corner: Corner) -> str:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise WritePathError("PDK_ROOT is not set")
-    folder = f"{root}/ihp-sg13g2/libs.tech/ngspice/models"
-    dio = "dio_tt" if corner.section == "mos_tt" else corner.section.replace("mos", "dio")
-    return "\n".join([f".lib {folder}/cornerMOSlv.lib {corner.section}", f".lib {folder}/cornerMOShv.lib {corner.section}",
-                      f".lib {folder}/cornerRES.lib res_typ", f".lib {folder}/cornerCAP.lib cap_typ",
-                      f".lib {folder}/cornerHBT.lib hbt_typ", f".lib {folder}/cornerDIO.lib {dio}",
-                      f".include {folder}/sg13g2_bondpad.lib"])
+    try:
+        return ngspice.models(corner)
+    except ngspice.NgspiceError as e:
+        raise WritePathError(str(e)) from None
 
 
 def deck(template: str, path: WritePath, nets, corner: Corner, cells: Path, ports) -> str:
@@ -358,32 +350,12 @@ def deck(template: str, path: WritePath, nets, corner: Corner, cells: Path, port
 
 
 # LOG
-FIGURE = re.compile(r"(?m)^(\w+)[ \t]*=[ \t]*(\S+)")
-STOPPED = re.compile(r"(?mi)^(?:error|fatal)\b.*|^.*(?:timestep too small|simulation\(s\) aborted|unable to open|"
-                     r"undefined parameter|too (?:few|many) parameters).*")
-
-
 def read_log(path: str | Path) -> dict[str, float]:
     """The bench's measures from an ngspice log; any that failed or is missing is an error naming the log."""
-    path = Path(path)
-    text = _read(path, "ngspice log")
-    if failed := re.findall(r"(?m)^\s*\.meas\w*\s+\w+\s+(\w+)\b.*\bfailed!", text):
-        raise WritePathError(f"{path}: the measure {failed[0]} did not cross")
-    if errors := STOPPED.findall(text):
-        raise WritePathError(f"{path}: ngspice: {errors[0].strip()}")
-    values = {}
-    for name, word in FIGURE.findall(text):
-        if name.lower() in MEASURES:
-            try:
-                value = float(word)
-            except ValueError:
-                raise WritePathError(f"{path}: the measure {name.lower()} failed: it reads {word!r}") from None
-            if not math.isfinite(value):
-                raise WritePathError(f"{path}: the measure {name.lower()} reads {word!r}, not a finite number")
-            values[name.lower()] = value
-    if missing := [name for name in MEASURES if name not in values]:
-        raise WritePathError(f"{path}: garbled ngspice log: no line '{missing[0]} = number'")
-    return values
+    try:
+        return ngspice.read_log(path, MEASURES)
+    except ngspice.NgspiceError as e:
+        raise WritePathError(str(e)) from None
 
 
 def check(margins: dict[str, float], oks: dict[str, float]) -> list[str]:
@@ -397,29 +369,17 @@ def check(margins: dict[str, float], oks: dict[str, float]) -> list[str]:
 # RUN
 def run(deck_path: Path, log: Path) -> dict[str, float]:
     """One ngspice in batch, on one thread, with the .spiceinit of its folder."""
-    log.unlink(missing_ok=True)
-    env = os.environ | {"SPICE_USERINIT_DIR": str(deck_path.parent), "OMP_NUM_THREADS": "1"}
     try:
-        done = subprocess.run(["ngspice", "-b", "-o", log.name, deck_path.name], cwd=deck_path.parent, env=env,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=NGSPICE_MINUTES * 60)
-    except FileNotFoundError:
-        raise WritePathError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise WritePathError(f"{deck_path}: ngspice ran over {NGSPICE_MINUTES} minutes") from None
-    values = read_log(log)
-    if done.returncode != 0:
-        raise WritePathError(f"{deck_path}: ngspice exited {done.returncode}; see {log}")
-    return values
+        return ngspice.run(deck_path, log, MEASURES, NGSPICE_MINUTES)
+    except ngspice.NgspiceError as e:
+        raise WritePathError(str(e)) from None
 
 
 def spiceinit() -> str:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise WritePathError("PDK_ROOT is not set")
-    osdi = sorted(Path(root, "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not osdi:
-        raise WritePathError(f"{root}/ihp-sg13g2/libs.tech/ngspice/osdi: no .osdi file")
-    return "\n".join([*SPICEINIT, *(f"osdi {one}" for one in osdi)]) + "\n"
+    try:
+        return ngspice.spiceinit()
+    except ngspice.NgspiceError as e:
+        raise WritePathError(str(e)) from None
 
 
 def main(argv=None) -> int:

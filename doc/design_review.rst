@@ -22,10 +22,12 @@ First review
    * - B1
      - Characterisation at one ngspice process per arc, edge and point takes 82 to 386 minutes on 2 cores.
      - blocker
-     - Later issue (characterisation): the kit's 4x4 constraint grid, one batched session per cell, arc
-       and corner, both bits in one transient, and a job cap that `make char` prints and enforces.
-     - Not built yet. The planned tests are a pytest that holds the job list at the cap and fails it one
-       past, and a timed 2-core `make char` in doc/runs.
+     - The kit's 4x4 constraint grid, one batched session per cell, program and corner (alterparam and
+       reset), both bits in one transient, and a cap of 9,000 point-edges that `make char` prints and
+       enforces (8,936 counted for release 1). Setup and hold are found by bisection of one cell rather
+       than staggered copies, which we measured at 48 s against 140 to 597 s a search (doc/char.rst).
+     - tests/test_char.py: test_count_at_cap_passes, test_count_past_cap_fails and the command at and one
+       under its own count. The 2-core time of `make cells` is in doc/runs/ci-times.csv.
    * - L1
      - The view writers overwrite the committed LEF and Verilog, so ``[[rebuilt]]`` compares a file with
        itself.
@@ -78,8 +80,10 @@ First review
      - serious
      - The specification states the load as 23.4 fF times the drive, for our cell and its kit twin alike.
        The locked limits already carry it.
-     - Later issue (delay bench): the bench prints its load, and a pytest compares one kit table point
-       with the locked figure.
+     - The delay bench prints each cell's load (test_bench_prints_its_loads);
+       test_locked_limits_are_the_kit_figures in tests/test_second.py reads the kit's tables at the
+       specification's point and compares all twelve locked figures; ``python3 -m cemgen.char.second
+       kit`` puts sg13g2_buf_2 through the same deck (doc/char_checks.rst).
    * - B2
      - The 0.45 area ratio is out of reach at 4x4 and 8x8.
      - serious
@@ -89,8 +93,8 @@ First review
    * - B5
      - ngspice runs two threads by default, so ``nproc`` jobs oversubscribe the cores.
      - minor
-     - Later issue (characterisation): ``set num_threads=1`` in each run folder's .spiceinit.
-     - Not built yet; planned as a pytest on the written .spiceinit.
+     - ``set num_threads=1`` in each run folder's .spiceinit (cemgen.char.ngspice.prepare).
+     - test_ngspice_measure_that_crosses in tests/test_char.py checks the written .spiceinit.
    * - O1
      - Power-grid straps and via pads land on a cell's Metal2 over the VDD rail.
      - blocker
@@ -152,10 +156,11 @@ Second review: findings
      - Side states are missing from the job count and the delay bench, so a bench in the faster side state
        can pass; counting them, release 2 needs 8,412 point-edges, over the 6,000 cap.
      - serious
-     - Later issue (delay bench and characterisation, issue 8): every delay arc runs in each allowed side
-       state and keeps the slowest; the job cap is 9,000.
-     - Not built yet: the delay bench and characterisation come in issue 8. The rows cemgen:spec:* and
-       cemgen:arcs stay pending.
+     - Every delay arc runs in each allowed side state and keeps the slowest, in the tables and in the
+       delay bench; the job cap is 9,000.
+     - tests/test_char.py: test_slowest_both_orders, test_bench_figure_is_the_slowest_in_any_order,
+       test_bench_rows_take_every_edge_input_and_side_state, and the a22oi side states of
+       test_a22oi_each_input_three_side_states; signoff's arcs check compares with the slowest state.
    * - S2
      - signoff cannot run the write-path bench at the fast corner, where the hold margin is smallest.
      - serious

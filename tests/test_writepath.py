@@ -149,5 +149,5 @@ def test_measure_not_crossed_fails_not_zero(tmp_path):
 def test_measure_reading_failed_is_not_a_number(tmp_path):
     path = tmp_path / "write_hold_typ.log"
     path.write_text(good_log(margin_ps="failed"))
-    with pytest.raises(WritePathError, match="margin_ps failed"):
+    with pytest.raises(WritePathError, match="the measure margin_ps"):
         read_log(path)

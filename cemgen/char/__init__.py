@@ -1,0 +1,1 @@
+"""Characterisation: delay bench, ngspice sessions and the tables that cemgen.liberty writes."""

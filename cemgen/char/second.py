@@ -1,0 +1,559 @@
+"""Second calculations of figures that signoff does not re-simulate, each compared once.
+
+kit: the kit twin of cem_wdrv_2 (sg13g2_buf_2, schematic netlist) through our delay bench at both corners,
+against the kit's Liberty. hand: a first-order RC estimate of cem_a22oi_rd_1's Y fall through its A1-A2
+stack, against the bench. setup: one setup_falling entry of cem_lat2_1 against two plain transients.
+Each prints a line per comparison and exits 1 on a miss or an error.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import liberty
+from .. import spec as specmod
+from . import bench, ngspice, program, run
+from .deck import LOADS, RAMP, SLEWS, SPEC_LOAD, SPEC_SLEW, node
+from .ngspice import TYP, Corner, NgspiceError
+
+CELLS = run.ROOT / "cells"
+RUNS = run.RUNS / "second"
+LIB = run.ROOT / "build" / "views" / "lib" / "cemgen_typ_1p20V_25C.lib"
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+EDGES = ("rise", "fall")
+PS = 1e12
+
+# TOLERANCES
+# the kit's schematic twin ran 9% faster than its tables; a factor 2 is -50% or +100%
+TWIN_TOL = 0.15           # each edge, of the kit's figure
+# the kit's rise and fall differ by under 3%, so only the two edges' ratios to the kit tell an exchange
+TWIN_BIAS = 0.02
+HAND_TOL = 0.15           # of the estimate
+SETUP_SHIFT = 0.3         # of |s|
+SETUP_LEAST_NS = 0.010    # the shift where 30% of |s| is less
+SETTLE_NS = 2.0
+
+# THE CASES
+TWIN_OF = "cem_wdrv_2"
+HAND_CELL, HAND_OUT, HAND_IN = "cem_a22oi_rd_1", "Y", "A1"
+HAND_STACK = ("A1", "A2")
+HAND_SIDE = {"A2": 1, "B1": 0, "B2": 0}
+SETUP_CELL, SETUP_PIN = "cem_lat2_1", "D0"
+# unequal slews: a data edge placed by its start, not its 50% point, would be off by half its ramp (430 ps)
+SETUP_POINT = (1, 0)      # D0 516.36 ps, WE 18.6 ps
+
+
+class SecondError(ValueError):
+    pass
+
+
+# COMPARISON
+def within(first: float, second: float, tol: float) -> bool:
+    """first lies within tol (a fraction) of second, bounds included."""
+    return abs(first - second) <= tol * abs(second)
+
+
+def off(first: float, second: float) -> str:
+    return f"{(first / second - 1) * 100:+.1f}%"
+
+
+def verdict(ok: bool) -> str:
+    return "pass" if ok else "MISS"
+
+
+def twin_misses(got: dict[str, float], kit: dict[str, float], tol: float = TWIN_TOL,
+                bias: float = TWIN_BIAS) -> list[str]:
+    """Each edge within tol of the kit's, and both edges off the kit by the same ratio within bias."""
+    misses = [e for e in EDGES if not within(got[e], kit[e], tol)]
+    if abs(got["rise"] / kit["rise"] - got["fall"] / kit["fall"]) > bias:
+        misses.append("bias")
+    return misses
+
+
+def twin_unseen(got: dict[str, float], kit: dict[str, float]) -> list[str]:
+    """Errors that the twin check would let through: a factor 2 either way, rise and fall exchanged."""
+    tries = {"twice": {e: 2 * v for e, v in got.items()}, "half": {e: v / 2 for e, v in got.items()},
+             "exchanged edges": {"rise": got["fall"], "fall": got["rise"]}}
+    return [name for name, x in tries.items() if not twin_misses(x, kit)]
+
+
+def hand_unseen(got: float, other: float, estimate: float) -> list[str]:
+    """Errors that the hand check would let through: a factor 2 either way, the other edge's figure."""
+    tries = {"twice": 2 * got, "half": got / 2, "the other edge": other}
+    return [name for name, x in tries.items() if within(x, estimate, HAND_TOL)]
+
+
+# KIT LIBERTY
+def kit_spice() -> Path:
+    return Path(ngspice.pdk_root(), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
+def kit_lib(corner: Corner, folder=None) -> Path:
+    folder = Path(folder) if folder else Path(ngspice.pdk_root(), "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib")
+    return folder / f"sg13g2_stdcell_{corner.name}.lib"
+
+
+def read_cell(path, name: str) -> liberty.Cell:
+    cells = liberty.read(path)
+    if name not in cells:
+        raise SecondError(f"{path}: no cell {name}")
+    return cells[name]
+
+
+def interpolate(index: list[float], row: list[float], x: float, where: str) -> float:
+    """Linear between the two index values around x; x outside the index is an error."""
+    if len(index) != len(row) or not index:
+        raise SecondError(f"{where}: {len(row)} values against an index of {len(index)}")
+    eps = 1e-12
+    if not index[0] - eps <= x <= index[-1] + eps:
+        raise SecondError(f"{where}: {x:g} lies outside the index, {index[0]:g} to {index[-1]:g}")
+    for k in range(len(index) - 1):
+        a, b = index[k], index[k + 1]
+        if a - eps <= x <= b + eps:
+            return row[k] + (row[k + 1] - row[k]) * (x - a) / (b - a)
+    return row[0]
+
+
+def table_at(t: liberty.Table, slew: float, load: float, where: str) -> float:
+    """A delay table at one slew and load, each on the table's own index."""
+    if not t.index_2:
+        raise SecondError(f"{where}: a table of one index, not slew by load")
+    rows = [interpolate(t.index_2, r, load, f"{where} load") for r in t.values]
+    return interpolate(t.index_1, rows, slew, f"{where} slew")
+
+
+def edges_at(cell: liberty.Cell, where: str, slew: float, load: float, types=("combinational",),
+             related: str | None = None, output: str | None = None) -> dict[str, float]:
+    """cell_rise and cell_fall (ps) at one point, each the greatest over the arcs that match, when arcs
+    included."""
+    arcs = [a for a in cell.arcs if a.type in types and related in (None, a.related) and output in (None, a.output)]
+    if not arcs:
+        raise SecondError(f"{where}: {cell.name} has no {' or '.join(types)} arc"
+                          f"{f' from {related}' if related else ''}{f' to {output}' if output else ''}")
+    got = {}
+    for edge in EDGES:
+        key = f"cell_{edge}"
+        values = [table_at(a.tables[key], slew, load, f"{where}: {cell.name} {a.related}->{a.output} {key}") * 1e3
+                  for a in arcs if key in a.tables]
+        if not values:
+            raise SecondError(f"{where}: {cell.name} has no {key} table on its {types[0]} arcs")
+        got[edge] = max(values)
+    return got
+
+
+# BENCH EVENTS
+MEAS = re.compile(r"(?m)^\.meas tran (\w+) trig v\((\w+)\) val='vdd/2' td=\S+ (rise|fall)=1 "
+                  r"targ v\((\w+)\) val='vdd/2' td=\S+ (rise|fall)=1$")
+
+
+@dataclass(frozen=True)
+class Edge:
+    name: str                # the bench's measure
+    prog: str
+    event: program.Event
+
+
+def bench_edges(cell: program.Cell, text: str) -> list[Edge]:
+    """Each event of the cell that the bench deck times, with its measure; the measure's own nodes and
+    edges must be the event's."""
+    found = {m.group(1): m.groups()[1:] for m in MEAS.finditer(text)}
+    short = cell.name.removeprefix("cem_")
+    got = []
+    for prog in program.programs(cell):
+        tag = f"{short}_{prog.name.lower()}"
+        for n, e in enumerate(prog.events):
+            name = f"d{tag}_{n}"
+            if name not in found:
+                continue         # an event of no delay row
+            want = (f"{tag}_{node(e.related)}", e.edge, f"{tag}_{node(e.output)}", e.out_edge)
+            if found[name] != want:
+                trig, edge, targ, out = found[name]
+                raise SecondError(f"the bench times {name} from {trig} {edge} to {targ} {out}, but its event is "
+                                  f"{e.related} {e.edge} to {e.output} {e.out_edge}")
+            got.append(Edge(name, prog.name, e))
+    if not got:
+        raise SecondError(f"the bench deck times no event of {cell.name}")
+    return got
+
+
+def side(e: program.Event) -> dict[str, int]:
+    return {k: int(v) for k, v in (w.split("=") for w in e.side.split())} if e.side != "-" else {}
+
+
+# KIT TWIN
+def twin_ports(path: Path, kit_cell: str, cell: program.Cell) -> list[str]:
+    """The kit cell's .subckt ports, which must be our cell's pins and the rails."""
+    if not Path(path).is_file():
+        raise SecondError(f"{path}: no such kit netlist")
+    ports = run.subckt_ports(path, kit_cell)
+    if sorted(ports) != sorted([*cell.inputs, *cell.outputs, "VDD", "VSS"]):
+        raise SecondError(f"{path}: .subckt {kit_cell} has ports {' '.join(ports)}, not the pins of {cell.name}")
+    return ports
+
+
+def twin_deck(cell: program.Cell, ports: list[str], kit_cell: str, spice: Path, corner: Corner) -> str:
+    """The bench's own body for cell, with cell standing for the kit's netlist of kit_cell."""
+    lines, _ = bench.body([cell], {cell.name: ports})
+    title = (f"kit twin {kit_cell} through the delay bench as {cell.name}, 96.6 ps and 23.4 fF times the drive, "
+             f"at {corner.name}; written by cemgen.char.second")
+    wrap = [f"* {cell.name} here is the kit's {kit_cell} from its schematic netlist, so that the bench's "
+            f"{cell.name} row times it",
+            f".subckt {cell.name} {' '.join(ports)}", f"xkit {' '.join(ports)} {kit_cell}", f".ends {cell.name}"]
+    return "\n".join([title, ngspice.header(corner), f".include {spice}", *wrap, *lines, ".end"]) + "\n"
+
+
+def load_name(cell: program.Cell) -> str:
+    return f"{cell.name.removeprefix('cem_')}_load_ff"
+
+
+def read_twin(log: Path, edges: list[Edge], load: str) -> tuple[dict[str, float], float]:
+    """Each output edge's figure (ps), the greatest of its events, and the load the bench printed (fF)."""
+    values = ngspice.read_log(log, [e.name for e in edges] + [load])
+    got: dict[str, float] = {}
+    for x in EDGES:
+        mine = [values[e.name.lower()] * PS for e in edges if e.event.out_edge == x]
+        if not mine:
+            raise SecondError(f"{log}: no {x} event is timed")
+        got[x] = max(mine)
+    return got, values[load.lower()]
+
+
+def kit(a) -> bool:
+    sp = specmod.load(CELLS / f"{TWIN_OF}.toml")
+    cell = program.Cell(sp)
+    twin = sp.reference
+    (inp,), (out,) = cell.inputs, cell.outputs
+    slew, load = SLEWS[SPEC_SLEW], LOADS[SPEC_LOAD] * cell.drive
+    tables = {}
+    for corner in ngspice.CORNERS:
+        path = kit_lib(corner, a.kit_lib)
+        tables[corner.name] = edges_at(read_cell(path, twin), str(path), slew, load, related=inp, output=out)
+    spice = Path(a.kit_spice).resolve() if a.kit_spice else kit_spice()
+    ports = twin_ports(spice, twin, cell)
+    ok = True
+    for corner in ngspice.CORNERS:
+        text = twin_deck(cell, ports, twin, spice, corner)
+        edges = bench_edges(cell, text)
+        folder = Path(a.runs) / "kit" / corner.name
+        bench.run_deck(text, [e.name for e in edges] + [load_name(cell)], spice.parent, folder)
+        got, load_ff = read_twin(folder / "delay.log", edges, load_name(cell))
+        ref = tables[corner.name]
+        head = f"kit {corner.name}"
+        print(f"{head}: {twin} {inp}->{out} in {folder}, {slew * 1e3:g} ps")
+        same = abs(load_ff - load * 1e3) < 0.01
+        print(f"{head} load: bench {load_ff:g} fF, kit index {load * 1e3:g} fF: {verdict(same)}")
+        misses = twin_misses(got, ref)
+        for e in EDGES:
+            print(f"{head} {e}: bench {got[e]:.1f} ps, kit {ref[e]:.1f} ps, {off(got[e], ref[e])}, "
+                  f"tolerance {TWIN_TOL:.0%}: {verdict(e not in misses)}")
+        r = {e: got[e] / ref[e] for e in EDGES}
+        print(f"{head} bias: rise {r['rise']:.3f} and fall {r['fall']:.3f} of the kit, "
+              f"{abs(r['rise'] - r['fall']):.1%} apart, tolerance {TWIN_BIAS:.0%}: {verdict('bias' not in misses)}")
+        unseen = twin_unseen(got, ref)
+        print(f"{head} blind: twice, half and exchanged edges each miss: {verdict(not unseen)}"
+              + (f" ({', '.join(unseen)} would pass)" if unseen else ""))
+        ok &= same and not misses and not unseen
+    return ok
+
+
+# EXTRACTED NETLIST
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"(?i)([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\Z")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    d: str
+    g: str
+    s: str
+    w: float             # um
+
+
+def spice_number(word: str, where: str) -> float:
+    m = NUMBER.match(word)
+    if not m:
+        raise SecondError(f"{where}: {word!r} is not a number")
+    return float(m.group(1)) * SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+def read_netlist(path: Path, cell: str) -> tuple[list[Device], list[tuple[str, str, float]]]:
+    """The MOSFETs and the capacitors (fF) of one .subckt."""
+    text = ngspice.read_text(path, "extracted netlist")
+    lines: list[tuple[int, str]] = []
+    for k, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((k, line))
+    inside, seen = False, False
+    devices, caps = [], []
+    for k, line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        where = f"{path}: line {k}"
+        if head == ".subckt":
+            inside = words[1:2] == [cell]
+            seen |= inside
+        elif head.startswith(".ends"):
+            inside = False
+        elif inside and head[0] in "xm":
+            nodes = [w for w in words[1:] if "=" not in w]
+            params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+            if len(nodes) != 5:
+                raise SecondError(f"{where}: expected drain, gate, source, bulk and model, got {' '.join(nodes)}")
+            if nodes[4] not in (NMOS, PMOS):
+                continue
+            if "w" not in params:
+                raise SecondError(f"{where}: {words[0]} has no w")
+            d, g, s, _, model = nodes
+            devices.append(Device(words[0], model, d, g, s, round(spice_number(params["w"], where) * 1e6, 6)))
+        elif inside and head[0] == "c":
+            if len(words) < 4:
+                raise SecondError(f"{where}: expected a capacitor's two nodes and value")
+            caps.append((words[1], words[2], spice_number(words[3], where) * 1e15))
+    if not seen:
+        raise SecondError(f"{path}: no .subckt {cell}")
+    if not devices:
+        raise SecondError(f"{path}: no {NMOS} or {PMOS} in {cell}")
+    return devices, caps
+
+
+def stack(devices: list[Device], path: Path, out: str, gates, model: str, rail: str) -> list[tuple[str, float]]:
+    """The series devices of one gate each from out to the rail, nearest the output first: (gate, width);
+    parallel fingers of a gate add."""
+    left, at, got = list(gates), out, []
+    while left:
+        here = [d for d in devices if d.model == model and d.g in left and at in (d.d, d.s)]
+        nxt = {d.s if d.d == at else d.d for d in here}
+        if len({d.g for d in here}) != 1 or len(nxt) != 1:
+            raise SecondError(f"{path}: no single {model} of {' or '.join(left)} on {at}")
+        got.append((here[0].g, sum(d.w for d in here)))
+        left.remove(here[0].g)
+        at = nxt.pop()
+    if at != rail:
+        raise SecondError(f"{path}: the {model} stack of {', '.join(gates)} from {out} ends on {at}, not {rail}")
+    return got
+
+
+def net_capacitance(caps: list[tuple[str, str, float]], net: str) -> float:
+    """Every capacitor with one end on net, to whatever the other end is (fF)."""
+    return sum(c for a, b, c in caps if net in (a, b) and a != b)
+
+
+# HAND ESTIMATE
+def op_deck(corner: Corner) -> str:
+    return "\n".join([
+        f"saturation current of 1 um {NMOS} and {PMOS} with gate and drain at the rails, at {corner.name}; "
+        f"written by cemgen.char.second",
+        ngspice.header(corner),
+        "vdn dn 0 'vdd'", "vgn gn 0 'vdd'", f"xn dn gn 0 0 {NMOS} w=1u l=0.13u",
+        "vsp sp 0 'vdd'", "vdp dp 0 0", "vgp gp 0 0", f"xp dp gp sp sp {PMOS} w=1u l=0.13u",
+        ".control", "op", "let idsat_n = -i(vdn)", "let idsat_p = i(vdp)",
+        'echo "idsat_n = $&idsat_n"', 'echo "idsat_p = $&idsat_p"', ".endc", ".end"]) + "\n"
+
+
+def r_units(log: Path, vdd: float) -> dict[str, float]:
+    """R_eq = 0.75 VDD / I_Dsat of 1 um of each device (ohm um)."""
+    values = ngspice.read_log(log, ["idsat_n", "idsat_p"])
+    got = {}
+    for model, key in ((NMOS, "idsat_n"), (PMOS, "idsat_p")):
+        if not values[key] > 0:
+            raise SecondError(f"{log}: {key} is {values[key]:g} A, not a current into the device")
+        got[model] = 0.75 * vdd / values[key]
+    return got
+
+
+def ramp_delay(step_ps: float, ramp_ps: float) -> float:
+    """The step delay with the input ramp: the drive grows linearly from nothing at the input's 50% point to
+    full at the ramp's end, so it lags a step by a quarter of the ramp once the output crosses after the
+    ramp's end, and by sqrt(ramp x step) from the 50% point before."""
+    if step_ps >= ramp_ps / 4:
+        return step_ps + ramp_ps / 4
+    return math.sqrt(ramp_ps * step_ps)
+
+
+def step_delay(r_ohm: float, c_ff: float) -> float:
+    """t_p = 0.69 R C (ps)."""
+    return 0.69 * r_ohm * c_ff * 1e-3
+
+
+def pick(edges: list[Edge], related: str, edge: str, output: str, state: dict[str, int]) -> Edge:
+    found = [e for e in edges if e.event.related == related and e.event.edge == edge and e.event.output == output
+             and side(e.event) == state]
+    if len(found) != 1:
+        raise SecondError(f"the bench has {len(found)} events of {related} {edge} to {output} with "
+                          f"{' '.join(f'{k}={v}' for k, v in state.items())}, expected one")
+    return found[0]
+
+
+def hand(a) -> bool:
+    sp = specmod.load(CELLS / f"{HAND_CELL}.toml")
+    cell = program.Cell(sp)
+    extracted = Path(a.extracted).resolve()
+    netlist = extracted / f"{cell.name}.spice"
+    devices, caps = read_netlist(netlist, cell.name)
+    chain = stack(devices, netlist, HAND_OUT, HAND_STACK, NMOS, "VSS")
+    c_load = LOADS[SPEC_LOAD] * cell.drive * 1e3
+    c_net = net_capacitance(caps, HAND_OUT)
+    ramp_ps = SLEWS[SPEC_SLEW] / RAMP * 1e3
+
+    folder = Path(a.runs) / "hand" / "op"
+    ngspice.prepare(folder)
+    (folder / "op.sp").write_text(op_deck(TYP))
+    ngspice.run(folder / "op.sp", folder / "op.log", ["idsat_n", "idsat_p"])
+    r = r_units(folder / "op.log", TYP.vdd)
+    r_stack = sum(r[NMOS] / w for _, w in chain)
+    t_step = step_delay(r_stack, c_load + c_net)
+    estimate = ramp_delay(t_step, ramp_ps)
+
+    ports = run.subckt_ports(netlist, cell.name)
+    text, _ = bench.deck([cell], {cell.name: ports}, TYP, extracted)
+    edges = bench_edges(cell, text)
+    fall = pick(edges, HAND_IN, "rise", HAND_OUT, HAND_SIDE)
+    rise = pick(edges, HAND_IN, "fall", HAND_OUT, HAND_SIDE)
+    folder = Path(a.runs) / "hand" / "bench"
+    bench.run_deck(text, [fall.name, rise.name], extracted, folder)
+    values = ngspice.read_log(folder / "delay.log", [fall.name, rise.name])
+    got, other = values[fall.name] * PS, values[rise.name] * PS
+
+    state = " ".join(f"{k}={v}" for k, v in HAND_SIDE.items())
+    print(f"hand: R_eq = 0.75 VDD / I_Dsat at {TYP.name}: {NMOS} {r[NMOS]:.0f} ohm um, {PMOS} {r[PMOS]:.0f} ohm um, "
+          f"from {folder.parent / 'op'}")
+    print(f"hand: {HAND_OUT} fall through " + " and ".join(f"{g} {w:.2f} um" for g, w in chain)
+          + f" in series, {r_stack:.0f} ohm; C_L {c_load:g} fF load + {c_net:.2f} fF on {HAND_OUT} in {netlist}")
+    print(f"hand: 0.69 R_stack C_L = {t_step:.1f} ps, with the {ramp_ps:.0f} ps input ramp {estimate:.1f} ps")
+    ok = within(got, estimate, HAND_TOL)
+    print(f"hand {HAND_IN} rise to {HAND_OUT} fall, {state}: bench {got:.1f} ps in {folder}, "
+          f"estimate {estimate:.1f} ps, {off(got, estimate)}, tolerance {HAND_TOL:.0%}: {verdict(ok)}")
+    unseen = hand_unseen(got, other, estimate)
+    print(f"hand blind: the other edge ({HAND_OUT} rise, {other:.1f} ps, {off(other, estimate)}), twice "
+          f"({off(2 * got, estimate)}) and half ({off(got / 2, estimate)}) each miss: {verdict(not unseen)}"
+          + (f" ({', '.join(unseen)} would pass)" if unseen else ""))
+    return ok and not unseen
+
+
+# SETUP
+def setup_entry(path, cell: str, pin: str, related: str, point: tuple[int, int]) -> tuple[float, float, float]:
+    """One rise_constraint value of a setup_falling entry and its two slews (ns)."""
+    c = read_cell(path, cell)
+    found = [x for x in c.constraints if x.pin == pin and x.related == related and x.type == "setup_falling"]
+    if len(found) != 1:
+        raise SecondError(f"{path}: {cell} has {len(found)} setup_falling entries of {pin} against {related}, "
+                          f"expected one")
+    t = found[0].tables.get("rise_constraint")
+    if t is None:
+        raise SecondError(f"{path}: {cell} {pin} setup_falling has no rise_constraint")
+    i, j = point
+    if i >= len(t.index_1) or j >= len(t.index_2):
+        raise SecondError(f"{path}: {cell} {pin} rise_constraint has no point ({i},{j})")
+    return t.values[i][j], t.index_1[i], t.index_2[j]
+
+
+def setup_shift(s: float) -> float:
+    """How much later the data moves in the run that must store wrong (ns)."""
+    return max(SETUP_SHIFT * abs(s), SETUP_LEAST_NS)
+
+
+def setup_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, pin: str, related: str,
+               outputs: list[str], s: float, data_slew: float, en_slew: float) -> tuple[str, float]:
+    """One plain transient: related high from the start and falling, pin rising with its 50% point s ns
+    before related's; the other inputs at 0. Returns the deck and the time the data starts to move."""
+    dr, er = data_slew / RAMP, en_slew / RAMP
+    t_en = 0.2 + max(er / 2, s + dr / 2)
+    t_data = t_en - s
+    start = t_data - dr / 2
+    stop = max(t_en + er / 2, t_data + dr / 2) + SETTLE_NS
+    lines = [f"{cell}: {pin} rises {s * 1e3:.1f} ps before {related} falls (50% to 50%), {pin} "
+             f"{data_slew * 1e3:g} ps, {related} {en_slew * 1e3:g} ps, at {corner.name}; written by cemgen.char.second",
+             ngspice.header(corner), ngspice.OPTIONS, f".include {netlist}", "vdd vdd 0 'vdd'",
+             f"v{node(related)} {node(related)} 0 pwl(0 'vdd' {t_en - er / 2:.6g}n 'vdd' {t_en + er / 2:.6g}n 0)",
+             f"v{node(pin)} {node(pin)} 0 pwl(0 0 {start:.6g}n 0 {t_data + dr / 2:.6g}n 'vdd')"]
+    inputs = [p for p in ports if p not in outputs and p not in ("VDD", "VSS", pin, related)]
+    lines += [f"v{node(p)} {node(p)} 0 0" for p in inputs]
+    pins = {p: node(p) for p in ports}
+    pins.update(VDD="vdd", VSS="0")
+    lines.append(f"xdut {' '.join(pins[p] for p in ports)} {cell}")
+    # 1 fF on each output, as the characterisation's constraint runs
+    lines += [f"c{node(o)} {node(o)} 0 1f" for o in outputs]
+    lines += [f".tran 1p {stop:.6g}n 0 5p",
+              *(f".meas tran {o.lower()}_{k} find v({node(o)}) at={t:.6g}n"
+                for o in outputs for k, t in (("before", start - 0.01), ("end", stop - 0.01))), ".end"]
+    return "\n".join(lines) + "\n", start
+
+
+def stored(level: float, vdd: float, where: str) -> int:
+    """A rail level as a bit; within a quarter supply of half supply is an error."""
+    if abs(level - vdd / 2) < 0.25 * vdd:
+        raise SecondError(f"{where}: ends at {level:.3g} V, between the rails")
+    return int(level > vdd / 2)
+
+
+def setup(a) -> bool:
+    lib = Path(a.lib)
+    sp = specmod.load(CELLS / f"{SETUP_CELL}.toml")
+    latch = next((x for x in sp.latches if x.data == SETUP_PIN), None)
+    if latch is None:
+        raise SecondError(f"{sp.path}: no latch takes {SETUP_PIN}")
+    related, q = latch.enable, latch.q
+    s, data_slew, en_slew = setup_entry(lib, SETUP_CELL, SETUP_PIN, related, SETUP_POINT)
+    netlist = Path(a.extracted).resolve() / f"{SETUP_CELL}.spice"
+    ports = run.subckt_ports(netlist, SETUP_CELL)
+    outputs = list(sp.outputs)
+    print(f"setup: {lib} {SETUP_CELL} {SETUP_PIN} setup_falling rise_constraint at {SETUP_POINT}, {SETUP_PIN} "
+          f"{data_slew * 1e3:g} ps and {related} {en_slew * 1e3:g} ps: s = {s * 1e3:.1f} ps")
+    ok = True
+    shift = setup_shift(s)
+    for tag, offset, want in (("at_s", s, 1), ("past_s", s - shift, 0)):
+        folder = Path(a.runs) / "setup" / tag
+        text, _ = setup_deck(SETUP_CELL, ports, netlist, TYP, SETUP_PIN, related, outputs, offset, data_slew, en_slew)
+        ngspice.prepare(folder)
+        (folder / "setup.sp").write_text(text)
+        names = [f"{q.lower()}_before", f"{q.lower()}_end"]
+        ngspice.run(folder / "setup.sp", folder / "setup.log", names)
+        values = ngspice.read_log(folder / "setup.log", names)
+        log = folder / "setup.log"
+        if stored(values[names[0]], TYP.vdd, f"{log}: {q} before {SETUP_PIN} moves") != 0:
+            raise SecondError(f"{log}: {q} is 1 before {SETUP_PIN} rises, so the run tells nothing")
+        got = stored(values[names[1]], TYP.vdd, f"{log}: {q}")
+        print(f"setup {SETUP_PIN} rises {offset * 1e3:.1f} ps before {related} falls"
+              + ("" if tag == "at_s" else f" (s less {shift * 1e3:.1f} ps)")
+              + f": {q} stores {got}, must store {want}, in {folder}: {verdict(got == want)}")
+        ok &= got == want
+    return ok
+
+
+# COMMAND
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m cemgen.char.second", description=__doc__)
+    sub = ap.add_subparsers(dest="what", required=True)
+    k = sub.add_parser("kit", help="sg13g2_buf_2 through the delay bench against the kit's Liberty")
+    k.add_argument("--kit-spice", help="the kit's schematic netlist (default: in PDK_ROOT)")
+    k.add_argument("--kit-lib", help="folder of the kit's Liberty files (default: in PDK_ROOT)")
+    h = sub.add_parser("hand", help="hand RC estimate of one cem_a22oi_rd_1 edge against the bench")
+    s = sub.add_parser("setup", help="one cem_lat2_1 setup entry against two plain transients")
+    s.add_argument("--lib", default=str(LIB), help="our typical Liberty")
+    for p in (h, s):
+        p.add_argument("--extracted", default=str(run.EXTRACTED))
+    for p in (k, h, s):
+        p.add_argument("--runs", default=str(RUNS), help="run folders go under this")
+    a = ap.parse_args(argv)
+    try:
+        ok = {"kit": kit, "hand": hand, "setup": setup}[a.what](a)
+    except (SecondError, NgspiceError, run.CharError, liberty.LibertyError, specmod.SpecError,
+            program.ProgramError) as e:
+        print(f"cemgen.char.second {a.what}: {e}", file=sys.stderr)
+        return 1
+    print(f"cemgen.char.second {a.what}: {verdict(ok)}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

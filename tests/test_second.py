@@ -1,0 +1,460 @@
+import os
+import re
+import shutil
+import tomllib
+from functools import cache
+from pathlib import Path
+
+import pytest
+
+from cemgen import liberty, network, spec
+from cemgen.char import bench, ngspice, program, run, second
+from cemgen.char.ngspice import NgspiceError
+from cemgen.char.second import SecondError
+from helpers import ROOT, case
+
+NGSPICE = shutil.which("ngspice") is not None and bool(os.environ.get("PDK_ROOT"))
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_stdcell")
+HAVE_KIT = (KIT / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib").exists()
+needs_ngspice = pytest.mark.skipif(not NGSPICE, reason="ngspice is not on PATH or PDK_ROOT is not set")
+needs_kit = pytest.mark.skipif(not HAVE_KIT, reason="the kit's Liberty is not installed")
+SETUP_LIB = case("second/lat2_setup_typ.lib")
+
+
+def cell(name: str) -> program.Cell:
+    return program.Cell(spec.load(ROOT / "cells" / f"{name}.toml"))
+
+
+def schematic_text(name: str) -> str:
+    return network.spice(network.build(spec.load(ROOT / "cells" / f"{name}.toml")))
+
+
+def schematic(folder: Path, name: str) -> Path:
+    """The cell's schematic netlist as folder/NAME.spice, where the commands look for the extracted one."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.spice"
+    path.write_text(schematic_text(name))
+    return path
+
+
+# TOLERANCE ARITHMETIC
+@pytest.mark.parametrize("first, ok", [(114.99, True), (115.01, False), (85.01, True), (84.99, False), (100, True)])
+def test_within_both_bounds(first, ok):
+    assert second.within(first, 100.0, 0.15) is ok
+
+
+@pytest.mark.parametrize("ratio, misses", [(1.1499, []), (1.1501, ["rise", "fall"]), (0.8501, []),
+                                           (0.8499, ["rise", "fall"])])
+@pytest.mark.parametrize("kit", [{"rise": 164.7, "fall": 160.1}, {"rise": 160.1, "fall": 164.7}])
+def test_twin_each_edge_bounds_both_orders(kit, ratio, misses):
+    # both edges at one ratio, so the bias check stays out
+    assert second.twin_misses({e: v * ratio for e, v in kit.items()}, kit) == misses
+
+
+@pytest.mark.parametrize("gap, misses", [(0.0199, []), (0.0201, ["bias"]), (-0.0199, []), (-0.0201, ["bias"])])
+@pytest.mark.parametrize("kit", [{"rise": 164.7, "fall": 160.1}, {"rise": 160.1, "fall": 164.7}])
+def test_twin_bias_bounds_both_orders(kit, gap, misses):
+    got = {"rise": kit["rise"] * 0.91, "fall": kit["fall"] * (0.91 + gap)}
+    assert second.twin_misses(got, kit) == misses
+
+
+@pytest.mark.parametrize("got, kit", [
+    ({"rise": 150.32, "fall": 146.14}, {"rise": 164.723, "fall": 160.149}),      # typ, first run
+    ({"rise": 215.338, "fall": 211.345}, {"rise": 238.016, "fall": 231.655}),    # slow, first run
+    ({"rise": 146.14, "fall": 150.32}, {"rise": 160.149, "fall": 164.723})])     # the other order
+def test_twin_sees_factor_two_and_exchanged_edges(got, kit):
+    assert second.twin_misses(got, kit) == []
+    assert second.twin_unseen(got, kit) == []
+    assert second.twin_misses({"rise": got["fall"], "fall": got["rise"]}, kit) == ["bias"]
+
+
+def test_twin_reports_what_it_cannot_see():
+    # equal edges in the kit: an exchange changes nothing, and the check says so
+    assert second.twin_unseen({"rise": 90.0, "fall": 95.0}, {"rise": 100.0, "fall": 100.0}) == []
+    assert second.twin_unseen({"rise": 90.0, "fall": 90.0}, {"rise": 100.0, "fall": 100.0}) == ["exchanged edges"]
+
+
+@pytest.mark.parametrize("other, unseen", [(123.0 * 1.1501, []), (123.0 * 1.1499, ["the other edge"]),
+                                           (123.0 * 0.8499, []), (123.0 * 0.8501, ["the other edge"])])
+def test_hand_other_edge_bounds(other, unseen):
+    assert second.hand_unseen(130.8, other, 123.0) == unseen
+
+
+def test_hand_sees_factor_two_both_ways():
+    assert second.hand_unseen(130.8, 155.8, 123.0) == []
+    # a figure far from the estimate still tells twice and half from itself
+    assert second.hand_unseen(70.0, 155.8, 123.0) == ["twice"]
+    assert second.hand_unseen(240.0, 155.8, 123.0) == ["half"]
+
+
+@pytest.mark.parametrize("s, shift", [(0.0334, 0.01002), (0.0333, 0.010), (-0.0334, 0.01002), (-0.0333, 0.010),
+                                      (0.1685, 0.05055), (0.0, 0.010)])
+def test_setup_shift_either_side_of_ten_ps(s, shift):
+    assert second.setup_shift(s) == pytest.approx(shift, abs=1e-12)
+
+
+@pytest.mark.parametrize("level, bit", [(0.9001, 1), (1.2, 1), (0.2999, 0), (0.0, 0)])
+def test_stored_levels(level, bit):
+    assert second.stored(level, 1.2, "q0") == bit
+
+
+@pytest.mark.parametrize("level", [0.8999, 0.3001, 0.6])
+def test_stored_between_the_rails_fails(level):
+    with pytest.raises(SecondError, match=r"q0: ends at .* V, between the rails"):
+        second.stored(level, 1.2, "q0")
+
+
+# HAND ESTIMATE ARITHMETIC
+def test_step_delay_textbook_example():
+    # "Chapter 5: Static CMOS Logic Gates", section 20, example 3: two series NMOS of 6 kohm each at 1 um
+    # widened to 2 um give 6 kohm and 82.8 ps into 20 fF; left at 1 um, 12 kohm and 165.6 ps
+    assert second.step_delay(2 * 6000 / 2.0, 20.0) == pytest.approx(82.8)
+    assert second.step_delay(2 * 6000 / 1.0, 20.0) == pytest.approx(165.6)
+
+
+@pytest.mark.parametrize("step, want", [(40.26, 40.26 + 40.25), (82.7, 82.7 + 40.25),
+                                        (40.24, (161 * 40.24) ** 0.5), (10.0, (161 * 10.0) ** 0.5)])
+def test_ramp_delay_both_sides_of_a_quarter_ramp(step, want):
+    assert second.ramp_delay(step, 161.0) == pytest.approx(want)
+
+
+def test_ramp_delay_meets_at_a_quarter_ramp():
+    assert second.ramp_delay(161 / 4, 161.0) == pytest.approx(161 / 2)
+    assert second.ramp_delay(161 / 4 - 1e-9, 161.0) == pytest.approx(161 / 2)
+
+
+# EXTRACTED NETLIST
+# the schematic stands in for the extracted netlist: same ports, devices and widths, but no capacitors
+INV = (".subckt inv A Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n"
+       "X1 VSS A Y VSS sg13_lv_nmos w=0.24u\n+ l=0.13u\nC0 Y VSS 1.5f\nC1 Y A 2e-16\n.ends inv\n")
+
+
+def test_netlist_stack_of_the_schematic(tmp_path):
+    path = schematic(tmp_path, "cem_a22oi_rd_1")
+    devices, caps = second.read_netlist(path, "cem_a22oi_rd_1")
+    assert len(devices) == 8
+    assert second.stack(devices, path, "Y", ("A1", "A2"), second.NMOS, "VSS") == [("A1", 0.9), ("A2", 0.9)]
+    # nearest the output first, whatever the order asked
+    assert second.stack(devices, path, "Y", ("A2", "A1"), second.NMOS, "VSS") == [("A1", 0.9), ("A2", 0.9)]
+    assert caps == [] and second.net_capacitance(caps, "Y") == 0.0
+
+
+def test_netlist_fingers_add(tmp_path):
+    path = tmp_path / "inv.spice"
+    path.write_text(INV)
+    devices, caps = second.read_netlist(path, "inv")
+    assert second.stack(devices, path, "Y", ("A",), second.NMOS, "VSS") == [("A", pytest.approx(0.74))]
+    assert second.net_capacitance(caps, "Y") == pytest.approx(1.7)
+
+
+def test_netlist_missing():
+    path = case("second/no_such.spice")
+    with pytest.raises(NgspiceError, match=re.escape(f"{path}: no such extracted netlist")):
+        second.read_netlist(path, "cem_a22oi_rd_1")
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("cem_a22oi_rd_1", "XMN0 Y A1 Y_n0 VSS sg13_lv_nmos w=0.9u", "XMN0 Y A1 Y_n0 VSS sg13_lv_nmos w=0.9q",
+     r": line 3: '0.9q' is not a number"),
+    ("cem_a22oi_rd_1", "XMN2 Y B1 Y_n1 VSS sg13_lv_nmos", "XMN2 Y B1 Y_n1 sg13_lv_nmos",
+     r": line 5: expected drain, gate, source, bulk"),
+    ("cem_a22oi_rd_1", ".subckt cem_a22oi_rd_1", ".subckt cem_a22oi_rd_2", r": no \.subckt cem_a22oi_rd_1"),
+    # line 5: the continuation line counts
+    ("inv", "C0 Y VSS 1.5f", "C0 Y VSS", r": line 5: expected a capacitor's two nodes and value")])
+def test_netlist_garbled(tmp_path, name, old, new, message):
+    path = tmp_path / f"{name}.spice"
+    text = INV if name == "inv" else schematic_text(name)
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(SecondError, match=re.escape(str(path)) + message):
+        second.read_netlist(path, name)
+
+
+def test_netlist_stack_broken(tmp_path):
+    path = tmp_path / "cem_a22oi_rd_1.spice"
+    text = schematic_text("cem_a22oi_rd_1")
+    assert "XMN1 Y_n0 A2 VSS VSS" in text
+    path.write_text(text.replace("XMN1 Y_n0 A2 VSS VSS", "XMN1 Y_n0 A2 Y_n1 VSS"))
+    devices, _ = second.read_netlist(path, "cem_a22oi_rd_1")
+    with pytest.raises(SecondError, match=re.escape(f"{path}: the sg13_lv_nmos stack of A1, A2 from Y ends on Y_n1")):
+        second.stack(devices, path, "Y", ("A1", "A2"), second.NMOS, "VSS")
+    with pytest.raises(SecondError, match=re.escape(f"{path}: no single sg13_lv_nmos of B2 or A2 on Y")):
+        second.stack(devices, path, "Y", ("B2", "A2"), second.NMOS, "VSS")
+
+
+def test_op_log_current_the_wrong_way(tmp_path):
+    log = tmp_path / "op.log"
+    log.write_text("idsat_n = -4.01e-04\nidsat_p = 2.11e-04\n")
+    with pytest.raises(SecondError, match=re.escape(f"{log}: idsat_n is -0.000401 A")):
+        second.r_units(log, 1.2)
+    log.write_text("idsat_n = 4.0e-04\nidsat_p = 2.0e-04\n")
+    assert second.r_units(log, 1.2) == {second.NMOS: pytest.approx(2250), second.PMOS: pytest.approx(4500)}
+
+
+# BENCH EVENTS AND LOGS
+def twin_body() -> tuple[program.Cell, str]:
+    c = cell("cem_wdrv_2")
+    lines, _ = bench.body([c], {c.name: ["X", "A", "VDD", "VSS"]})
+    return c, "\n".join(lines) + "\n"
+
+
+def test_bench_edges_of_the_twin():
+    c, text = twin_body()
+    edges = second.bench_edges(c, text)
+    assert [(e.name, e.event.edge, e.event.out_edge) for e in edges] == [("dwdrv_2_a_0", "rise", "rise"),
+                                                                         ("dwdrv_2_a_1", "fall", "fall")]
+    assert ".meas tran wdrv_2_load_ff param='46.8'" in text
+    assert second.load_name(c) == "wdrv_2_load_ff"
+
+
+def test_bench_edges_refuse_a_swapped_measure():
+    c, text = twin_body()
+    bad = text.replace("td=1.2n rise=1\n", "td=1.2n fall=1\n", 1)
+    assert bad != text
+    with pytest.raises(SecondError, match=r"times dwdrv_2_a_0 from wdrv_2_a_a rise to wdrv_2_a_x fall, but its "
+                                          r"event is A rise to X rise"):
+        second.bench_edges(c, bad)
+
+
+def test_bench_edges_none(tmp_path):
+    c, text = twin_body()
+    with pytest.raises(SecondError, match=r"the bench deck times no event of cem_wdrv_2"):
+        second.bench_edges(c, text.replace(".meas tran dwdrv", ".meas tran xwdrv"))
+
+
+def test_twin_log_good():
+    c, text = twin_body()
+    got, load = second.read_twin(case("second/twin_good.out"), second.bench_edges(c, text), second.load_name(c))
+    assert got == {"rise": pytest.approx(150.3203), "fall": pytest.approx(146.14)}
+    assert load == 46.8
+
+
+@pytest.mark.parametrize("log, message", [
+    ("twin_failed.out", "the measure dwdrv_2_a_1 did not cross"),
+    ("twin_garbled.out", "garbled ngspice log: no line 'dwdrv_2_a_1 = number'"),
+    ("no_such.out", "no such ngspice log")])
+def test_twin_log_fails(log, message):
+    c, text = twin_body()
+    path = case(f"second/{log}")
+    with pytest.raises(NgspiceError, match=re.escape(f"{path}: {message}")):
+        second.read_twin(path, second.bench_edges(c, text), second.load_name(c))
+
+
+# KIT LIBERTY
+def test_interpolate():
+    index, row = [0.001, 0.0234, 0.039], [10.0, 20.0, 40.0]
+    assert second.interpolate(index, row, 0.0234, "t") == 20.0
+    assert second.interpolate(index, row, 0.001, "t") == 10.0
+    assert second.interpolate(index, row, 0.039, "t") == 40.0
+    assert second.interpolate(index, row, (0.0234 + 0.039) / 2, "t") == pytest.approx(30.0)
+    for x in (0.00099, 0.03901):
+        with pytest.raises(SecondError, match=r"t: .* lies outside the index, 0.001 to 0.039"):
+            second.interpolate(index, row, x, "t")
+
+
+def arc(related: str, type_: str, rise: float, fall: float) -> liberty.Arc:
+    t = {f"cell_{e}": liberty.Table([0.0186, 0.0966], [0.001, 0.0468], [[0, 0], [0, v]]) for e, v in
+         (("rise", rise), ("fall", fall))}
+    return liberty.Arc("Y", related, type_, "negative_unate", t)
+
+
+@pytest.mark.parametrize("values", [(0.2, 0.3), (0.3, 0.2)])
+def test_edges_at_greatest_arc_both_orders(values):
+    a, b = values
+    c = liberty.Cell("k", 1, 0, arcs=[arc("A", "combinational", a, 0.1), arc("A", "combinational", b, 0.1),
+                                      arc("B", "combinational", 0.5, 0.5), arc("A", "rising_edge", 0.9, 0.9)])
+    got = second.edges_at(c, "k.lib", 0.0966, 0.0468, related="A")
+    assert got == {"rise": pytest.approx(300.0), "fall": pytest.approx(100.0)}
+
+
+def test_edges_at_no_arc():
+    c = liberty.Cell("k", 1, 0, arcs=[arc("A", "combinational", 0.2, 0.1)])
+    with pytest.raises(SecondError, match=r"k.lib: k has no three_state_enable arc from A"):
+        second.edges_at(c, "k.lib", 0.0966, 0.0468, types=("three_state_enable",), related="A")
+
+
+@cache
+def kit_cells(corner: str) -> dict[str, liberty.Cell]:
+    return liberty.read(KIT / "lib" / f"sg13g2_stdcell_{corner}.lib")
+
+
+def limits() -> dict[str, float]:
+    top = tomllib.loads((ROOT / "signoff" / "cemgen.limits.toml").read_text())
+    return {row["name"]: row["max"] for row in top["spec"]}
+
+
+# the specification's delay rows and how each reads its kit twin at 96.6 ps
+TWINS = {
+    "wdrv_2": ("sg13g2_buf_2", 0.0468, ("combinational",), None),
+    "wlbuf_4": ("sg13g2_buf_4", 0.0936, ("combinational",), None),
+    "a22oi_rd_1": ("sg13g2_a22oi_1", 0.0234, ("combinational",), None),
+    "lat2_1_d_q": ("sg13g2_dlhq_1", 0.0234, ("combinational",), "D"),
+    "lat2_1_we_q": ("sg13g2_dlhq_1", 0.0234, ("rising_edge",), "GATE"),
+    "lat2rd_1_re_rbl": ("sg13g2_ebufn_2", 0.0468, ("three_state_enable",), None),
+}
+
+
+@needs_kit
+@pytest.mark.parametrize("corner, suffix", [("typ_1p20V_25C", "typ"), ("slow_1p08V_125C", "slow")])
+@pytest.mark.parametrize("row", list(TWINS))
+def test_locked_limits_are_the_kit_figures(row, corner, suffix):
+    name, load, types, related = TWINS[row]
+    c = kit_cells(corner)[name]
+    got = max(second.edges_at(c, corner, 0.0966, load, types, related).values())
+    assert abs(got - limits()[f"{row}_{suffix}"]) <= 1.0, f"{row}_{suffix}: kit {got:.2f} ps"
+
+
+@needs_kit
+def test_kit_tables_read_as_the_limits_need():
+    a22 = kit_cells("typ_1p20V_25C")["sg13g2_a22oi_1"]
+    # the when arcs are read: more combinational arcs than inputs
+    assert len([a for a in a22.arcs if a.type == "combinational"]) > 4
+    ebuf = [a for a in kit_cells("typ_1p20V_25C")["sg13g2_ebufn_2"].arcs if a.type == "three_state_enable"]
+    # its load index starts at its own pin capacitance, so 0.0468 is interpolated, never a grid point
+    assert all(0.0468 not in a.tables[t].index_2 and a.tables[t].index_2[0] > 0.001 for a in ebuf
+               for t in ("cell_rise", "cell_fall"))
+    buf = kit_cells("typ_1p20V_25C")["sg13g2_buf_2"].arcs[0].tables["cell_rise"]
+    assert (buf.index_1[1], buf.index_2[1]) == (0.0966, 0.0468)
+
+
+def test_kit_missing_liberty(tmp_path, capsys):
+    assert second.main(["kit", "--kit-lib", str(tmp_path), "--runs", str(tmp_path / "runs")]) == 1
+    err = capsys.readouterr().err
+    path = tmp_path / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    assert err.startswith(f"cemgen.char.second kit: {path}: file: expected a readable Liberty file"), err
+
+
+@pytest.mark.parametrize("text, message", [
+    ("library (k) {\n  cell (sg13g2_buf_2) {\n    area : 9.07;\n", "line 2: unbalanced brace"),
+    ("library (k) {\n  cell (sg13g2_buf_4) {\n  }\n}\n", "no cell sg13g2_buf_2")])
+def test_kit_garbled_liberty(tmp_path, capsys, text, message):
+    path = tmp_path / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    path.write_text(text)
+    assert second.main(["kit", "--kit-lib", str(tmp_path), "--runs", str(tmp_path / "runs")]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith(f"cemgen.char.second kit: {path}: ") and message in err, err
+
+
+def test_twin_ports(tmp_path):
+    c = cell("cem_wdrv_2")
+    path = tmp_path / "kit.spice"
+    with pytest.raises(SecondError, match=re.escape(f"{path}: no such kit netlist")):
+        second.twin_ports(path, "sg13g2_buf_2", c)
+    path.write_text(".subckt sg13g2_buf_2 X A VDD VSS\n.ends\n")
+    assert second.twin_ports(path, "sg13g2_buf_2", c) == ["X", "A", "VDD", "VSS"]
+    path.write_text(".subckt sg13g2_buf_2 Z A VDD VSS\n.ends\n")
+    with pytest.raises(SecondError, match=re.escape(f"{path}: .subckt sg13g2_buf_2 has ports Z A VDD VSS")):
+        second.twin_ports(path, "sg13g2_buf_2", c)
+    path.write_text(".subckt sg13g2_buf_4 X A VDD VSS\n.ends\n")
+    with pytest.raises(run.CharError, match=re.escape(f"{path}: no .subckt sg13g2_buf_2")):
+        second.twin_ports(path, "sg13g2_buf_2", c)
+
+
+@pytest.mark.skipif(not (KIT / "spice" / "sg13g2_stdcell.spice").exists(), reason="the kit's netlist is not installed")
+def test_twin_ports_of_the_kit():
+    # the kit puts the output first
+    assert second.twin_ports(KIT / "spice" / "sg13g2_stdcell.spice", "sg13g2_buf_2",
+                             cell("cem_wdrv_2")) == ["X", "A", "VDD", "VSS"]
+
+
+# SETUP ENTRY
+def test_setup_entry_of_the_case():
+    assert second.setup_entry(SETUP_LIB, "cem_lat2_1", "D0", "WE", (1, 0)) == (0.168499, 0.51636, 0.0186)
+    assert second.setup_entry(SETUP_LIB, "cem_lat2_1", "D0", "WE", (0, 1)) == (0.178411, 0.0186, 0.51636)
+
+
+def test_setup_entry_through_our_writer(tmp_path):
+    out = tmp_path / "small.lib"
+    assert liberty.main([str(case("char_small.json")), "-o", str(out)]) == 0
+    assert second.setup_entry(out, "cem_lat2rd_1", "D0", "WE", (1, 0)) == (0.157428, 0.51636, 0.0186)
+    with pytest.raises(SecondError, match=re.escape(f"{out}: no cell cem_lat2_1")):
+        second.setup_entry(out, "cem_lat2_1", "D0", "WE", (1, 0))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("timing_type : setup_falling;", "timing_type : hold_falling;", "has 0 setup_falling entries of D0 against WE"),
+    ("rise_constraint (CONSTRAINT_4x4)", "fall_constraint (CONSTRAINT_4x4)", "setup_falling has no rise_constraint"),
+    ('"0.168499, 0.270832', '"0.168499, 0.27q', "line 21: expected a number"),
+    ("    }\n    pin (WE)", "    pin (WE)", "unbalanced brace")])
+def test_setup_garbled_liberty(tmp_path, capsys, old, new, message):
+    path = tmp_path / "cemgen_typ_1p20V_25C.lib"
+    text = SETUP_LIB.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    assert second.main(["setup", "--lib", str(path), "--runs", str(tmp_path / "runs")]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith(f"cemgen.char.second setup: {path}: ") and message in err, err
+
+
+def test_setup_missing_liberty(tmp_path, capsys):
+    path = tmp_path / "cemgen_typ_1p20V_25C.lib"
+    assert second.main(["setup", "--lib", str(path), "--runs", str(tmp_path / "runs")]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith(f"cemgen.char.second setup: {path}: file: expected a readable Liberty file"), err
+
+
+def test_setup_deck_places_the_edges_by_their_50_percent_points(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    ports = ["D0", "D1", "WE", "Q0", "Q1", "VDD", "VSS"]
+    corner = ngspice.Corner("t", "mos_tt", 1.2, 25)
+    text, start = second.setup_deck("cem_lat2_1", ports, Path("/x/cem_lat2_1.spice"), corner, "D0", "WE",
+                                    ["Q0", "Q1"], 0.1685, 0.51636, 0.0186)
+    we = re.search(r"(?m)^vwe we 0 pwl\(0 'vdd' (\S+)n 'vdd' (\S+)n 0\)$", text)
+    d0 = re.search(r"(?m)^vd0 d0 0 pwl\(0 0 (\S+)n 0 (\S+)n 'vdd'\)$", text)
+    we50 = (float(we.group(1)) + float(we.group(2))) / 2
+    d050 = (float(d0.group(1)) + float(d0.group(2))) / 2
+    assert we50 - d050 == pytest.approx(0.1685, abs=1e-6)
+    assert float(d0.group(2)) - float(d0.group(1)) == pytest.approx(0.51636 / 0.6, abs=1e-6)
+    assert float(we.group(2)) - float(we.group(1)) == pytest.approx(0.0186 / 0.6, abs=1e-6)
+    assert start == pytest.approx(float(d0.group(1)))
+    assert "vd1 d1 0 0" in text and "xdut d0 d1 we q0 q1 vdd 0 cem_lat2_1" in text
+
+
+# NGSPICE RUNS
+@needs_ngspice
+@needs_kit
+def test_kit_command(tmp_path, capsys):
+    assert second.main(["kit", "--runs", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
+        for what in ("load", "rise", "fall", "bias", "blind"):
+            assert re.search(rf"(?m)^kit {corner} {what}: .*: pass$", out), out
+        assert "set num_threads=1" in (tmp_path / "kit" / corner / ".spiceinit").read_text()
+    assert out.splitlines()[-1] == "cemgen.char.second kit: pass"
+
+
+@needs_ngspice
+def test_hand_command(tmp_path, capsys):
+    net = schematic(tmp_path / "net", "cem_a22oi_rd_1").parent
+    assert second.main(["hand", "--extracted", str(net), "--runs", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    line = re.search(r"(?m)^hand A1 rise to Y fall, A2=1 B1=0 B2=0: bench (\S+) ps .* estimate (\S+) ps, .*: pass$",
+                     out)
+    assert line and re.search(r"(?m)^hand blind: .*: pass$", out), out
+    # schematic at typ: Y fall 134.5 ps, Y rise 160.5 ps (+19%), estimate 120.8 ps; 5% tells twice, half
+    # and the other edge apart
+    assert float(line.group(1)) == pytest.approx(134.5, rel=0.05), out
+    assert float(line.group(2)) == pytest.approx(120.8, rel=0.05), out
+
+
+def setup_case(tmp_path, s: str) -> Path:
+    path = tmp_path / "cemgen_typ_1p20V_25C.lib"
+    path.write_text(SETUP_LIB.read_text().replace('"0.168499,', f'"{s},'))
+    return path
+
+
+# the schematic stores D0 from s = 177.9 ps, so s passes from there to 254 ps, where s less 30% reaches it
+@needs_ngspice
+@pytest.mark.parametrize("s, rc, misses", [
+    ("0.181", 0, []),                   # 3 ps past the boundary
+    ("0.175", 1, ["at_s"]),             # 3 ps short of it
+    ("0.0905", 1, ["at_s"]),            # half
+    ("0.362", 1, ["past_s"]),           # twice: 253 ps still stores
+    ("0.4", 1, ["past_s"])])            # far too loose: 280 ps still stores
+def test_setup_command(tmp_path, capsys, s, rc, misses):
+    lib = setup_case(tmp_path, s)
+    net = schematic(tmp_path / "net", "cem_lat2_1").parent
+    assert second.main(["setup", "--lib", str(lib), "--extracted", str(net), "--runs", str(tmp_path)]) == rc
+    out = capsys.readouterr().out
+    got = [tag for tag in ("at_s", "past_s") if re.search(rf"(?m)^setup .* in {tmp_path}/setup/{tag}: MISS$", out)]
+    assert got == misses, out

@@ -13,11 +13,11 @@ clean in the kit's DRC and LVS, works after extraction, abuts kit cells, and rou
 
 | command | what it does |
 |---|---|
-| `make cells` | builds the library: netlists, Magic layouts, LEF and Verilog in build/, the switch-level check, and `signoff extract` |
+| `make cells` | builds the library: netlists, Magic layouts, LEF in build/, the switch-level check, `signoff extract`, and `make char`: the characterisation of both corners, Liberty, the delay bench decks and Verilog with specify delays |
 | `make check` | passes the tests: pytest, `make cells`, `make block` (the routed 4x4 register file), `make gls` (its gate-level simulation), then `signoff run signoff/cemgen.toml`, which must end in SIGNOFF PASS or SIGNOFF OPEN; it then prints signoff/pending |
 
-`make update-views` copies the built LEF and Verilog into lef/ and verilog/ for a commit. `make clean`
-removes build/.
+`make update-views` runs `make cells` and copies the built LEF, Liberty, Verilog and delay bench decks
+into lef/, lib/, verilog/ and benches/ for a commit. `make clean` removes build/.
 
 The project needs these tools on PATH, with `PDK_ROOT` pointing at a folder that holds ihp-sg13g2:
 - `signoff`, the project's tested sign-off command (`signoff help`). Only a run whose last line is
@@ -74,13 +74,28 @@ present, so that bit reads 0 while WL is 1.
 | cem_lat2rd_2, cem_wldec2_1, cem_a22oi_rd_2, cem_wdrv_4 | 2 | | no | | |
 | cem_rom4_1_p1010, cem_camb_1 | 3 | | no | | |
 
-The sizes are the areas that signoff's lvs reported in the `signoff run` of this issue (2026-12-20).
+The sizes are the areas that signoff's lvs reported in the `signoff run` of issue 6 (2026-12-20).
 The five built cells pass signoff's drc, abutment (beside sg13g2_nand2_1, sg13g2_dfrbpq_1,
-sg13g2_inv_1 and sg13g2_fill_1), lvs, pex, lef, original and logic at both corners. Their delays are
-not measured yet, because the delay bench comes in a later issue. cem_lat2_1 meets its area goal of
-30.84 um² (8 sites). cem_lat2rd_1 misses its goal of 36.29 um² (10 sites) by two sites; signoff/pending
-says where the area goes. The three gates still take more area than their kit twins; the buffers leave
-part of a half empty.
+sg13g2_inv_1 and sg13g2_fill_1), lvs, pex, lef, original and logic at both corners. cem_lat2_1 meets
+its area goal of 30.84 um² (8 sites). cem_lat2rd_1 misses its goal of 36.29 um² (10 sites) by two
+sites; signoff/pending says where the area goes. The three gates still take more area than their kit
+twins; the buffers leave part of a half empty.
+
+Delays at the specification's point (96.6 ps, 23.4 fF times the drive), from our delay bench in the
+`make char` run of 2026-12-20; doc/char.rst gives the method and the causes of the misses:
+
+| row | typ (ps) | limit | slow (ps) | limit |
+|---|---|---|---|---|
+| cem_lat2_1 D to Q | 241.3 | 277 | 367.6 | 417 |
+| cem_lat2_1 WE to Q | 256.3 | 252 | 396.3 | 384 |
+| cem_lat2rd_1 RE to RBL | 346.1 | 232 | 537.6 | 378 |
+| cem_lat2rd_1 D to RBL | 418.3 | 405 | 651.8 | 622 |
+| cem_lat2rd_1 WE to RBL | 411.9 | 379 | 638.2 | 582 |
+| cem_a22oi_rd_1 any input to Y | 222.9 | 226 | 334.5 | 334 |
+| cem_wdrv_2 A to X | 148.5 | 165 | 213.9 | 238 |
+| cem_wlbuf_4 A to X | 150.9 | 189 | 217.4 | 273 |
+
+Seven of the sixteen rows hold. The nine that miss stay in signoff/pending with their figures.
 
 ### The latch cells
 
@@ -157,10 +172,12 @@ block's figures; doc/write_hold.rst the write-path bench.
 
 | path | contents |
 |---|---|
-| cemgen/ | spec, boolean, network, switch (checker), template, order, channel, layout (the plan), geometry, magic, lef, verilog, views (the `make views` driver), array (the register file's storage array), writepath (the write-path bench) |
+| cemgen/ | spec, boolean, network, switch (checker), template, order, channel, layout (the plan), geometry, magic, lef, liberty, verilog, views (the `make views` driver), array (the register file's storage array), writepath (the write-path bench) |
 | cells/ | one TOML spec per cell |
 | flow/ | the register file: rf4x4.v (control RTL), rf4x4.toml (array size), gen/ (the array, generated), synth.tcl, pnr.tcl, def2gds.py, tb_rf4x4.v and gls.mk |
-| lef/, verilog/ | committed views, generated, held to the build by signoff's `[[rebuilt]]` |
+| cemgen/char/ | characterisation: ngspice sessions, programs, constraint search, tables, the delay bench writer, second calculations |
+| lef/, lib/, verilog/ | committed views, generated, held to the build by signoff's `[[rebuilt]]` |
+| benches/ | delay.sp (signoff's delay bench) and its corner decks, generated; write_hold.sp (the write-path template) |
 | signoff/ | cemgen.limits.toml (the locked specification), cemgen.toml, pending |
 | tests/ | pytest; cases/ holds our inputs, faults/ the planted-fault patches |
-| doc/ | design_review.rst and run records in doc/runs/ |
+| doc/ | design_review.rst, char.rst (characterisation), char_checks.rst (second calculations), rf.rst, write_hold.rst, and run records in doc/runs/ |
