@@ -151,7 +151,7 @@ Results
 -------
 
 Runs of 2026-12-20 on the working tree at 2e32252, with cemgen/char/ not yet committed, ngspice-45,
-IHP SG13G2 models from $PDK_ROOT (/opt/pdk). The run folders are under build/char/second/. The last
+IHP SG13G2 models from $PDK_ROOT. The run folders are under build/char/second/. The last
 two rows are from the ``make char`` run of the same day, on the Liberty it wrote, after the
 constraint runs' largest step came down to 10 ps.
 

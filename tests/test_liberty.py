@@ -1,6 +1,7 @@
 import copy
 import json
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -13,7 +14,7 @@ from cemgen import liberty
 from helpers import ROOT, case
 
 SMALL = case("char_small.json")
-KIT_LIB = Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+KIT_LIB = Path(os.environ.get("PDK_ROOT", "PDK_ROOT is not set"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
 
 
 def small() -> dict:
@@ -410,7 +411,6 @@ def test_reader_missing_file(tmp_path):
         liberty.read(tmp_path / "typ_absent.lib")
 
 
-@pytest.mark.skipif(not KIT_LIB.exists(), reason="the kit's Liberty is not installed")
 def test_reader_reads_kit():
     # a file we did not write: when groups, one-index tables and a min_pulse_width check
     cell = liberty.read(KIT_LIB)["sg13g2_dlhq_1"]
@@ -426,7 +426,6 @@ def test_reader_reads_kit():
 # TOOLS READ THE WRITTEN FILE
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not on PATH")
 def test_yosys_reads(tmp_path):
     out, _ = build(tmp_path)
     r = subprocess.run(["yosys", "-p", f"read_liberty -lib {out}"], capture_output=True, text=True)
@@ -442,7 +441,6 @@ def sta_command() -> list[str] | None:
     return None
 
 
-@pytest.mark.skipif(sta_command() is None, reason="neither sta nor openroad is on PATH")
 def test_opensta_reads_without_warning(tmp_path):
     out, _ = build(tmp_path)
     script = tmp_path / "read.tcl"
@@ -454,7 +452,6 @@ def test_opensta_reads_without_warning(tmp_path):
     assert text.count("Latch En to Q") == 2 and text.count("tristate disable") == 2
 
 
-@pytest.mark.skipif(sta_command() is None, reason="neither sta nor openroad is on PATH")
 def test_opensta_warns_on_missing_transition(tmp_path):
     # the check itself: a delay without its transition makes OpenSTA warn, which is why we write a scalar 0
     _, text = build(tmp_path)

@@ -13,11 +13,7 @@ from cemgen.char.ngspice import NgspiceError
 from cemgen.char.second import SecondError
 from helpers import ROOT, case
 
-NGSPICE = shutil.which("ngspice") is not None and bool(os.environ.get("PDK_ROOT"))
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_stdcell")
-HAVE_KIT = (KIT / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib").exists()
-needs_ngspice = pytest.mark.skipif(not NGSPICE, reason="ngspice is not on PATH or PDK_ROOT is not set")
-needs_kit = pytest.mark.skipif(not HAVE_KIT, reason="the kit's Liberty is not installed")
 SETUP_LIB = case("second/lat2_setup_typ.lib")
 
 
@@ -294,7 +290,6 @@ TWINS = {
 }
 
 
-@needs_kit
 @pytest.mark.parametrize("corner, suffix", [("typ_1p20V_25C", "typ"), ("slow_1p08V_125C", "slow")])
 @pytest.mark.parametrize("row", list(TWINS))
 def test_locked_limits_are_the_kit_figures(row, corner, suffix):
@@ -304,7 +299,6 @@ def test_locked_limits_are_the_kit_figures(row, corner, suffix):
     assert abs(got - limits()[f"{row}_{suffix}"]) <= 1.0, f"{row}_{suffix}: kit {got:.2f} ps"
 
 
-@needs_kit
 def test_kit_tables_read_as_the_limits_need():
     a22 = kit_cells("typ_1p20V_25C")["sg13g2_a22oi_1"]
     # the when arcs are read: more combinational arcs than inputs
@@ -350,7 +344,6 @@ def test_twin_ports(tmp_path):
         second.twin_ports(path, "sg13g2_buf_2", c)
 
 
-@pytest.mark.skipif(not (KIT / "spice" / "sg13g2_stdcell.spice").exists(), reason="the kit's netlist is not installed")
 def test_twin_ports_of_the_kit():
     # the kit puts the output first
     assert second.twin_ports(KIT / "spice" / "sg13g2_stdcell.spice", "sg13g2_buf_2",
@@ -411,8 +404,6 @@ def test_setup_deck_places_the_edges_by_their_50_percent_points(monkeypatch):
 
 
 # NGSPICE RUNS
-@needs_ngspice
-@needs_kit
 def test_kit_command(tmp_path, capsys):
     assert second.main(["kit", "--runs", str(tmp_path)]) == 0
     out = capsys.readouterr().out
@@ -423,7 +414,6 @@ def test_kit_command(tmp_path, capsys):
     assert out.splitlines()[-1] == "cemgen.char.second kit: pass"
 
 
-@needs_ngspice
 def test_hand_command(tmp_path, capsys):
     net = schematic(tmp_path / "net", "cem_a22oi_rd_1").parent
     assert second.main(["hand", "--extracted", str(net), "--runs", str(tmp_path)]) == 0
@@ -444,7 +434,6 @@ def setup_case(tmp_path, s: str) -> Path:
 
 
 # the schematic stores D0 from s = 177.9 ps, so s passes from there to 254 ps, where s less 30% reaches it
-@needs_ngspice
 @pytest.mark.parametrize("s, rc, misses", [
     ("0.181", 0, []),                   # 3 ps past the boundary
     ("0.175", 1, ["at_s"]),             # 3 ps short of it

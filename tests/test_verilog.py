@@ -196,7 +196,6 @@ def test_latch_run_both_orders():
     assert latch_run([(0, 1, 0, 1), (1, 0, 1, 1)]) == ["xx", "10"]
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not on PATH")
 @pytest.mark.parametrize("path", [LAT2, LAT2RD], ids=lambda p: p.stem)
 def test_yosys_infers_latches(path, tmp_path):
     v = tmp_path / "cell.v"
@@ -456,7 +455,6 @@ def all_cells() -> dict:
     return top
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
 def test_icarus_specify_compiles_every_cell(tmp_path):
     models = timed(tmp_path, all_cells(), CELLS)
     assert all("  specify\n" in t for t in models.values()) and len(models) == len(CELLS)
@@ -466,7 +464,6 @@ def test_icarus_specify_compiles_every_cell(tmp_path):
     assert only_timing_check_warnings(r.stdout + r.stderr), r.stdout + r.stderr
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
 def test_icarus_refuses_bad_specify(tmp_path):
     # the compile check itself fails on a broken specify block
     text = timed(tmp_path)["cem_wdrv_2"].replace("(A => X) =", "(A => X =")
@@ -474,7 +471,6 @@ def test_icarus_refuses_bad_specify(tmp_path):
     assert icarus_specify([tmp_path / "bad.v"], tmp_path).returncode != 0
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
 def test_icarus_simulates_specify_delays(tmp_path):
     a = small()["cells"][1]["arcs"]
     model = timed(tmp_path)["cem_lat2rd_1"]

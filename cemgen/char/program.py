@@ -226,6 +226,15 @@ def _news(n: int) -> list[tuple[int, ...]]:
     return list(itertools.product((0, 1), repeat=n))
 
 
+def _chain(slots: list, measured: list, first: dict, steps: list[tuple[dict, bool]]):
+    """Append steps, after a slot of first inputs unless the last slot already is one."""
+    if not slots or slots[-1] != first:
+        steps = [(first, False), *steps]
+    for inputs, m in steps:
+        slots.append(inputs)
+        measured.append(m)
+
+
 def enable(cell: Cell, en: str) -> Program:
     """A latch enable rising with outputs driven: every bit on it changes, in every pair of directions,
     so both bits switch in one edge."""
@@ -236,13 +245,8 @@ def enable(cell: Cell, en: str) -> Program:
         old = tuple(1 - v for v in new)
         d_old = {x.data: v for x, v in zip(bits, old)}
         d_new = {x.data: v for x, v in zip(bits, new)}
-        steps = [({**fixed, en: 0, **d_old}, False), ({**fixed, en: 0, **d_new}, False),
-                 ({**fixed, en: 1, **d_new}, True)]
-        if not slots or slots[-1] != {**fixed, en: 1, **d_old}:
-            steps.insert(0, ({**fixed, en: 1, **d_old}, False))
-        for inputs, m in steps:
-            slots.append(inputs)
-            measured.append(m)
+        _chain(slots, measured, {**fixed, en: 1, **d_old},
+               [({**fixed, en: 0, **d_old}, False), ({**fixed, en: 0, **d_new}, False), ({**fixed, en: 1, **d_new}, True)])
     return build(cell, en, slots, measured)
 
 
@@ -261,12 +265,8 @@ def three_state(cell: Cell, control: str) -> Program:
         old = tuple(1 - v for v in new)
         d_old = {x.data: v for x, v in zip(bits, old)}
         d_new = {x.data: v for x, v in zip(bits, new)}
-        steps = [({**off, en: 1, **d_old}, True), ({**off, en: 1, **d_new}, False), ({**on, en: 1, **d_new}, True)]
-        if not slots or slots[-1] != {**on, en: 1, **d_old}:
-            steps.insert(0, ({**on, en: 1, **d_old}, False))
-        for inputs, m in steps:
-            slots.append(inputs)
-            measured.append(m)
+        _chain(slots, measured, {**on, en: 1, **d_old},
+               [({**off, en: 1, **d_old}, True), ({**off, en: 1, **d_new}, False), ({**on, en: 1, **d_new}, True)])
     return build(cell, control, slots, measured)
 
 
