@@ -47,8 +47,14 @@ Sessions
   which gives the RC. cem_lat2rd_1's read bitline is the slowest output: 4.8 ns 20-80% at 0.3 pF.
 - Largest step: a third of the faster of the input ramp and a guess at the output edge (5 ps plus
   1.2 ps/fF over the drive), at least 3 ps. Against 1 ps steps on cem_wdrv_2's 49 points this used
-  a quarter of the 5% or 2 ps tolerance at worst.
-- Sessions integrate by gear: with trap one session stopped on "timestep too small" at a ramp's end.
+  a quarter of the 5% or 2 ps tolerance at worst with trap, and half of it with gear. In signoff's
+  arcs check of 2026-12-20 every delay, slew, setup and hold entry of the five cells that it drew
+  passed (within 5% or 2 ps of its own ngspice runs).
+- Sessions integrate by gear. A session stopped on "timestep too small" (a step of 3.75e-24 s) at
+  a ramp's end, with gear and with trap alike, where the largest step divided the ramp evenly
+  (2.5074 ns / 0.6 is 1393 steps of 3 ps): time points then land a rounding error from the ramp's
+  end. Every largest step is therefore scaled by 0.9731, and a session that still stops so runs
+  again with it 7% and then 13% shorter.
 - three_state_disable has no output edge at a pin. We take the time from the control's 50% point to
   the 50% point of the gate of the enable device that was conducting: RE_N for the pull-up (1 to Z),
   RE itself for the pull-down (0 to Z, which gives 0). The transition of a disable arc repeats its
@@ -95,6 +101,12 @@ Budget
 (`--count` prints them and stops). A measured slot is one point-edge whatever number of bits
 switches in it; a constraint run at a grid point is one. The count is an upper bound: it includes
 both widenings of every constraint window.
+
+- Release 1 counts 8,936 point-edges (delays 5,096, constraints 3,840), so the release-2 cells will
+  not fit under the cap as the programs stand: cem_a22oi_rd_2 alone adds 2,352. The budget or the
+  programs (the a22oi's 24 edges a point, the constraint runs) must change before release 2.
+- `make char` took 592 s on this machine with 8 ngspice runs at once (60.8 CPU-minutes,
+  2026-12-20); the 2-core time is in doc/runs/ci-times.csv.
 
 Delay bench
 -----------

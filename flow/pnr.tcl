@@ -6,6 +6,11 @@ set out build/block
 set top rf4x4
 set nbits 16             ;# words x bits, for the core area per bit
 
+# A fixed thread count: global placement's result depends on it. At one thread, and at the default
+# on six cores, the block with two word enables exchanged (the rf_we_swapped fault) left one cell
+# that detailed placement could not place; at two it placed, the same on one core and on six.
+set_thread_count 2
+
 # READ
 read_lef $kit/lef/sg13g2_tech.lef
 read_lef $kit/lef/sg13g2_stdcell.lef
