@@ -106,7 +106,8 @@ both widenings of every constraint window.
   not fit under the cap as the programs stand: cem_a22oi_rd_2 alone adds 2,352. The budget or the
   programs (the a22oi's 24 edges a point, the constraint runs) must change before release 2.
 - `make char` took 592 s on this machine with 8 ngspice runs at once (60.8 CPU-minutes,
-  2026-12-20); the 2-core time is in doc/runs/ci-times.csv.
+  2026-12-20), and 1,810 s in the 2-core CI run at cf77e94, whose whole .ci/run took 2,622 s
+  (43.7 minutes of the 60); doc/runs/ci-times.csv. The characterisation is now two thirds of CI.
 
 Delay bench
 -----------

@@ -150,3 +150,9 @@ sg13g2_tiehi      1     7.26
   and by 76 sites (92%, not taken through signoff); at 74 sites (94%) detailed placement failed. We
   keep 80 sites for room when release 2 cells join the block; the search for the smallest core is the
   area study's.
+- Global placement's result depends on OpenROAD's thread count, so flow/pnr.tcl sets two threads.
+  Under signoff's rf_we_swapped fault (two word enables exchanged, the same cells), detailed
+  placement left one cell unplaced at one thread (three runs), at the default thread count on six
+  cores (two runs) and in one of two runs at the default on two cores; at two threads it placed,
+  with the same DEF on one core and on six (runs of 2026-12-20). The real block's DEF did not change. The margin at 87% is thin: a netlist change of
+  this size can tip it.
