@@ -4,7 +4,7 @@ from __future__ import annotations
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import boolean
@@ -31,8 +31,6 @@ class Job:
     corner: Corner
     points: list[deckmod.Point]
     folder: Path
-    ports: list[str] = field(default_factory=list)
-    netlist: Path | None = None
 
     @property
     def name(self) -> str:

@@ -5,7 +5,7 @@ import math
 from collections import defaultdict
 
 from .deck import CONSTRAINT_SLEWS, LOADS, SLEWS, Measure
-from .program import COMB, DISABLE, EDGE, ENABLE, Event
+from .program import DISABLE, EDGE, ENABLE, Event
 
 PS = 1e12
 
