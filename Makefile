@@ -10,7 +10,7 @@ TIMES   := build/ci-times.csv
 stage = @mkdir -p build; t0=$$(date +%s.%N); $(2); rc=$$?; t1=$$(date +%s.%N); \
 	echo "$(1),$$(awk "BEGIN{printf \"%.1f\", $$t1 - $$t0}")" >> $(TIMES); exit $$rc
 
-.PHONY: views switch extract char cells update-views drc lvs test check clean block
+.PHONY: views switch extract char cells update-views drc lvs corners test check clean block
 
 include flow/gls.mk
 
@@ -69,6 +69,10 @@ drc:
 
 lvs:
 	$(SIGNOFF) run $(CONFIG) --only lvs
+
+# after make cells
+corners:
+	$(SIGNOFF) run $(CONFIG) --only logic,spec,arcs
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -24,3 +24,9 @@ def test_update_views_stops_on_a_finding(tmp_path):
     assert p.returncode == 0 and "false" in p.stdout.splitlines()[0]
     p = subprocess.run(["make", "-f", str(mk), "update-views"], cwd=ROOT, capture_output=True, text=True)
     assert p.returncode != 0 and "cp " not in p.stdout
+
+
+def test_corners_runs_logic_spec_and_arcs():
+    # signoff keeps only the last --only, so the groups go in one, comma-separated
+    runs = [ln.split() for ln in dry_run("corners") if " run " in ln]
+    assert [r[1:] for r in runs] == [["run", "signoff/cemgen.toml", "--only", "logic,spec,arcs"]]

@@ -14,6 +14,7 @@ clean in the kit's DRC and LVS, works after extraction, abuts kit cells, and rou
 | command | what it does |
 |---|---|
 | `make cells` | builds the library: netlists, Magic layouts, LEF in build/, the switch-level check, `signoff extract`, and `make char`: the characterisation of both corners, Liberty, the delay bench decks and Verilog with specify delays |
+| `make corners` | runs signoff's logic, spec and arcs checks at every corner of the specification (`signoff run signoff/cemgen.toml --only logic,spec,arcs`), on the views of `make cells`; it passes on SIGNOFF PARTIAL and fails on SIGNOFF FAIL or SIGNOFF ERROR |
 | `make check` | passes the tests: pytest, `make cells`, `make block` (the routed 4x4 register file), `make gls` (its gate-level simulation), then `signoff run signoff/cemgen.toml`, which must end in SIGNOFF PASS or SIGNOFF OPEN; it then prints signoff/pending |
 
 `make update-views` runs `make cells` and copies the built LEF, Liberty, Verilog and delay bench decks
