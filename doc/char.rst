@@ -42,19 +42,43 @@ Sessions
   way. An enabled output is measured only where it leaves the level it floated at.
 - Each table entry is the slowest event of its arc and output edge (design review S1); the
   transition and the energy come from that same event.
-- Slot length: the ramp, 0.2 ns a stage (times 1.6 at the slow corner), and 4.6 RC of the load. A
-  calibration run of each session at the largest load and 96.6 ps measures the slowest output edge,
-  which gives the RC. cem_lat2rd_1's read bitline is the slowest output: 4.8 ns 20-80% at 0.3 pF.
-- Largest step: a third of the faster of the input ramp and a guess at the output edge (5 ps plus
-  1.2 ps/fF over the drive), at least 3 ps. Against 1 ps steps on cem_wdrv_2's 49 points this used
-  a quarter of the 5% or 2 ps tolerance at worst with trap, and half of it with gear. In signoff's
-  arcs check of 2026-12-20 every delay, slew, setup and hold entry of the five cells that it drew
-  passed (within 5% or 2 ps of its own ngspice runs).
-- Sessions integrate by gear. A session stopped on "timestep too small" (a step of 3.75e-24 s) at
-  a ramp's end, with gear and with trap alike, where the largest step divided the ramp evenly
-  (2.5074 ns / 0.6 is 1393 steps of 3 ps): time points then land a rounding error from the ramp's
-  end. Every largest step is therefore scaled by 0.9731, and a session that still stops so runs
-  again with it 7% and then 13% shorter.
+- Slots: a measured slot moves one input at the point's slew; a slot that only sets up a state moves
+  its inputs at the kit's fastest slew (18.6 ps). A slot in which an output leaves its driven level
+  lasts the ramp, 0.2 ns a stage (times 1.6 at the slow corner) and 4.6 RC of the load; any other
+  slot ends after the ramp and the stages. Each of the four kinds of slot is a session parameter
+  that alterparam sets at each point. Before this, every slot ran the full 4.6 RC, and 8 of the 14
+  slots of a latch's enable program move no output.
+- One calibration run per cell and corner: every program of the cell in a row at the largest load
+  and 96.6 ps. Its slowest output edge gives the RC. cem_lat2rd_1's read bitline is the slowest
+  output: 4.8 ns 20-80% at 0.3 pF.
+- History: an inner stack node that floats keeps the charge that the last input edges left on it,
+  so the set-up edges' slew reaches into the next measured delay. On cem_lat2_1's WE program at
+  (6,0), typical, the fast set-up edges move the WE-to-Q delays by about 4 ps (210.0 against
+  205.9 ps), 0.4 of the 5%/2 ps tolerance; elsewhere on the points we ran (2,6), (3,6), (2,4),
+  (0,0) and (6,6) by less. Shortening the slots that move no output changed no delay there by more
+  than 0.02 of the tolerance (runs of 2026-12-21 outside the repository).
+- Largest step: half a guess at the output edge (5 ps plus 1.2 ps/fF over the drive), at least
+  3 ps, integrated by trap; the input ramp's corners are PWL breakpoints and set no step of their
+  own. At the least load the guess (6.2 ps) is below most of our edges, so a session whose first
+  point is (0,0) measures its fastest output edge there, and every later point takes no step under
+  a sixth of it (half of a third), set in ngspice's control language from that point's measures.
+  doc/char_checks.rst, section "Step rule", holds the accuracy against a 1 ps step.
+- Two thirds of the guess, which we tried first, used 0.51 of the 5%/2 ps tolerance on cem_wdrv_2's
+  A program at (3,6), where half uses 0.41 (all 49 points against a 1 ps step, typical). A floor
+  from a second calibration point at (0,0) cost 9 to 21 CPU-s a cell and corner, more than it saved
+  on most cells; the floor from the session's own first point costs nothing. On cem_lat2_1's WE
+  program it cut 54.4 to 48.4 CPU-s (typical) and 75.3 to 54.5 CPU-s (slow), and at the least load
+  it used 0.13 of the tolerance against a 1 ps step (typical, 7 points). (Runs of 2026-12-21
+  outside the repository.)
+- A disable delay is read on an inner net that the load does not slow, but its session's step
+  follows the loaded read bitline. At (3,6) of cem_lat2rd_1 typical the disable delay came out
+  91.75 ps against 99.43 ps at a 1 ps step, 1.54 of the tolerance (listed miss
+  test_disable_events_step_follows_the_gate_net). signoff's arcs check does not simulate disable
+  entries; a session of their own (design review T3) is to mend it.
+- A session stopped on "timestep too small" (a step of 3.75e-24 s) at a ramp's end, with gear and
+  with trap alike, where the largest step divided the ramp evenly (2.5074 ns / 0.6 is 1393 steps of
+  3 ps): time points then land a rounding error from the ramp's end. Every largest step is therefore
+  scaled by 0.9731, and a session that still stops so runs again with it 7% and then 13% shorter.
 - three_state_disable has no output edge at a pin. We take the time from the control's 50% point to
   the 50% point of the gate of the enable device that was conducting: RE_N for the pull-up (1 to Z),
   RE itself for the pull-down (0 to Z, which gives 0). The transition of a disable arc repeats its
@@ -64,10 +88,27 @@ Setup and hold
 --------------
 
 - Setup: D moves to the new value s before WE falls (50% to 50%) and the latch must keep it. Hold: D
-  leaves the written value h after WE falls and the latch must keep the written value. The entry is
-  the least offset tried that stores right, on the kit's 4x4 constraint grid.
-- Each run holds one cell with both bits, each bit with its own offset, at all 16 points. Two runs
-  try the ends of each window (widened up to twice where they agree), then 9 runs halve it.
+  leaves the written value h after WE falls and the latch must keep the written value. One window
+  (lo stores the old value, hi the new) gives both: setup is hi and hold of the same edge is -lo, at
+  each point of the kit's 4x4 constraint grid.
+- Each run holds one cell with both bits, each bit with its own offset, at all 16 points. Every
+  offset is a whole multiple of 2 ps. Two runs try the ends of each window (widened up to twice where
+  an end stores the wrong value), then up to 11 halvings at the grid point below the middle take it
+  to one 2 ps step, 13 runs in all.
+- Warm start: each search first tries the windows of lib/cemgen_CORNER.lib (``--prior``, default
+  lib; ``none`` runs cold), rounded outward to the grid. A window whose ends both store right is
+  halved as usual, in 2 runs where it is one step; one whose end stores the wrong value starts
+  again from the cold window, 2 runs more than a cold search at most. A Liberty file that cannot
+  be read stops the run.
+- The two bits are not independent: at cem_lat2rd_1's slow WE ramps, D1's boundary moves by one
+  2 ps step with whether D0 in the same run stores its new value (point (0,2), D0 rising, D1
+  falling). A warm search from a cold result so moved 2 of 32 windows by one step; a warm search
+  from that result then took 2 runs and moved none.
+- So the committed Liberty must be a fixed point, or ``[[rebuilt]]`` fails on the next CI run. For
+  this commit: run A (cold), run B (warm from the old committed Liberty), run C (warm from B; some
+  windows moved by one step) and a warm run of the eight searches from C, which moved none. After a
+  change to a latch cell: ``make update-views``, then ``make char`` again; commit when the second
+  Liberty equals the first.
 - The plan names staggered copies of the cell in one run plus a refining run. We measured that on
   cem_lat2rd_1 at typ: 16 copies and three rounds took 597 s for one search, 8 copies 140 s, and
   bisection of one cell 48 s, because each copy's edge shortens the steps of the whole circuit.
@@ -94,20 +135,95 @@ Pins, leakage and energy
 - signoff's arcs check does not simulate three_state_disable entries (its note says so), so the
   disable tables stand on the definition above alone.
 
-Budget
-------
+Budget and progress
+-------------------
 
-`make char` prints its job count and point-edges and fails above the architecture's cap of 9,000
-(`--count` prints them and stops). A measured slot is one point-edge whatever number of bits
-switches in it; a constraint run at a grid point is one. The count is an upper bound: it includes
-both widenings of every constraint window.
+The architecture's budget bounds projected time, not a bare count, because CPU-s per point-edge vary
+about tenfold between kinds of job (design review T5). Each job has a kind (calibrate, logic, data,
+enable, three_state, pins, constraint, constraint_warm) and a count of point-edges: a measured slot
+at a table point; a constraint run at a grid point (both bits move in it); for pins, each operating
+point, input edge and three-state swing; for calibrate, the measured slots of its one point. The
+projection is the sum over jobs of point-edges times the measured CPU-s per point-edge of the job's
+corner and kind, from cemgen/char/rates.toml. The cap is 25 minutes of 2 cores, 3,000 CPU-s.
+``python3 -m cemgen.char --count`` prints the jobs, point-edges and projection and fails above the
+cap before any run; ``make char`` does the same first.
 
-- Release 1 counts 8,936 point-edges (delays 5,096, constraints 3,840), so the release-2 cells will
-  not fit under the cap as the programs stand: cem_a22oi_rd_2 alone adds 2,352. The budget or the
-  programs (the a22oi's 24 edges a point, the constraint runs) must change before release 2.
-- `make char` took 592 s on this machine with 8 ngspice runs at once (60.8 CPU-minutes,
-  2026-12-20), and 1,810 s in the 2-core CI run at cf77e94, whose whole .ci/run took 2,622 s
-  (43.7 minutes of the 60); doc/runs/ci-times.csv. The characterisation is now two thirds of CI.
+- A setup and hold search counts as constraint_warm, at its prior's 2 runs a point, when the
+  committed Liberty holds a window for every point and pin of it; else as constraint, at the most
+  runs a search may use (19). A warm search whose cell has changed falls back to a cold one, which
+  the projection does not foresee: it costs at most a cold search more, 30 to 60 CPU-s per
+  cem_lat2rd_1 search and corner (run A).
+- rates.toml is written by ``--rates-out FILE --run-name NAME``: the kind's CPU-s over its
+  point-edges in that run, with the run's name; kinds the run did not measure keep their entries.
+  CPU-s are each ngspice run's own (wait4), summed per job in the thread that ran it. Each run
+  writes build/char/jobs.csv; the committed ones are doc/runs/char-jobs-A.csv (cold, every kind but
+  constraint_warm) and doc/runs/char-jobs-D.csv (warm, the rest).
+- Progress: a line as each job ends, with jobs done of all, point-edges done of all, CPU-s so far,
+  seconds since the start, the job and its own CPU-s. Calibrations start first, then the other jobs
+  in order of projected cost, the costliest first, so that the last job to end is a short one.
+Runs that set the rates (2026-12-21, this machine, Xeon 2.0 GHz, one thread a core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - setup and hold
+     - runs at once
+     - wall (s)
+     - CPU-s
+     - by kind (CPU-s)
+   * - A
+     - cold (``--prior none``)
+     - 6
+     - 349
+     - 1,911
+     - constraint 957, enable 281, data 213, three_state 211, logic 146, calibrate 70, pins 33
+   * - D
+     - warm, from a fixed point
+     - 4
+     - 222
+     - 876
+     - three_state 203, enable 197, data 171, logic 130, constraint_warm 123, pins 32, calibrate 20
+
+Run A still had a second calibration point at (0,0) and a floor from it, which D does not; its
+delay kinds are not in rates.toml, only its cold constraint rate. The release before this took
+about 3,700 CPU-s (the issue's profile) and 1,810 s of the 2-core CI run at cf77e94.
+
+Projections of ``--count`` with these rates (release 2 and 3 cells are not drawn, so release 2 is
+counted from stand-in specs in tests/cases/char/: cem_lat2rd_1 and cem_a22oi_rd_1 at drive 2, cem_wdrv_2
+at drive 4, an AND2 for cem_wldec2_1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cells
+     - setup and hold
+     - projected CPU-s
+     - of the 3,000 cap
+   * - release 1
+     - warm (CI)
+     - 876
+     - 0.29
+   * - release 1
+     - cold
+     - 1,710
+     - 0.57
+   * - releases 1 and 2
+     - warm, cem_lat2rd_2 cold (not yet in lib/)
+     - 1,924
+     - 0.64
+   * - releases 1 and 2
+     - cold
+     - 2,759
+     - 0.92
+
+Release 3 has no programs yet (cem_rom4_1_pPPPP's open-drain bitlines and cem_camb_1's logic
+input beside a latch are listed misses). By hand, at these rates: the ROM about 20 CPU-s a corner
+(one input, 98 point-edges a corner plus pins) and cem_camb_1 about half of cem_lat2_1 (data, enable
+and constraint kinds) plus its S and S_N programs, about 150 CPU-s warm and 350 cold for both
+corners. All eleven warm then come to about 2,100 CPU-s (17.5 minutes of 2 cores), and all eleven
+cold to about 3,130, over the cap: a first characterisation of every cell at once, outside CI, does
+not fit 25 minutes of 2 cores.
 
 Delay bench
 -----------

@@ -3,11 +3,13 @@ Second calculations of the characterisation figures
 
 Figures that signoff does not re-simulate are compared once with a second calculation, tightly enough to
 catch a factor of 2 or a swapped edge ("cemgen architecture", section "Proof").
-``python3 -m cemgen.char.second kit|hand|setup`` runs one check each. Each prints a line per comparison
+``python3 -m cemgen.char.second kit|hand|setup|step`` runs one check each; ``make char`` runs the first
+three, and ``step`` runs outside CI (section "Step rule"). Each prints a line per comparison
 and exits 1 on a miss or an error: a missing or garbled Liberty, netlist or ngspice log, or a measure that
 does not cross. Each ngspice run has a folder of its own under build/char/second/, with a .spiceinit
 that holds ngspice to one thread. tests/test_second.py covers the tolerance arithmetic and the readers,
-and runs each command on its cases (about 17 s on one core).
+and runs kit, hand and setup on their cases (about 17 s on one core); ``step`` is tested with ngspice
+stubbed out.
 
 Kit twin through our bench
 --------------------------
@@ -251,3 +253,147 @@ Liberty of that run the entry is 175.1 ps and both transients pass (the last two
 
 What was not run here: ``signoff run``; its arcs check re-simulates every setup and hold at one grid
 point on its own.
+
+Step rule
+---------
+
+``step`` checks the largest step of the delay sessions ("cemgen architecture", section "Characterisation
+and Liberty"). It is too long for CI, so it is not in ``make char``; we run it by hand after a change of
+the rule in cemgen/char/deck.py. On the netlists in build/extracted/, for cem_a22oi_rd_1's A1 program and
+cem_lat2_1's WE program, at typ and slow, it runs three sessions on the same slots, points and
+calibration RC:
+
+- reference: trap, a largest step of 1 ps (times OFF_GRID, 0.9731 ps);
+- old: gear, a third of the faster of the input ramp and the guess at the output edge, at least 3 ps,
+  the rule of doc/char.rst before this change;
+- new: ``deck.METHOD``, ``deck.tmax_ps`` and ``deck.FLOOR`` as ``make char`` runs them. At this run
+  that is trap and half the guess at the output edge (5 ps plus 1.2 ps/fF over the drive), at least
+  3 ps, and after the first point (0,0) no less than a sixth of the fastest output edge there.
+
+The points are (slew index, load index) (0,0), (0,6), (1,1), (2,4), (3,6), (4,2), (6,0) and (6,6). We
+kept (3,6) on purpose: on cem_wdrv_2's A program the old rule, and a step of two thirds of the guess,
+each used just over half of the tolerance there. Every delay and slew of every event is compared
+with the reference, one event at a time. Side states are not merged, so this is stricter than the
+Liberty's slowest-event entries. The share used is \|value - reference\| / max(5% of \|reference\|,
+2 ps), the tolerance of signoff's arcs check. The command fails when the new rule uses more than
+0.5 anywhere. It also fails unless a factor 2 either way and exchanged rise and fall entries in the
+reference would each use more than 1. Sessions run in threads, one ngspice each, 4 at once (``-j``).
+
+Run of 2026-12-21, ``taskset -c 4-7 python3 -m cemgen.char.second step -j 4``, on the working tree
+before commit (the rule of this commit, with the floor), ngspice-45, IHP SG13G2 models from
+$PDK_ROOT. Run folders are under build/char/second/step/. It passed in 3 minutes 17 s of wall time.
+No session stopped on a collapsed step. The largest shares are the same as in a first run of the
+same day without the floor, since the floor sets the step of (6,0) alone among these points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - corner
+     - rule
+     - largest share of 5%/2 ps
+     - entry (value against reference)
+   * - cem_a22oi_rd_1 A1
+     - typ
+     - old
+     - 0.246
+     - (3,6) delay A1 rise to Y fall, A2=1 B1=0 B2=0: 1114.98 against 1128.87 ps
+   * - cem_a22oi_rd_1 A1
+     - typ
+     - new
+     - 0.127
+     - (3,6) delay A1 rise to Y fall, A2=1 B1=0 B2=1: 1122.71 against 1129.91 ps
+   * - cem_a22oi_rd_1 A1
+     - slow
+     - old
+     - 0.167
+     - (3,6) delay A1 rise to Y fall, A2=1 B1=0 B2=0: 1768.99 against 1783.87 ps
+   * - cem_a22oi_rd_1 A1
+     - slow
+     - new
+     - 0.095
+     - (3,6) delay A1 rise to Y fall, A2=1 B1=0 B2=1: 1777.13 against 1785.58 ps
+   * - cem_lat2_1 WE
+     - typ
+     - old
+     - 0.398
+     - (3,6) delay WE rise to Q1 fall, D0=0 D1=0, Q0 and Q1 were 1: 1120.87 against 1143.61 ps
+   * - cem_lat2_1 WE
+     - typ
+     - new
+     - 0.342
+     - (3,6) delay WE rise to Q1 fall, D0=0 D1=0, Q0 and Q1 were 1: 1124.03 against 1143.61 ps
+   * - cem_lat2_1 WE
+     - slow
+     - old
+     - 0.236
+     - (3,6) delay WE rise to Q1 fall, D0=1 D1=0, Q0 was 0 and Q1 1: 1837.74 against 1859.72 ps
+   * - cem_lat2_1 WE
+     - slow
+     - new
+     - 0.241
+     - (3,6) delay WE rise to Q1 fall, D0=1 D1=0, Q0 was 0 and Q1 1: 1837.34 against 1859.72 ps
+
+Each largest share falls at (3,6): a 329 ps slew into the largest load, where the output edge is long
+and the delay about 1.1 ns (typ) or 1.8 ns (slow). The new rule's worst is 0.342 of the tolerance,
+cem_lat2_1 at typ, and the old rule's 0.398 at the same entry. The errors in the reference use
+about 10 (twice), 20.1 to 20.7 (half) and 15.1 to 31.2 (exchanged edges) of the tolerance.
+
+CPU-s of each session at the 8 points (ngspice's own CPU time, from the same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - corner
+     - calibration
+     - reference
+     - old
+     - new
+   * - cem_a22oi_rd_1 A1
+     - typ
+     - 2.2
+     - 49.1
+     - 4.9
+     - 2.9
+   * - cem_a22oi_rd_1 A1
+     - slow
+     - 2.1
+     - 66.0
+     - 6.6
+     - 3.1
+   * - cem_lat2_1 WE
+     - typ
+     - 2.4
+     - 149.7
+     - 12.1
+     - 9.1
+   * - cem_lat2_1 WE
+     - slow
+     - 2.7
+     - 192.6
+     - 15.8
+     - 9.4
+
+The new rule takes 0.62 of the old rule's CPU-s here (24.5 against 39.4 CPU-s). The references take
+457.4 CPU-s. The calibration runs once for each cell and corner and serves all three rules.
+
+Runs beyond the command (2026-12-21, our own scripts outside the repository, not repeatable from it):
+all 49 points of cem_wdrv_2's A program and cem_a22oi_rd_1's A1 program at typical against a 1 ps
+step, with the rule before the floor: 0.41 and 0.18 of the tolerance; two thirds of the guess gave
+0.51 and 0.30. The least-load column (7 points) and the 23.4 fF column of cem_lat2_1's WE program
+and cem_lat2rd_1's RE program at typical: 0.13 and 0.12 (WE, with a floor of a third of the cell's
+fastest edge), 0.06 and 0.48 (RE). The 0.48 is a disable delay at (0,1), 26.42 against 27.38 ps;
+at (3,6) a disable delay misses by 1.54 of the tolerance (listed miss
+test_disable_events_step_follows_the_gate_net, doc/char.rst).
+
+What was run and what was not:
+
+- 8 of the 49 table points, typ and slow (not fast, which has no Liberty yet), and two programs: the
+  A1 program of cem_a22oi_rd_1 and the WE program of cem_lat2_1. The command does not run the
+  a22oi's other inputs, cem_lat2_1's data program, cem_lat2rd_1, cem_wdrv_2 or cem_wlbuf_4; the
+  runs beyond it above cover cem_wdrv_2 and part of cem_lat2rd_1 at typical only.
+- Delays and slews only. The check does not compare energy or leakage. The constraint runs have their
+  own step (doc/char.rst, "Setup and hold"), and this check does not cover them.
+- The old rule ran on the slots that the sessions use now, not on the slots it was committed with.
+- We took the 1 ps reference as the truth and did not compare it with a finer step.

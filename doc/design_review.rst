@@ -344,3 +344,47 @@ Findings of the first place and route of the 4x4 register file (doc/rf.rst).
      - ``signoff run --only routed``: drc passes with 49 patches (the 87% core). tests/test_def2gds.py: an island on
        Metal2 and Metal3, the area at and just under 0.144 um², a neighbour on either side, no room.
 
+
+Third review
+------------
+
+Rows of the third review's findings that characterisation answers so far (the review is in "Design
+review of the cemgen plan", section "Third review").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 30 32
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T5
+     - A bare count of 9,000 point-edges does not bound time: release 1 counted 8,936 and took
+       1,916 s on 2 cores, because CPU-s per point-edge vary from 0.08 to 1.29 between kinds.
+     - serious
+     - The cap bounds the sum over jobs of point-edges times the measured CPU-s per point-edge of
+       each job's corner and kind (cemgen/char/rates.toml, each rate with the run that measured it),
+       3,000 CPU-s, 25 minutes of 2 cores. ``--count`` checks it before any run. The sessions got
+       cheaper as well: set-up slots ramp at the fastest slew and only slots that move an output
+       hold 4.6 RC, one calibration a cell and corner, a step from the output edge by trap, and one
+       setup and hold search a pair of data directions, warm from the committed Liberty.
+     - tests/test_char.py: test_within_just_under_and_just_past_the_cap (two kinds of unequal rates
+       in both orders), test_cost_of_a_kind_without_a_rate_fails, test_read_rates_garbled and
+       _missing, test_count_command_just_under_and_past_its_projection, test_new_cell_within_budget.
+       doc/char.rst, section "Budget and progress", gives the runs; doc/runs/ci-times.csv the 2-core
+       CI time of ``make char``.
+   * - step rule
+     - The largest step of a delay session was a third of the faster of the input ramp and a guess at
+       the output edge, by gear; the ramp term buys no accuracy, since the ramp's corners are PWL
+       breakpoints, and cost time points.
+     - serious
+     - Half the guess at the output edge (5 ps plus 1.2 ps/fF over the drive), at least 3 ps and no
+       less than a third of the session's fastest edge at the least load, integrated by trap. Two
+       thirds of the guess used 0.51 of the 5%/2 ps tolerance on cem_wdrv_2 and was not taken.
+     - ``python3 -m cemgen.char.second step`` (doc/char_checks.rst, section "Step rule"): 8 points of
+       cem_a22oi_rd_1 A1 and cem_lat2_1 WE at both corners against a 1 ps step; the new rule must use
+       no more than half of the tolerance. tests/test_second.py covers its arithmetic and readers.
+       A disable delay read on an inner net is not covered: listed miss
+       test_disable_events_step_follows_the_gate_net.

@@ -447,3 +447,146 @@ def test_setup_command(tmp_path, capsys, s, rc, misses):
     out = capsys.readouterr().out
     got = [tag for tag in ("at_s", "past_s") if re.search(rf"(?m)^setup .* in {tmp_path}/setup/{tag}: MISS$", out)]
     assert got == misses, out
+
+
+# STEP RULE
+@pytest.mark.parametrize("got, ok", [(20.999, True), (21.001, False), (19.001, True), (18.999, False),
+                                     (204.99, True), (205.01, False), (195.01, True), (194.99, False)])
+def test_step_share_either_side_of_half(got, ok):
+    # 20 ps is under the 2 ps floor (5% is 1 ps); 200 ps is over it (5% is 10 ps)
+    ref = 20.0 if got < 100 else 200.0
+    assert (second.share(got, ref) <= second.STEP_LIMIT) is ok
+    assert second.share(got, ref) == pytest.approx(abs(got - ref) / max(0.05 * ref, 2.0))
+
+
+def test_step_share_floor_meets_five_percent_at_40_ps():
+    assert second.share(41.0, 40.0) == pytest.approx(0.5)
+    assert second.share(-41.0, -40.0) == pytest.approx(0.5)
+    assert second.share(1.0, 0.0) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("items", [[(0.31, "a"), (0.12, "b")], [(0.12, "b"), (0.31, "a")]])
+def test_step_largest_both_orders(items):
+    assert second.largest(items) == (0.31, "a")
+
+
+def test_step_largest_of_nothing():
+    with pytest.raises(SecondError, match="no entry to compare"):
+        second.largest([])
+
+
+def a22oi_a1() -> tuple[program.Program, list]:
+    c = cell("cem_a22oi_rd_1")
+    prog = next(x for x in program.programs(c) if x.name == "A1")
+    _, ms = second.deck.session(prog, ["A1", "A2", "B1", "B2", "Y", "VDD", "VSS"], "x.spice", ngspice.TYP, "* kit",
+                                c.drive, 2, second.step_points(c))
+    return prog, ms
+
+
+def step_log(ms, scale: float = 1.0) -> str:
+    """A session log with every measure: delays and slews from the event and the point."""
+    return "".join(f"{m.name} = {(40 + 9 * m.event + 3 * m.point.i + 2 * m.point.j) * scale * 1e-12:.6e}\n"
+                   for m in ms)
+
+
+def test_step_values_of_a_log(tmp_path):
+    prog, ms = a22oi_a1()
+    log = tmp_path / "session.log"
+    log.write_text(step_log(ms))
+    got = second.step_values(log, ms)
+    timed = [m for m in ms if m.what in ("delay", "slew")]
+    assert len(got) == len(timed) == 2 * 8 * len(prog.events)
+    assert got[timed[0].name] == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: None, "no such ngspice log"),
+    (lambda t: t.replace("de1_00 = ", "de1_00 : "), "garbled ngspice log: no line 'de1_00 = number'"),
+    (lambda t: t.replace("se1_00 = ", "se1_00 = 4.1e-1x"), "the measure se1_00 reads"),
+    (lambda t: t + "meas tran de3_66 trig v(a1) failed!\n", "the measure de3_66 did not cross"),
+    (lambda t: t + "Error: timestep too small\n", "ngspice: Error: timestep too small")])
+def test_step_log_fails(tmp_path, edit, message):
+    _, ms = a22oi_a1()
+    log = tmp_path / "session.log"
+    text = edit(step_log(ms))
+    if text is not None:
+        log.write_text(text)
+    with pytest.raises(NgspiceError, match=re.escape(f"{log}: {message}")):
+        second.step_values(log, ms)
+
+
+def test_step_sees_factor_two_and_exchanged_edges():
+    prog, ms = a22oi_a1()
+    ref = {m.name: 40 + 9 * m.event + 3 * m.point.i for m in ms if m.what in ("delay", "slew")}
+    got = {n: v * 1.01 for n, v in ref.items()}
+    assert second.largest(second.shares(ref, got, ms, prog.events))[0] < 0.5
+    seen = second.step_unseen(ref, got, ms, prog.events)
+    assert set(seen) == {"twice", "half", "exchanged edges"} and all(v > 1 for v in seen.values()), seen
+    # equal rise and fall: an exchange changes nothing, and the check says so
+    flat = {m.name: 100.0 for m in ms if m.what in ("delay", "slew")}
+    assert second.step_unseen(flat, flat, ms, prog.events)["exchanged edges"] == 0.0
+
+
+def fake_runs(monkeypatch, scale: dict[str, float]):
+    """ngspice stands aside: each session's log comes from step_log, scaled by its rule."""
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    monkeypatch.setattr(ngspice, "prepare", lambda folder: folder.mkdir(parents=True, exist_ok=True))
+    monkeypatch.setattr(run, "calibrate", lambda *args: run.Calibration(8.0))
+    ms_of = {}
+
+    def session(*args, **kw):
+        text, ms = real(*args, **kw)
+        ms_of[text] = ms
+        return text, ms
+    real = second.deck.session
+    monkeypatch.setattr(second.deck, "session", session)
+
+    def fake(deck_path, log, names):
+        ms = ms_of[deck_path.read_text()]
+        log.write_text(step_log(ms, scale[deck_path.parent.name]))
+        return ngspice.read_log(log, names)
+    monkeypatch.setattr(ngspice, "run", fake)
+
+
+def step_command(tmp_path):
+    net = tmp_path / "net"
+    for name in ("cem_a22oi_rd_1", "cem_lat2_1"):
+        schematic(net, name)
+    return second.main(["step", "-j", "2", "--extracted", str(net), "--runs", str(tmp_path / "runs")])
+
+
+def test_step_command_without_ngspice(tmp_path, capsys, monkeypatch):
+    # 40 ps and up: 1.02 is 0.4 of the tolerance, 1.03 is 0.6
+    fake_runs(monkeypatch, {"reference": 1.0, "old": 1.03, "new": 1.02})
+    assert step_command(tmp_path) == 0
+    out = capsys.readouterr().out
+    for head in ("cem_a22oi_rd_1 A1", "cem_lat2_1 WE"):
+        for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
+            assert re.search(rf"(?m)^step {head} {corner} reference: trap, largest step 0.9731 ps, 8 points", out), out
+            assert re.search(rf"(?m)^step {head} {corner} old: gear, .*; largest share 0.6.. .*; not held$", out), out
+            assert re.search(rf"(?m)^step {head} {corner} new: trap, .*; largest share 0.4.. .*: pass$", out), out
+            assert re.search(rf"(?m)^step {head} {corner} blind: .*: pass$", out), out
+    assert out.splitlines()[-1] == "cemgen.char.second step: pass"
+
+
+def test_step_command_fails_past_half(tmp_path, capsys, monkeypatch):
+    fake_runs(monkeypatch, {"reference": 1.0, "old": 1.0, "new": 1.03})
+    assert step_command(tmp_path) == 1
+    out = capsys.readouterr().out
+    assert re.search(r"(?m)^step cem_lat2_1 WE slow_1p08V_125C new: .*; largest share 0.6.. .*: MISS$", out), out
+    assert out.splitlines()[-1] == "cemgen.char.second step: MISS"
+
+
+def test_step_command_garbled_log(tmp_path, capsys, monkeypatch):
+    fake_runs(monkeypatch, {"reference": 1.0, "old": 1.0, "new": 1.0})
+    real = ngspice.run
+
+    def garbled(deck_path, log, names):
+        if deck_path.parent.name != "new":
+            return real(deck_path, log, names)
+        log.write_text("de0_00 = 4.0e-11\n")
+        return ngspice.read_log(log, names)
+    monkeypatch.setattr(ngspice, "run", garbled)
+    assert step_command(tmp_path) == 1
+    err = capsys.readouterr().err
+    assert err.startswith("cemgen.char.second step: ") and "/new/session.log: garbled ngspice log" in err, err

@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -154,14 +155,22 @@ def main(argv=None) -> int:
         extracted = Path(a.extracted)
         ports = {c.name: run.subckt_ports(extracted / f"{c.name}.spice", c.name) for c in cells}
         out = Path(a.dir)
+        decks = {}
         for corner in (None, *ngspice.CORNERS):
             text, figures = deck(cells, ports, corner, extracted)
             name = "delay.sp" if corner is None else f"delay_{corner.name}.sp"
             print(f"cemgen.char.bench: {files.write(out / name, text)}")
-            if a.run and corner is not None:
-                values = run_deck(text, figures, extracted, Path("build/char/bench") / corner.name)
-                for f in figures:
-                    print(f"delay.{f} = {values[f]:.1f} at {corner.name}")
+            if corner is not None:
+                decks[corner.name] = (text, figures)
+        if a.run:
+            # both corners at once, one ngspice thread each
+            with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+                runs = {c: pool.submit(run_deck, text, figures, extracted, Path("build/char/bench") / c)
+                        for c, (text, figures) in decks.items()}
+                for c, fut in runs.items():
+                    values = fut.result()
+                    for f in decks[c][1]:
+                        print(f"delay.{f} = {values[f]:.1f} at {c}")
     except (specmod.SpecError, run.CharError, ngspice.NgspiceError, program.ProgramError) as e:
         print(f"cemgen.char.bench: {e}", file=sys.stderr)
         return 1

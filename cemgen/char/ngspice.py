@@ -5,6 +5,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -133,17 +134,45 @@ def prepare(folder: Path):
 
 
 def run(deck_path: Path, log: Path, names, minutes: float = MINUTES) -> dict[str, float]:
-    """One ngspice in batch in the deck's folder; the values of names from its log."""
+    """One ngspice in batch in the deck's folder; the values of names from its log. The run's CPU-s
+    are added to the calling thread's count (cpu_seconds)."""
     log.unlink(missing_ok=True)
     env = os.environ | {"SPICE_USERINIT_DIR": str(deck_path.parent), "OMP_NUM_THREADS": "1"}
     try:
-        done = subprocess.run(["ngspice", "-b", "-o", log.name, deck_path.name], cwd=deck_path.parent, env=env,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=minutes * 60)
+        proc = subprocess.Popen(["ngspice", "-b", "-o", log.name, deck_path.name], cwd=deck_path.parent, env=env,
+                                stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     except FileNotFoundError:
         raise NgspiceError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise NgspiceError(f"{deck_path}: ngspice ran over {minutes:g} minutes") from None
+    killed = threading.Event()
+
+    def kill():
+        killed.set()
+        proc.kill()
+    timer = threading.Timer(minutes * 60, kill)
+    timer.start()
+    try:
+        # wait4 gives this run's own CPU time, which getrusage cannot split among threads
+        _, status, usage = os.wait4(proc.pid, 0)
+    finally:
+        timer.cancel()
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    _cpu.seconds = cpu_seconds() + usage.ru_utime + usage.ru_stime
+    if killed.is_set():
+        raise NgspiceError(f"{deck_path}: ngspice ran over {minutes:g} minutes")
     values = read_log(log, names)
-    if done.returncode != 0:
-        raise NgspiceError(f"{deck_path}: ngspice exited {done.returncode}; see {log}")
+    if proc.returncode != 0:
+        raise NgspiceError(f"{deck_path}: ngspice exited {proc.returncode}; see {log}")
     return values
+
+
+# CPU TIME
+_cpu = threading.local()
+
+
+def cpu_seconds() -> float:
+    """CPU-s of the ngspice runs that this thread has made since its last reset_cpu."""
+    return getattr(_cpu, "seconds", 0.0)
+
+
+def reset_cpu() -> None:
+    _cpu.seconds = 0.0

@@ -163,3 +163,10 @@ def check_states(cell, values: dict[str, float], vdd: float, log) -> None:
             if (got > vdd / 2) != bool(want) or abs(got - vdd / 2) < 0.25 * vdd:
                 raise ngspice.NgspiceError(f"{log}: state {k} ({when(inputs)}) holds {x.q} at {got:.3g} V, "
                                            f"not {want}")
+
+
+def count(cell) -> int:
+    """Point-edges of the pins job, for the budget: each operating point, each input edge and each
+    three-state output's two swings."""
+    tri = [o for o in cell.outputs if o in cell.sp.three_state]
+    return len(states(cell)) + len(toggles(cap_slots(cell))) + 2 * len(tri)

@@ -15,6 +15,8 @@ from .. import spec as specmod
 
 Z = "Z"
 COMB, EDGE, ENABLE, DISABLE = "combinational", "rising_edge", "three_state_enable", "three_state_disable"
+# program kinds, each with its own CPU-s per point-edge in the budget
+LOGIC, DATA, ENABLE_KIND, THREE_STATE, CALIBRATE = "logic", "data", "enable", "three_state", "calibrate"
 
 
 class ProgramError(ValueError):
@@ -42,8 +44,10 @@ class Program:
     name: str
     slots: list[dict[str, int]]
     measured: list[bool]
+    kind: str = ""
     levels: list[dict[str, object]] = field(default_factory=list)    # outputs after each slot
     events: list[Event] = field(default_factory=list)
+    moves: list[bool] = field(default_factory=list)    # an output leaves its driven level in the slot
 
     def edges(self) -> int:
         """Point-edges of one table point: each measured input edge in one side state counts once."""
@@ -135,14 +139,15 @@ def _side(values: dict[str, int], skip: str) -> str:
     return " ".join(f"{k}={v}" for k, v in values.items() if k != skip) or "-"
 
 
-def build(cell: Cell, name: str, slots: list[dict[str, int]], measured: list[bool]) -> Program:
+def build(cell: Cell, name: str, slots: list[dict[str, int]], measured: list[bool], kind: str = "") -> Program:
     """Step the cell through the slots and list the events of each measured slot."""
     if len(slots) != len(measured) or not slots:
         raise ProgramError(f"{cell.name} {name}: {len(slots)} slots against {len(measured)} flags")
-    prog = Program(cell.name, name, slots, measured)
+    prog = Program(cell.name, name, slots, measured, kind)
     state = {x.q: 0 for x in cell.latches}
     state = cell.step(state, slots[0])
     prog.levels.append(cell.levels(state, slots[0]))
+    prog.moves.append(False)
     # a floating output keeps the level it was last driven to
     held = {o: v for o, v in prog.levels[0].items() if v != Z}
     for k in range(1, len(slots)):
@@ -153,6 +158,7 @@ def build(cell: Cell, name: str, slots: list[dict[str, int]], measured: list[boo
         prog.levels.append(cell.levels(state, after))
         was = dict(held)
         held.update({o: v for o, v in prog.levels[k].items() if v != Z})
+        prog.moves.append(held != was)
         if not measured[k]:
             continue
         if not changed:
@@ -198,7 +204,7 @@ def combinational(cell: Cell, pin: str) -> Program:
             measured.append(m)
     if not slots:
         raise ProgramError(f"{cell.name}: no output follows {pin}")
-    return build(cell, pin, slots, measured)
+    return build(cell, pin, slots, measured, LOGIC)
 
 
 def data(cell: Cell) -> Program:
@@ -212,7 +218,7 @@ def data(cell: Cell) -> Program:
         measured.append(False)
         slots.append({**fixed, **dict(zip(cell.data, new))})
         measured.append(True)
-    return build(cell, "data", slots, measured)
+    return build(cell, "data", slots, measured, DATA)
 
 
 ORDER = ((1, 1), (0, 0), (1, 0), (0, 1))
@@ -247,7 +253,7 @@ def enable(cell: Cell, en: str) -> Program:
         d_new = {x.data: v for x, v in zip(bits, new)}
         _chain(slots, measured, {**fixed, en: 1, **d_old},
                [({**fixed, en: 0, **d_old}, False), ({**fixed, en: 0, **d_new}, False), ({**fixed, en: 1, **d_new}, True)])
-    return build(cell, en, slots, measured)
+    return build(cell, en, slots, measured, ENABLE_KIND)
 
 
 def three_state(cell: Cell, control: str) -> Program:
@@ -267,7 +273,16 @@ def three_state(cell: Cell, control: str) -> Program:
         d_new = {x.data: v for x, v in zip(bits, new)}
         _chain(slots, measured, {**on, en: 1, **d_old},
                [({**off, en: 1, **d_old}, True), ({**off, en: 1, **d_new}, False), ({**on, en: 1, **d_new}, True)])
-    return build(cell, control, slots, measured)
+    return build(cell, control, slots, measured, THREE_STATE)
+
+
+def calibration(cell: Cell) -> Program:
+    """Every program of the cell one after the other, for the one calibration run of a cell and corner."""
+    slots, measured = [], []
+    for prog in programs(cell):
+        slots += prog.slots
+        measured += prog.measured
+    return build(cell, "calibrate", slots, measured, CALIBRATE)
 
 
 def programs(cell: Cell) -> list[Program]:

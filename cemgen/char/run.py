@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import os
 import re
-from concurrent.futures import ThreadPoolExecutor
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,8 +16,11 @@ from .ngspice import Corner, NgspiceError
 ROOT = Path(__file__).resolve().parent.parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
 RUNS = ROOT / "build" / "char"
-# the architecture's budget table: release 2, both corners, side states included
-CAP_POINT_EDGES = 9000
+# BUDGET
+# the architecture's budget table: all eleven cells at both corners in 25 minutes of 2 cores, as the
+# sum over jobs of point-edges times the measured CPU-s per point-edge of the job's kind
+CAP_CPU_S = 25 * 60 * 2.0
+RATES = Path(__file__).resolve().parent / "rates.toml"
 
 
 class CharError(ValueError):
@@ -35,6 +38,10 @@ class Job:
     @property
     def name(self) -> str:
         return f"{self.corner.name}/{self.cell.name}/{self.prog.name}"
+
+    @property
+    def kind(self) -> str:
+        return self.prog.kind
 
     def point_edges(self) -> int:
         return self.prog.edges() * len(self.points)
@@ -85,43 +92,98 @@ def jobs(specs: list[specmod.Spec], corners=ngspice.CORNERS, runs: Path = RUNS, 
     return got
 
 
-def count(jobs: list[Job], cap: int = CAP_POINT_EDGES) -> int:
-    """Point-edges of the job list; above the cap is an error."""
-    n = sum(j.point_edges() for j in jobs)
-    if n > cap:
-        raise CharError(f"{len(jobs)} jobs hold {n} point-edges, over the budget of {cap}")
-    return n
+def read_rates(path: Path = RATES) -> dict[tuple[str, str], float]:
+    """CPU-s per point-edge by (corner, kind), from the committed rates file; each kind names its run."""
+    data = rates_data(path)
+    rates = {}
+    for corner, kinds in data.items():
+        if not isinstance(kinds, dict):
+            raise CharError(f"{path}: [{corner}] must be a table of kinds")
+        for kind, entry in kinds.items():
+            where = f"{path}: {corner}.{kind}"
+            if not isinstance(entry, dict):
+                raise CharError(f"{where} must be a table with rate and run")
+            rate = entry.get("rate")
+            if isinstance(rate, bool) or not isinstance(rate, (int, float)) or not rate > 0:
+                raise CharError(f"{where}.rate must be a positive number of CPU-s per point-edge")
+            if not isinstance(entry.get("run"), str) or not entry["run"].strip():
+                raise CharError(f"{where}.run must name the run that measured the rate")
+            rates[(corner, kind)] = float(rate)
+    if not rates:
+        raise CharError(f"{path}: no rates")
+    return rates
 
 
-def calibrate(job: Job, ports, netlist: Path) -> float:
-    """RC per pF of the slowest output edge of the program: one run at the largest load and the
-    specification's slew, with slots long enough for any of our outputs."""
-    grid = deckmod.points(job.cell.drive, (deckmod.SPEC_SLEW, len(deckmod.LOADS) - 1))
-    allowed = deckmod.CALIBRATION_RC / job.cell.drive
-    path = job.folder / "calibrate.sp"
+def rates_data(path: Path) -> dict:
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise CharError(f"{path}: no rates file") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
+        raise CharError(f"{path}: not TOML: {e}") from None
+
+
+def cost(items, rates: dict[tuple[str, str], float]) -> float:
+    """Projected CPU-s: point-edges times the rate of each item's corner and kind. items have corner
+    (a name), kind and edges."""
+    total = 0.0
+    for it in items:
+        if (it.corner, it.kind) not in rates:
+            raise CharError(f"no measured rate for {it.kind} jobs at {it.corner}")
+        total += it.edges * rates[(it.corner, it.kind)]
+    return total
+
+
+def within(items, rates, cap: float = CAP_CPU_S) -> float:
+    """Projected CPU-s of the job list; above the cap is an error."""
+    total = cost(items, rates)
+    if total > cap:
+        raise CharError(f"{len(items)} jobs project {total:.0f} CPU-s, over the budget of {cap:.0f}")
+    return total
+
+
+@dataclass(frozen=True)
+class Calibration:
+    """What one run tells of a cell at a corner: the RC per pF of its slowest output edge, which sets
+    the slots."""
+    rc: float
+
+    def tmax(self, p: deckmod.Point, drive: float) -> float:
+        return deckmod.tmax_ps(p, drive)
+
+
+def calibrate(cell: program.Cell, corner: Corner, ports, netlist: Path, folder: Path) -> Calibration:
+    """One run of all the cell's programs in a row at the largest load and the specification's slew,
+    with slots long enough for any of our outputs."""
+    prog = program.calibration(cell)
+    grid = deckmod.points(cell.drive, (deckmod.SPEC_SLEW, len(deckmod.LOADS) - 1))
+    allowed = deckmod.CALIBRATION_RC / cell.drive
+    ngspice.prepare(folder)
+    path = folder / "calibrate.sp"
 
     def deck(step):
-        return deckmod.session(job.prog, ports, str(netlist), job.corner, ngspice.header(job.corner), job.cell.drive,
-                               stages(job.cell), grid, disable_gates(job.cell), allowed, step)
-    values, ms = run_session(deck, path, job.folder / "calibrate.log")
+        return deckmod.session(prog, ports, str(netlist), corner, ngspice.header(corner), cell.drive,
+                               stages(cell), grid, disable_gates(cell), allowed, step)
+    values, ms = run_session(deck, path, folder / "calibrate.log")
     slews = [values[m.name] for m in ms if m.what == "slew"]
     if not slews:
-        return 0.0
+        raise CharError(f"{path}: no output edge to calibrate on")
     rc = max(slews) * 1e9 / deckmod.SLEW_RC / grid[0].load
     if rc > allowed / 2:
         raise CharError(f"{path}: an output edge of {max(slews) * 1e9:.3g} ns is too slow for the calibration's slots")
-    return rc
+    return Calibration(rc)
 
 
-def run_job(job: Job, extracted: Path = EXTRACTED) -> dict[str, float]:
+def run_job(job: Job, cal: Calibration, extracted: Path = EXTRACTED) -> dict[str, float]:
+    """One delay session at its cell's calibration."""
     netlist = Path(extracted).resolve() / f"{job.cell.name}.spice"
     ports = subckt_ports(netlist, job.cell.name)
     ngspice.prepare(job.folder)
-    job.rc = calibrate(job, ports, netlist)
+    job.cal = cal
 
     def deck(step):
         return deckmod.session(job.prog, ports, str(netlist), job.corner, ngspice.header(job.corner), job.cell.drive,
-                               stages(job.cell), job.points, disable_gates(job.cell), job.rc, step)
+                               stages(job.cell), job.points, disable_gates(job.cell), cal.rc, step, tmax=cal.tmax)
     values, job.measures = run_session(deck, job.folder / "session.sp", job.folder / "session.log")
     return values
 
@@ -138,21 +200,6 @@ def run_session(deck, path: Path, log: Path):
                 raise
             log.rename(log.with_suffix(f".stuck{n}.log"))
     raise AssertionError("unreachable")
-
-
-def run_all(jobs: list[Job], workers: int) -> dict[str, dict[str, float]]:
-    """Each job on one thread of its own; the first failure stops the rest and names its job."""
-    results: dict[str, dict[str, float]] = {}
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = {pool.submit(run_job, j): j for j in jobs}
-        for fut, j in futures.items():
-            try:
-                results[j.name] = fut.result()
-            except NgspiceError as e:
-                for other in futures:
-                    other.cancel()
-                raise CharError(f"{j.name}: {e}") from None
-    return results
 
 
 def workers() -> int:

@@ -3,7 +3,8 @@
 kit: the kit twin of cem_wdrv_2 (sg13g2_buf_2, schematic netlist) through our delay bench at both corners,
 against the kit's Liberty. hand: a first-order RC estimate of cem_a22oi_rd_1's Y fall through its A1-A2
 stack, against the bench. setup: one setup_falling entry of cem_lat2_1 against two plain transients.
-Each prints a line per comparison and exits 1 on a miss or an error.
+step: the delay sessions' step rule against a 1 ps largest step, at 8 table points of one gate and one latch
+arc (outside CI). Each prints a line per comparison and exits 1 on a miss or an error.
 """
 from __future__ import annotations
 
@@ -11,12 +12,14 @@ import argparse
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
 from .. import liberty
 from .. import spec as specmod
-from . import bench, ngspice, program, run
+from . import bench, deck, ngspice, program, run
 from .deck import LOADS, RAMP, SLEWS, SPEC_LOAD, SPEC_SLEW, node
 from .ngspice import TYP, Corner, NgspiceError
 
@@ -530,6 +533,239 @@ def setup(a) -> bool:
     return ok
 
 
+# STEP RULE
+STEP_ARCS = (("cem_a22oi_rd_1", "A1"), ("cem_lat2_1", "WE"))
+# (slew, load) indices; at (3,6) cem_wdrv_2's A program used just over half the tolerance with the old
+# rule and with two thirds of the guess
+STEP_POINTS = ((0, 0), (0, 6), (1, 1), (2, 4), (3, 6), (4, 2), (6, 0), (6, 6))
+STEP_TOL, STEP_FLOOR_PS = 0.05, 2.0      # signoff's arcs check: 5% or 2 ps, whichever is larger
+STEP_LIMIT = 0.5                          # of that tolerance, for the rule that make char uses
+REF_STEP_PS = 1.0
+STEP_JOBS = 4
+TIMED = ("delay", "slew")
+
+
+@dataclass(frozen=True)
+class Rule:
+    name: str
+    method: str
+    tmax: Callable             # ps, of the point, the drive and the calibration
+    held: bool                 # the rule that make char uses, held to STEP_LIMIT
+
+
+def ref_tmax_ps(p: deck.Point, drive: float, cal=None) -> float:
+    return round(REF_STEP_PS * deck.OFF_GRID, 4)
+
+
+def new_tmax_ps(p: deck.Point, drive: float, cal) -> float:
+    """make char's rule, with the cell's calibration; the session adds deck.FLOOR of its fastest edge."""
+    return cal.tmax(p, drive)
+
+
+def old_tmax_ps(p: deck.Point, drive: float, cal=None) -> float:
+    """The rule before trap: a third of the faster of the input ramp and the guess at the output edge."""
+    return round(max(3.0, min(p.ramp * 1000, 5 + 1200 * p.load / drive) / 3) * deck.OFF_GRID, 4)
+
+
+def rules() -> tuple[Rule, ...]:
+    """The reference first; deck's own rule is read at run time, so a change there is what gets checked."""
+    return (Rule("reference", "trap", ref_tmax_ps, False), Rule("old", "gear", old_tmax_ps, False),
+            Rule("new", deck.METHOD, new_tmax_ps, True))
+
+
+def share(got_ps: float, ref_ps: float) -> float:
+    """The share of signoff's tolerance (5% or 2 ps, whichever is larger) that got uses."""
+    return abs(got_ps - ref_ps) / max(STEP_TOL * abs(ref_ps), STEP_FLOOR_PS)
+
+
+def largest(items: list[tuple[float, str]]) -> tuple[float, str]:
+    """The greatest share and its entry; the first where two are equal."""
+    if not items:
+        raise SecondError("no entry to compare")
+    best = items[0]
+    for x in items[1:]:
+        if x[0] > best[0]:
+            best = x
+    return best
+
+
+def step_values(log: Path, ms: list[deck.Measure]) -> dict[str, float]:
+    """Every delay and slew of a session's log (ps)."""
+    names = [m.name for m in ms if m.what in TIMED]
+    if not names:
+        raise SecondError(f"{log}: the session has no delay or slew measure")
+    values = ngspice.read_log(log, names)
+    return {n: values[n.lower()] * PS for n in names}
+
+
+def entry(m: deck.Measure, e: program.Event) -> str:
+    return f"({m.point.i},{m.point.j}) {m.what} {e.related} {e.edge} to {e.output} {e.out_edge}, {e.side}"
+
+
+def shares(ref: dict[str, float], got: dict[str, float], ms: list[deck.Measure],
+           events: list[program.Event]) -> list[tuple[float, str]]:
+    """The share used at each delay and slew, with its entry and both figures."""
+    items = []
+    for m in ms:
+        if m.what not in TIMED:
+            continue
+        if m.name not in ref or m.name not in got:
+            raise SecondError(f"no figure for {m.name} in both runs")
+        r, g = ref[m.name], got[m.name]
+        items.append((share(g, r), f"{entry(m, events[m.event])}: {g:.2f} ps against {r:.2f} ps"))
+    return items
+
+
+def table(values: dict[str, float], ms: list[deck.Measure], events: list[program.Event]) -> dict[tuple, float]:
+    """The Liberty's view: each point, arc and output edge gives the slowest event's delay, and that
+    event's slew."""
+    delays: dict[tuple, tuple[float, int]] = {}
+    by = {(m.point.i, m.point.j, m.event, m.what): values[m.name] for m in ms if m.what in TIMED}
+    for (i, j, n, what), v in by.items():
+        key = (i, j, events[n].key)
+        if what == "delay" and (key not in delays or v > delays[key][0]):
+            delays[key] = (v, n)
+    got = {}
+    for (i, j, k), (v, n) in delays.items():
+        got[(i, j, k, "delay")] = v
+        if (i, j, n, "slew") in by:
+            got[(i, j, k, "slew")] = by[(i, j, n, "slew")]
+    return got
+
+
+def exchanged(entries: dict[tuple, float]) -> dict[tuple, float]:
+    """The same table with each arc's rise and fall entries swapped; an arc of one edge drops out."""
+    flip = {"rise": "fall", "fall": "rise"}
+    got = {}
+    for (i, j, k, what), v in entries.items():
+        other = (i, j, (k[0], k[1], k[2], flip[k[3]]), what)
+        if other in entries:
+            got[other] = v
+    return got
+
+
+def step_unseen(ref: dict[str, float], got: dict[str, float], ms: list[deck.Measure],
+                events: list[program.Event]) -> dict[str, float]:
+    """The largest share of each error in the reference: twice, half and exchanged rise and fall. Each
+    must be over 1, or the check could not see it."""
+    seen = {"twice": largest(shares({n: 2 * v for n, v in ref.items()}, got, ms, events))[0],
+            "half": largest(shares({n: v / 2 for n, v in ref.items()}, got, ms, events))[0]}
+    mine, theirs = table(got, ms, events), exchanged(table(ref, ms, events))
+    pairs = [share(mine[k], theirs[k]) for k in theirs]
+    seen["exchanged edges"] = max(pairs) if pairs else 0.0
+    return seen
+
+
+@dataclass
+class Session:
+    cell: program.Cell
+    prog: program.Program
+    corner: Corner
+    rule: Rule
+    folder: Path
+    measures: list[deck.Measure] | None = None
+    cpu: float = 0.0
+    factor: float = 1.0        # the retry's step factor that ran
+
+
+def step_points(cell: program.Cell) -> list[deck.Point]:
+    return [deck.points(cell.drive, ij)[0] for ij in STEP_POINTS]
+
+
+def run_step(s: Session, netlist: Path, cal: run.Calibration) -> Session:
+    """One session of a rule on the run's slots and RC, in a thread of the pool."""
+    ngspice.reset_cpu()
+    ports = run.subckt_ports(netlist, s.cell.name)
+    ngspice.prepare(s.folder)
+
+    def text(factor):
+        s.factor = factor
+        return deck.session(s.prog, ports, str(netlist), s.corner, ngspice.header(s.corner), s.cell.drive,
+                            run.stages(s.cell), step_points(s.cell), run.disable_gates(s.cell), cal.rc, factor,
+                            s.rule.method, lambda p, d: s.rule.tmax(p, d, cal),
+                            floor=deck.FLOOR if s.rule.held else 0.0)
+    try:
+        _, s.measures = run.run_session(text, s.folder / "session.sp", s.folder / "session.log")
+    finally:
+        s.cpu = ngspice.cpu_seconds()
+    return s
+
+
+def calibrate_step(cell: program.Cell, corner: Corner, netlist: Path, folder: Path) -> tuple[run.Calibration, float]:
+    ngspice.reset_cpu()
+    cal = run.calibrate(cell, corner, run.subckt_ports(netlist, cell.name), netlist, folder)
+    return cal, ngspice.cpu_seconds()
+
+
+def in_pool(pool, calls: list) -> list:
+    """Each call on the pool; the first failure cancels the rest."""
+    futures = [pool.submit(*c) for c in calls]
+    try:
+        return [f.result() for f in futures]
+    except BaseException:
+        for f in futures:
+            f.cancel()
+        raise
+
+
+def step_range(rule: Rule, cell: program.Cell, cal: run.Calibration) -> str:
+    steps = [rule.tmax(p, cell.drive, cal) for p in step_points(cell)]
+    return f"{min(steps):g} ps" if min(steps) == max(steps) else f"{min(steps):g} to {max(steps):g} ps"
+
+
+def step(a) -> bool:
+    if not 1 <= a.jobs:
+        raise SecondError(f"-j {a.jobs}: at least one run at once")
+    extracted = Path(a.extracted).resolve()
+    root = Path(a.runs) / "step"
+    arcs = []
+    for name, prog_name in STEP_ARCS:
+        cell = program.Cell(specmod.load(CELLS / f"{name}.toml"))
+        progs = [x for x in program.programs(cell) if x.name == prog_name]
+        if len(progs) != 1:
+            raise SecondError(f"{name}: {len(progs)} programs named {prog_name}, expected one")
+        arcs.append((cell, progs[0], extracted / f"{name}.spice"))
+    where = [(cell, prog, netlist, corner) for cell, prog, netlist in arcs for corner in ngspice.CORNERS]
+    ok = True
+    with ThreadPoolExecutor(max_workers=a.jobs) as pool:
+        cal = in_pool(pool, [(calibrate_step, cell, corner, netlist, root / corner.name / cell.name / "calibrate")
+                             for cell, _, netlist, corner in where])
+        for (cell, _, _, corner), (c, cpu) in zip(where, cal):
+            print(f"step {cell.name} {corner.name}: calibration RC {c.rc:.4g} ns/pF, {cpu:.1f} CPU-s, in "
+                  f"{root / corner.name / cell.name / 'calibrate'}", flush=True)
+        # the 1 ps references are the long ones, so they go first
+        sessions = [(Session(cell, prog, corner, rule, root / corner.name / cell.name / prog.name / rule.name),
+                     netlist, c) for rule in rules() for (cell, prog, netlist, corner), (c, _) in zip(where, cal)]
+        done = in_pool(pool, [(run_step, *x) for x in sessions])
+    for (cell, prog, _, corner), (c, _) in zip(where, cal):
+        mine = {s.rule.name: s for s in done if s.cell is cell and s.corner is corner}
+        head = f"step {cell.name} {prog.name} {corner.name}"
+        ref_s = mine["reference"]
+        values = {n: step_values(s.folder / "session.log", s.measures) for n, s in mine.items()}
+        ref = values["reference"]
+        for s in mine.values():
+            line = (f"{head} {s.rule.name}: {s.rule.method}, largest step {step_range(s.rule, cell, c)}"
+                    + (f" times {s.factor:g} after a collapsed step" if s.factor != 1.0 else "")
+                    + f", {len(STEP_POINTS)} points, {s.cpu:.1f} CPU-s, in {s.folder}")
+            if s is ref_s:
+                print(line)
+                continue
+            worst, at = largest(shares(ref, values[s.rule.name], s.measures, prog.events))
+            line += f"; largest share {worst:.3f} of {STEP_TOL:.0%}/{STEP_FLOOR_PS:g} ps at {at}"
+            if s.rule.held:
+                held = worst <= STEP_LIMIT
+                print(f"{line}; limit {STEP_LIMIT:g}: {verdict(held)}")
+                ok &= held
+                seen = step_unseen(ref, values[s.rule.name], s.measures, prog.events)
+                unseen = [n for n, v in seen.items() if not v > 1]
+                print(f"{head} blind: in the reference, " + ", ".join(f"{n} shows {v:.3g}" for n, v in seen.items())
+                      + f", each over 1: {verdict(not unseen)}" + (f" ({', '.join(unseen)} would pass)" if unseen else ""))
+                ok &= not unseen
+            else:
+                print(f"{line}; not held")
+    return ok
+
+
 # COMMAND
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m cemgen.char.second", description=__doc__)
@@ -540,13 +776,15 @@ def main(argv=None) -> int:
     h = sub.add_parser("hand", help="hand RC estimate of one cem_a22oi_rd_1 edge against the bench")
     s = sub.add_parser("setup", help="one cem_lat2_1 setup entry against two plain transients")
     s.add_argument("--lib", default=str(LIB), help="our typical Liberty")
-    for p in (h, s):
+    t = sub.add_parser("step", help="the delay sessions' step rule against a 1 ps step, 8 points of two arcs")
+    t.add_argument("-j", "--jobs", type=int, default=min(STEP_JOBS, run.workers()), help="ngspice runs at once")
+    for p in (h, s, t):
         p.add_argument("--extracted", default=str(run.EXTRACTED))
-    for p in (k, h, s):
+    for p in (k, h, s, t):
         p.add_argument("--runs", default=str(RUNS), help="run folders go under this")
     a = ap.parse_args(argv)
     try:
-        ok = {"kit": kit, "hand": hand, "setup": setup}[a.what](a)
+        ok = {"kit": kit, "hand": hand, "setup": setup, "step": step}[a.what](a)
     except (SecondError, NgspiceError, run.CharError, liberty.LibertyError, specmod.SpecError,
             program.ProgramError) as e:
         print(f"cemgen.char.second {a.what}: {e}", file=sys.stderr)

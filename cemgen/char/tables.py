@@ -107,15 +107,32 @@ def _value(values: dict[str, float], m: Measure, where: str) -> float:
     return values[m.name]
 
 
-def constraint_tables(found: list[tuple[dict, dict]], kind: str) -> dict[str, dict]:
-    """found: (new values by data pin, {(i, j): {pin: offset}}) per run; per pin: rise_constraint and
-    fall_constraint (ns). Setup: data rising is the new value 1. Hold: data rising leaves the written 0."""
+def constraint_tables(found: list[tuple[dict, dict]], where: str) -> dict[str, dict[str, dict]]:
+    """found: (new value by data pin, {(i, j): {pin: (lo, hi)}}) per search, lo storing the old value
+    and hi the new one (ns before the enable falls). Per kind and pin: rise_constraint and
+    fall_constraint (ns), [i][j] with i the data slew. Setup is hi; hold of the same edge (data
+    leaves the written value) is -lo. Each pin must rise in one search and fall in another."""
     n = len(CONSTRAINT_SLEWS)
-    got: dict[str, dict] = defaultdict(dict)
+    got: dict[str, dict[str, dict]] = {"setup_falling": defaultdict(dict), "hold_falling": defaultdict(dict)}
     for direction, pts in found:
-        for pin in direction:
-            value = direction[pin]
-            rising = value == 1 if kind == "setup_falling" else value == 0
-            key = "rise_constraint" if rising else "fall_constraint"
-            got[pin][key] = [[pts[(i, j)][pin] for j in range(n)] for i in range(n)]
-    return got
+        for pin, value in direction.items():
+            key = "rise_constraint" if value == 1 else "fall_constraint"
+            if key in got["setup_falling"][pin]:
+                raise TableError(f"{where} {pin}: two searches give its {key}")
+            setup, hold = _grid(n, n), _grid(n, n)
+            for i in range(n):
+                for j in range(n):
+                    if pin not in pts.get((i, j), {}):
+                        raise TableError(f"{where} {pin} {key}: no window at ({i},{j})")
+                    lo, hi = pts[(i, j)][pin]
+                    if not lo < hi:
+                        raise TableError(f"{where} {pin} {key}: the window ({lo:g}, {hi:g}) ns at ({i},{j}) is empty")
+                    setup[i][j], hold[i][j] = hi, -lo
+            got["setup_falling"][pin][key] = setup
+            got["hold_falling"][pin][key] = hold
+    for kind, pins in got.items():
+        for pin, tabs in pins.items():
+            if len(tabs) != 2:
+                raise TableError(f"{where} {pin}: {kind} has only its {next(iter(tabs))}; no search moves it the other way")
+            pins[pin] = {k: tabs[k] for k in ("rise_constraint", "fall_constraint")}
+    return {kind: dict(pins) for kind, pins in got.items()}
