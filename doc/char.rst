@@ -189,6 +189,17 @@ Run A still had a second calibration point at (0,0) and a floor from it, which D
 delay kinds are not in rates.toml, only its cold constraint rate. The release before this took
 about 3,700 CPU-s (the issue's profile) and 1,810 s of the 2-core CI run at cf77e94.
 
+In the 2-core CI run at 2735641 (a clean clone with an empty HOME under ``taskset -c 0,1``;
+doc/runs/ci-times.csv) the ``make char`` stage took 460.6 s: cemgen.char 768 CPU-s against 876
+projected, then Liberty, the two delay bench decks at once (about 33 s), Verilog and the second
+calculations (about 6 s). Every warm search reproduced the committed windows, and signoff's
+rebuilt check passed on lib/. The whole .ci/run took 1,100 s.
+
+Where the time still goes (run D): cem_lat2rd_1 takes 61% of the CPU-s, its three-state program
+alone 23%; the latches' three delay programs together 65%; the eight warm setup and hold searches
+14%. In cem_lat2rd_1's RE session at typical (before the floor), 52% of the time points fell at the
+least load, where the largest step is 3 ps and the slots are long because of the input ramp.
+
 Projections of ``--count`` with these rates (release 2 and 3 cells are not drawn, so release 2 is
 counted from stand-in specs in tests/cases/char/: cem_lat2rd_1 and cem_a22oi_rd_1 at drive 2, cem_wdrv_2
 at drive 4, an AND2 for cem_wldec2_1):
