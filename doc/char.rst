@@ -229,7 +229,7 @@ at drive 4, an AND2 for cem_wldec2_1):
      - 0.92
 
 Release 3 has no programs yet (cem_rom4_1_pPPPP's open-drain bitlines and cem_camb_1's logic
-input beside a latch are listed misses). By hand, at these rates: the ROM about 20 CPU-s a corner
+input beside a latch are listed misses). Estimated from the programs they will need, at these rates: the ROM about 20 CPU-s a corner
 (one input, 98 point-edges a corner plus pins) and cem_camb_1 about half of cem_lat2_1 (data, enable
 and constraint kinds) plus its S and S_N programs, about 150 CPU-s warm and 350 cold for both
 corners. All eleven warm then come to about 2,100 CPU-s (17.5 minutes of 2 cores), and all eleven

@@ -258,7 +258,7 @@ Step rule
 ---------
 
 ``step`` checks the largest step of the delay sessions ("cemgen architecture", section "Characterisation
-and Liberty"). It is too long for CI, so it is not in ``make char``; we run it by hand after a change of
+and Liberty"). It is too long for CI, so it is not in ``make char``; it is to be run outside CI after a change of
 the rule in cemgen/char/deck.py. On the netlists in build/extracted/, for cem_a22oi_rd_1's A1 program and
 cem_lat2_1's WE program, at typ and slow, it runs three sessions on the same slots, points and
 calibration RC:
