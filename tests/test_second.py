@@ -531,7 +531,7 @@ def fake_runs(monkeypatch, scale: dict[str, float]):
     """ngspice stands aside: each session's log comes from step_log, scaled by its rule."""
     monkeypatch.setenv("PDK_ROOT", "/pdk")
     monkeypatch.setattr(ngspice, "prepare", lambda folder: folder.mkdir(parents=True, exist_ok=True))
-    monkeypatch.setattr(run, "calibrate", lambda *args: run.Calibration(8.0))
+    monkeypatch.setattr(run, "calibrate", lambda *args: 8.0)
     ms_of = {}
 
     def session(*args, **kw):

@@ -180,7 +180,7 @@ def execute(works, workers: int, rates=None, log=print) -> dict:
         rest.sort(key=lambda w: -w.edges * rates.get((w.corner, w.kind), 0.0))
     order += rest
     out, cpu = {}, {}
-    total_edges = sum(w.edges for w in works)
+    total_edges, edges = sum(w.edges for w in works), 0
     t0 = time.monotonic()
 
     def timed(w):
@@ -198,7 +198,7 @@ def execute(works, workers: int, rates=None, log=print) -> dict:
                 for other in futures:
                     other.cancel()
                 raise run.CharError(f"{'/'.join(w.label)}: {e}") from None
-            edges = sum(x.edges for x in works if x.label in out)
+            edges += w.edges
             log(f"cemgen.char: {len(out)}/{len(works)} jobs, {edges}/{total_edges} point-edges, "
                 f"{sum(cpu.values()):.0f} CPU-s, {time.monotonic() - t0:.0f} s: {'/'.join(w.label)} "
                 f"({cpu[w.label]:.1f} CPU-s)", flush=True)

@@ -163,12 +163,11 @@ def netlist(prog: Program, ports: list[str], cell_netlist: str, corner_header: s
 
 
 def measures(prog: Program, p: Point, length: dict[str, float], vdd: float,
-             gate: dict[str, tuple[str, str]]) -> tuple[list[str], list[Measure]]:
+             gate: dict[str, tuple[str, str]], first: list[dict[str, int]]) -> tuple[list[str], list[Measure]]:
     """Control lines that measure every event of the program at one point."""
     lines: list[str] = []
     got: list[Measure] = []
     vh = f"{vdd / 2:.6g}"
-    first = starts(prog)
     for n, e in enumerate(prog.events):
         t0 = time_ns(first[e.slot], length)
         slot = length[kind(prog, e.slot)]
@@ -211,9 +210,9 @@ def session(prog: Program, ports: list[str], cell_netlist: str, corner: Corner, 
         tmax = tmax_ps
     lines = [f"{prog.cell} {prog.name} at {corner.name}: {len(pts)} points, written by cemgen.char",
              *netlist(prog, ports, cell_netlist, header, drive, method), ".control"]
-    every = dict.fromkeys(LENGTHS.values(), 0)
-    for k in range(len(prog.slots)):
-        every[kind(prog, k)] += 1
+    first = starts(prog)
+    every = dict(first[-1])
+    every[kind(prog, len(prog.slots) - 1)] += 1
     got: list[Measure] = []
     floored = False
     for p in pts:
@@ -227,7 +226,7 @@ def session(prog: Program, ports: list[str], cell_netlist: str, corner: Corner, 
                       f"tran 10p {stop:.9g}n 0 $tmv"]
         else:
             lines.append(f"tran 10p {stop:.9g}n 0 {largest}")
-        more, ms = measures(prog, p, length, corner.vdd, gate or {})
+        more, ms = measures(prog, p, length, corner.vdd, gate or {}, first)
         lines += more
         got += ms
         if not floored and floor and (p.i, p.j) == (0, 0) and len(pts) > 1:

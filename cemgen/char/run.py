@@ -142,19 +142,10 @@ def within(items, rates, cap: float = CAP_CPU_S) -> float:
     return total
 
 
-@dataclass(frozen=True)
-class Calibration:
-    """What one run tells of a cell at a corner: the RC per pF of its slowest output edge, which sets
-    the slots."""
-    rc: float
-
-    def tmax(self, p: deckmod.Point, drive: float) -> float:
-        return deckmod.tmax_ps(p, drive)
-
-
-def calibrate(cell: program.Cell, corner: Corner, ports, netlist: Path, folder: Path) -> Calibration:
-    """One run of all the cell's programs in a row at the largest load and the specification's slew,
-    with slots long enough for any of our outputs."""
+def calibrate(cell: program.Cell, corner: Corner, ports, netlist: Path, folder: Path) -> float:
+    """RC per pF of the slowest output edge of a cell, which sets the slots: one run of all its
+    programs in a row at the largest load and the specification's slew, with slots long enough for
+    any of our outputs."""
     prog = program.calibration(cell)
     grid = deckmod.points(cell.drive, (deckmod.SPEC_SLEW, len(deckmod.LOADS) - 1))
     allowed = deckmod.CALIBRATION_RC / cell.drive
@@ -171,19 +162,18 @@ def calibrate(cell: program.Cell, corner: Corner, ports, netlist: Path, folder: 
     rc = max(slews) * 1e9 / deckmod.SLEW_RC / grid[0].load
     if rc > allowed / 2:
         raise CharError(f"{path}: an output edge of {max(slews) * 1e9:.3g} ns is too slow for the calibration's slots")
-    return Calibration(rc)
+    return rc
 
 
-def run_job(job: Job, cal: Calibration, extracted: Path = EXTRACTED) -> dict[str, float]:
-    """One delay session at its cell's calibration."""
+def run_job(job: Job, rc: float, extracted: Path = EXTRACTED) -> dict[str, float]:
+    """One delay session at the RC of its cell's calibration."""
     netlist = Path(extracted).resolve() / f"{job.cell.name}.spice"
     ports = subckt_ports(netlist, job.cell.name)
     ngspice.prepare(job.folder)
-    job.cal = cal
 
     def deck(step):
         return deckmod.session(job.prog, ports, str(netlist), job.corner, ngspice.header(job.corner), job.cell.drive,
-                               stages(job.cell), job.points, disable_gates(job.cell), cal.rc, step, tmax=cal.tmax)
+                               stages(job.cell), job.points, disable_gates(job.cell), rc, step)
     values, job.measures = run_session(deck, job.folder / "session.sp", job.folder / "session.log")
     return values
 

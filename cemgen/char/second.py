@@ -549,20 +549,20 @@ TIMED = ("delay", "slew")
 class Rule:
     name: str
     method: str
-    tmax: Callable             # ps, of the point, the drive and the calibration
+    tmax: Callable             # ps, of the point and the drive
     held: bool                 # the rule that make char uses, held to STEP_LIMIT
 
 
-def ref_tmax_ps(p: deck.Point, drive: float, cal=None) -> float:
+def ref_tmax_ps(p: deck.Point, drive: float) -> float:
     return round(REF_STEP_PS * deck.OFF_GRID, 4)
 
 
-def new_tmax_ps(p: deck.Point, drive: float, cal) -> float:
-    """make char's rule, with the cell's calibration; the session adds deck.FLOOR of its fastest edge."""
-    return cal.tmax(p, drive)
+def new_tmax_ps(p: deck.Point, drive: float) -> float:
+    """make char's rule, read at run time; the session adds deck.FLOOR of its fastest edge."""
+    return deck.tmax_ps(p, drive)
 
 
-def old_tmax_ps(p: deck.Point, drive: float, cal=None) -> float:
+def old_tmax_ps(p: deck.Point, drive: float) -> float:
     """The rule before trap: a third of the faster of the input ramp and the guess at the output edge."""
     return round(max(3.0, min(p.ramp * 1000, 5 + 1200 * p.load / drive) / 3) * deck.OFF_GRID, 4)
 
@@ -672,7 +672,7 @@ def step_points(cell: program.Cell) -> list[deck.Point]:
     return [deck.points(cell.drive, ij)[0] for ij in STEP_POINTS]
 
 
-def run_step(s: Session, netlist: Path, cal: run.Calibration) -> Session:
+def run_step(s: Session, netlist: Path, rc: float) -> Session:
     """One session of a rule on the run's slots and RC, in a thread of the pool."""
     ngspice.reset_cpu()
     ports = run.subckt_ports(netlist, s.cell.name)
@@ -681,8 +681,8 @@ def run_step(s: Session, netlist: Path, cal: run.Calibration) -> Session:
     def text(factor):
         s.factor = factor
         return deck.session(s.prog, ports, str(netlist), s.corner, ngspice.header(s.corner), s.cell.drive,
-                            run.stages(s.cell), step_points(s.cell), run.disable_gates(s.cell), cal.rc, factor,
-                            s.rule.method, lambda p, d: s.rule.tmax(p, d, cal),
+                            run.stages(s.cell), step_points(s.cell), run.disable_gates(s.cell), rc, factor,
+                            s.rule.method, s.rule.tmax,
                             floor=deck.FLOOR if s.rule.held else 0.0)
     try:
         _, s.measures = run.run_session(text, s.folder / "session.sp", s.folder / "session.log")
@@ -691,10 +691,10 @@ def run_step(s: Session, netlist: Path, cal: run.Calibration) -> Session:
     return s
 
 
-def calibrate_step(cell: program.Cell, corner: Corner, netlist: Path, folder: Path) -> tuple[run.Calibration, float]:
+def calibrate_step(cell: program.Cell, corner: Corner, netlist: Path, folder: Path) -> tuple[float, float]:
     ngspice.reset_cpu()
-    cal = run.calibrate(cell, corner, run.subckt_ports(netlist, cell.name), netlist, folder)
-    return cal, ngspice.cpu_seconds()
+    rc = run.calibrate(cell, corner, run.subckt_ports(netlist, cell.name), netlist, folder)
+    return rc, ngspice.cpu_seconds()
 
 
 def in_pool(pool, calls: list) -> list:
@@ -708,8 +708,8 @@ def in_pool(pool, calls: list) -> list:
         raise
 
 
-def step_range(rule: Rule, cell: program.Cell, cal: run.Calibration) -> str:
-    steps = [rule.tmax(p, cell.drive, cal) for p in step_points(cell)]
+def step_range(rule: Rule, cell: program.Cell) -> str:
+    steps = [rule.tmax(p, cell.drive) for p in step_points(cell)]
     return f"{min(steps):g} ps" if min(steps) == max(steps) else f"{min(steps):g} to {max(steps):g} ps"
 
 
@@ -730,21 +730,21 @@ def step(a) -> bool:
     with ThreadPoolExecutor(max_workers=a.jobs) as pool:
         cal = in_pool(pool, [(calibrate_step, cell, corner, netlist, root / corner.name / cell.name / "calibrate")
                              for cell, _, netlist, corner in where])
-        for (cell, _, _, corner), (c, cpu) in zip(where, cal):
-            print(f"step {cell.name} {corner.name}: calibration RC {c.rc:.4g} ns/pF, {cpu:.1f} CPU-s, in "
+        for (cell, _, _, corner), (rc, cpu) in zip(where, cal):
+            print(f"step {cell.name} {corner.name}: calibration RC {rc:.4g} ns/pF, {cpu:.1f} CPU-s, in "
                   f"{root / corner.name / cell.name / 'calibrate'}", flush=True)
         # the 1 ps references are the long ones, so they go first
         sessions = [(Session(cell, prog, corner, rule, root / corner.name / cell.name / prog.name / rule.name),
-                     netlist, c) for rule in rules() for (cell, prog, netlist, corner), (c, _) in zip(where, cal)]
+                     netlist, rc) for rule in rules() for (cell, prog, netlist, corner), (rc, _) in zip(where, cal)]
         done = in_pool(pool, [(run_step, *x) for x in sessions])
-    for (cell, prog, _, corner), (c, _) in zip(where, cal):
+    for cell, prog, _, corner in where:
         mine = {s.rule.name: s for s in done if s.cell is cell and s.corner is corner}
         head = f"step {cell.name} {prog.name} {corner.name}"
         ref_s = mine["reference"]
         values = {n: step_values(s.folder / "session.log", s.measures) for n, s in mine.items()}
         ref = values["reference"]
         for s in mine.values():
-            line = (f"{head} {s.rule.name}: {s.rule.method}, largest step {step_range(s.rule, cell, c)}"
+            line = (f"{head} {s.rule.name}: {s.rule.method}, largest step {step_range(s.rule, cell)}"
                     + (f" times {s.factor:g} after a collapsed step" if s.factor != 1.0 else "")
                     + f", {len(STEP_POINTS)} points, {s.cpu:.1f} CPU-s, in {s.folder}")
             if s is ref_s:
