@@ -10,7 +10,7 @@ TIMES   := build/ci-times.csv
 stage = @mkdir -p build; t0=$$(date +%s.%N); $(2); rc=$$?; t1=$$(date +%s.%N); \
 	echo "$(1),$$(awk "BEGIN{printf \"%.1f\", $$t1 - $$t0}")" >> $(TIMES); exit $$rc
 
-.PHONY: views switch extract char cells update-views drc lvs corners test check clean block cases
+.PHONY: views switch extract char cells update-views drc lvs corners test check clean block cases size
 
 include flow/gls.mk
 
@@ -50,6 +50,13 @@ update-views: cells
 	cp build/views/lib/*.lib lib/
 	cp build/views/verilog/*.v verilog/
 	cp build/views/benches/delay*.sp benches/
+
+# THE AREA LOOP (outside CI): shrink the device groups of one cell while its delay rows hold with 1% to
+# spare at both corners; each step in build/size/CELL, the record in doc/runs/size-CELL.csv, and the kept
+# widths into the spec's shrink table (doc/area_loop.rst). Then make update-views.
+size:
+	@test -n "$(CELL)" || { echo "make size: give CELL=NAME"; exit 1; }
+	$(PYTHON) -m cemgen.size cells/$(CELL).toml --write
 
 # array netlist, Yosys, OpenROAD, then one GDS by KLayout; the cells' GDS come from signoff extract
 block:

@@ -5,7 +5,7 @@ from .layout import HALVES, VIA_N, VIA_P, Half, Plan, contact_strip, node_activ,
 from .model import RAILS, VDD, VSS
 from .template import (CELL_H, CUT, CUT_ENC, HALF_H, M2_W, NTAP_GAP_HW, NW_HI, NW_LO, NW_SIDE, N_BOT,
                        NTAP_PIECE, PDIFF_CROSS_HW, PDIFF_GAP_HW,
-                       P_TOP, PITCH, POLY_SP, RAIL_HW, SITE_W, STRIP_HW, TAP_CUT_X0, TAP_HW, TRACK_HW, VIA,
+                       P_TOP, PITCH, POLY_SP, RAIL_HW, SITE_W, STRIP_HW, TAP_CUT_X0, TAP_HW, TRACK_HW, V1_SP, VIA,
                        VIA_END, Drawn, LayoutError, Rect, col_x, cuts)
 
 
@@ -93,7 +93,17 @@ def _draw_half(plan: Plan, half: Half, R: list[Rect]):
     # STRAPS: Metal2 from the nFET contact to the pFET contact, Via1 at each trunk
     for net, c, ts in route.straps:
         xc = col_x(c)
-        ys = [strap_y[("n", c)], strap_y[("p", c)]] + [tracks[t] for t in ts]
+        ys = [strap_y[("n", c)], strap_y[("p", c)]]
+        for t in ts:
+            # a trunk closer than V1.b to a node's Via1 (a device tall enough to reach the track) is met by
+            # the node's strip in Metal1, carried on to the track where it stops short, and gets no Via1
+            near = [row for row in ("n", "p") if abs(tracks[t] - strap_y[(row, c)]) < VIA + V1_SP]
+            if not near:
+                ys.append(tracks[t])
+                continue
+            y1, y2, _ = strips[(near[0], c)]
+            lo, hi = min(y1, tracks[t] - TRACK_HW), max(y2, tracks[t] + TRACK_HW)
+            R.append(Rect("metal1", xc - STRIP_HW, lo, xc + STRIP_HW, hi, net))
         for y in ys:
             R.append(Rect("via1", xc - M2_W // 2, y - M2_W // 2, xc + M2_W // 2, y + M2_W // 2, net))
         R.append(Rect("metal2", xc - M2_W // 2, min(ys) - VIA // 2 - VIA_END,

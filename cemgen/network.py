@@ -151,25 +151,32 @@ def devices(n: Net, kind: str, out: str, rail: str, w_ref: float, drive: float,
     return made
 
 
-def complementary(out: str, half: str, drive: float, pdn: Net, pun: Net, wn_ref: float, wp_ref: float,
-                  first_n: int = 0, first_p: int = 0, kind: str = model.COMPLEMENTARY,
+def drives(drive: float | tuple[float, float]) -> tuple[float, float]:
+    """The nFET and the pFET drive of a stage: one number for both, or (n, p)."""
+    return drive if isinstance(drive, tuple) else (drive, drive)
+
+
+def complementary(out: str, half: str, drive: float | tuple[float, float], pdn: Net, pun: Net, wn_ref: float,
+                  wp_ref: float, first_n: int = 0, first_p: int = 0, kind: str = model.COMPLEMENTARY,
                   first_nets: tuple[int, int] = (0, 0)) -> model.Stage:
     """A stage of two networks; kind TRISTATE when pun is given rather than the dual of pdn."""
     ins = list(dict.fromkeys(leaves(pdn) + leaves(pun)))
-    devs = devices(pdn, "nmos", out, model.VSS, wn_ref, drive, first_n, "pull_down", first_nets[0])
-    devs += devices(pun, "pmos", out, model.VDD, wp_ref, drive, first_p, "pull_up", first_nets[1])
-    return model.Stage(out=out, kind=kind, half=half, inputs=ins, devices=devs, drive=drive)
+    dn, dp = drives(drive)
+    devs = devices(pdn, "nmos", out, model.VSS, wn_ref, dn, first_n, "pull_down", first_nets[0])
+    devs += devices(pun, "pmos", out, model.VDD, wp_ref, dp, first_p, "pull_up", first_nets[1])
+    return model.Stage(out=out, kind=kind, half=half, inputs=ins, devices=devs, drive=min(dn, dp))
 
 
-def passgate(out: str, half: str, drive: float, gate: dict[str, str], wn_ref: float, wp_ref: float,
-             first_n: int = 0, first_p: int = 0) -> model.Stage:
+def passgate(out: str, half: str, drive: float | tuple[float, float], gate: dict[str, str], wn_ref: float,
+             wp_ref: float, first_n: int = 0, first_p: int = 0) -> model.Stage:
     """Transmission gate from gate["from"] to out; k = 1."""
-    devs = [model.Device(f"MN{first_n}", "nmos", out, gate["on"], gate["from"], width(1, wn_ref, drive), L_UM,
+    dn, dp = drives(drive)
+    devs = [model.Device(f"MN{first_n}", "nmos", out, gate["on"], gate["from"], width(1, wn_ref, dn), L_UM,
                          out, "pass"),
-            model.Device(f"MP{first_p}", "pmos", out, gate["on_n"], gate["from"], width(1, wp_ref, drive), L_UM,
+            model.Device(f"MP{first_p}", "pmos", out, gate["on_n"], gate["from"], width(1, wp_ref, dp), L_UM,
                          out, "pass")]
     return model.Stage(out=out, kind=model.PASS, half=half, inputs=[gate["on"], gate["on_n"]], devices=devs,
-                       drive=drive)
+                       drive=min(dn, dp))
 
 
 def keep(st: model.Stage) -> model.Stage:
@@ -234,6 +241,7 @@ def build(sp: specmod.Spec) -> model.Circuit:
         nn += sum(d.kind == "nmos" for d in st.devices)
         npp += sum(d.kind == "pmos" for d in st.devices)
         stages.append(keep(st) if s.keeper else st)
+    _shrink(sp, stages)
     c = model.Circuit(name=sp.name, inputs=list(sp.inputs), outputs=list(sp.outputs),
                       function={o: boolean.fmt(e) for o, e in sp.function.items()},
                       stages=stages, source=sp.source, latches=list(sp.latches),
@@ -241,6 +249,53 @@ def build(sp: specmod.Spec) -> model.Circuit:
     _check_names(c, sp)
     _check_widths(c, sp)
     return c
+
+
+# DEVICE GROUPS OF THE AREA LOOP
+
+
+def group_key(s: specmod.StageSpec, kind: str) -> str:
+    """GROUP.n or GROUP.p: a stage's nFETs or pFETs, joined with other stages of the same group."""
+    return f"{s.group or s.out}.{'n' if kind == 'nmos' else 'p'}"
+
+
+def groups(sp: specmod.Spec, stages: list[model.Stage]) -> dict[str, list[tuple[int, int]]]:
+    """Each group's devices as (stage, device) indices; keepers stay at the least contacted width and
+    belong to no group."""
+    got: dict[str, list[tuple[int, int]]] = {}
+    for i, (s, st) in enumerate(zip(sp.stages, stages)):
+        if st.keeper:
+            continue
+        for j, d in enumerate(st.devices):
+            got.setdefault(group_key(s, d.kind), []).append((i, j))
+    return got
+
+
+def shrunk(w: float, first: float, kept: float) -> float:
+    """A device of first width w in a group whose widest device goes from first to kept, on the 5 nm grid."""
+    steps = math.floor(w * kept / first / GRID_UM + 0.5 + 1e-9)
+    return round(steps * GRID_UM, 3)
+
+
+def _shrink(sp: specmod.Spec, stages: list[model.Stage]):
+    """The spec's shrink table: each group's widest device at the kept width, the others in proportion."""
+    found = groups(sp, stages)
+    for key, kept in sp.sizing.shrink.items():
+        where = f"sizing.shrink.{key}"
+        if key not in found:
+            raise NetworkError(sp.path, where, f"expected a device group of {sp.name} "
+                                               f"({', '.join(sorted(found))}), got {key}")
+        first = max(stages[i].devices[j].w for i, j in found[key])
+        if kept > first + 1e-9:
+            raise NetworkError(sp.path, where, f"expected at most the first size {first:g} um, since the loop "
+                                               f"only shrinks; got {kept:g} um")
+        for i, j in found[key]:
+            d = stages[i].devices[j]
+            w = shrunk(d.w, first, kept)
+            if w < KEEPER_W_UM - 1e-9:
+                raise NetworkError(sp.path, where, f"expected every device at {KEEPER_W_UM} um or more, the "
+                                                   f"least contacted width; {d.name} would be {w:g} um")
+            stages[i].devices[j] = replace(d, w=w)
 
 
 def _check_names(c: model.Circuit, sp: specmod.Spec):

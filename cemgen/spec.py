@@ -16,7 +16,7 @@ NAME_RE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 
 TOP_KEYS = ("name", "about", "kit", "inputs", "outputs", "function", "reference", "stage", "sizing", "layout")
 FUNCTION_KEYS = ("latch", "three_state")     # reserved in [function], so never output names
-STAGE_KEYS = ("out", "pull_down", "pull_up", "float_when", "pass", "keeper", "order", "half", "drive")
+STAGE_KEYS = ("out", "pull_down", "pull_up", "float_when", "pass", "keeper", "order", "half", "drive", "group")
 SIZING_KEYS = ("wn_ref", "wp_ref", "drive", "shrink")
 PASS_KEYS = ("from", "on", "on_n")
 LATCH_KEYS = ("q", "data", "enable")
@@ -68,7 +68,8 @@ class StageSpec:
     passgate: dict[str, str] | None = None   # from, on, on_n
     keeper: bool = False
     order: list[str] = field(default_factory=list)
-    drive: float | None = None
+    drive: float | tuple[float, float] | None = None    # one for both networks, or (n, p)
+    group: str | None = None           # device group of the area loop; default: out
 
     @property
     def key(self) -> str:
@@ -311,7 +312,7 @@ def load(path) -> Spec:
         wn_ref=r.number(st, "wn_ref", "sizing."),
         wp_ref=r.number(st, "wp_ref", "sizing."),
         drive=r.number(st, "drive", "sizing."),
-        shrink=r.table(st, "shrink", "sizing.", required=False) or {},
+        shrink=_shrink(r, st),
     )
     layout = r.table(top, "layout", required=False) or {}
 
@@ -319,6 +320,18 @@ def load(path) -> Spec:
                 reference=reference, stages=stages, sizing=sizing, layout=layout, path=path,
                 source=f"{path.parent.name}/{path.name}" if path.parent.name else path.name,
                 latches=latches, three_state=three)
+
+
+def _shrink(r: _Reader, st: dict) -> dict[str, float]:
+    """Kept widths of the area loop: GROUP.n or GROUP.p to the width in um of the group's widest device."""
+    got = r.table(st, "shrink", "sizing.", required=False) or {}
+    for key in got:
+        group, dot, side = key.rpartition(".")
+        if not dot or side not in ("n", "p") or not NAME_RE.match(group):
+            r.err(f"sizing.shrink.{key}", "expected a device group as GROUP.n or GROUP.p (a stage's group, "
+                                          f"else its out), got {key!r}")
+        r.number(got, key, "sizing.shrink.")
+    return {k: float(v) for k, v in got.items() if isinstance(v, (int, float)) and not isinstance(v, bool)}
 
 
 def load_each(paths) -> list[Spec | SpecError]:
@@ -418,11 +431,21 @@ def _stage(r: _Reader, i: int, t: dict) -> StageSpec:
     s.float_when = r.expr(t, "float_when", p, required=False)
     s.passgate = _sub(r, t, "pass", PASS_KEYS, p)
     s.order = r.names(t, "order", p, required=False, empty=True)
-    s.drive = r.number(t, "drive", p, required=False)
+    if isinstance(t.get("drive"), dict):
+        # a stage's nFETs and pFETs at drives of their own: drive = { n = 1, p = 1.8 }
+        r.keys(t["drive"], ("n", "p"), p + "drive.")
+        s.drive = (r.number(t["drive"], "n", p + "drive."), r.number(t["drive"], "p", p + "drive."))
+    else:
+        s.drive = r.number(t, "drive", p, required=False)
+    if "group" in t:
+        s.group = r.name(r.string(t, "group", p), p + "group")
     keeper = t.get("keeper", False)
     if not isinstance(keeper, bool):
         r.err(p + "keeper", f"expected true or false, got {keeper!r}")
     s.keeper = keeper
+    if keeper and s.group is not None:
+        r.err(p + "group", "expected no group on a keeper: a keeper stays at the least contacted width and "
+                           "the area loop does not size it")
 
     # KIND
     if "pass" in t:

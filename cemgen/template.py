@@ -68,6 +68,7 @@ NTAP_PIECE = 410          # shortest ntap piece drawn: 0.122 um^2 at 0.30 um hig
 M2_W = 200
 M2_SP = 210
 VIA = 190
+V1_SP = 220              # V1.b
 VIA_END = 50             # V1.c1 and M2 endcap: 0.05 um on two opposite sides
 VIA_SIDE = 10            # V1.c
 M2_RAIL_KEEP = 500       # Metal2 centre-line keep-out of each rail

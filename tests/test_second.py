@@ -129,9 +129,9 @@ def test_netlist_stack_of_the_schematic(tmp_path):
     path = schematic(tmp_path, "cem_a22oi_rd_1")
     devices, caps = second.read_netlist(path, "cem_a22oi_rd_1")
     assert len(devices) == 8
-    assert second.stack(devices, path, "Y", ("A1", "A2"), second.NMOS, "VSS") == [("A1", 0.9), ("A2", 0.9)]
+    assert second.stack(devices, path, "Y", ("A1", "A2"), second.NMOS, "VSS") == [("A1", 0.74), ("A2", 0.74)]
     # nearest the output first, whatever the order asked
-    assert second.stack(devices, path, "Y", ("A2", "A1"), second.NMOS, "VSS") == [("A1", 0.9), ("A2", 0.9)]
+    assert second.stack(devices, path, "Y", ("A2", "A1"), second.NMOS, "VSS") == [("A1", 0.74), ("A2", 0.74)]
     assert caps == [] and second.net_capacitance(caps, "Y") == 0.0
 
 
@@ -150,8 +150,8 @@ def test_netlist_missing():
 
 
 @pytest.mark.parametrize("name, old, new, message", [
-    ("cem_a22oi_rd_1", "XMN0 Y A1 Y_n0 VSS sg13_lv_nmos w=0.9u", "XMN0 Y A1 Y_n0 VSS sg13_lv_nmos w=0.9q",
-     r": line 3: '0.9q' is not a number"),
+    ("cem_a22oi_rd_1", "XMN0 Y A1 Y_n0 VSS sg13_lv_nmos w=0.74u", "XMN0 Y A1 Y_n0 VSS sg13_lv_nmos w=0.74q",
+     r": line 3: '0.74q' is not a number"),
     ("cem_a22oi_rd_1", "XMN2 Y B1 Y_n1 VSS sg13_lv_nmos", "XMN2 Y B1 Y_n1 sg13_lv_nmos",
      r": line 5: expected drain, gate, source, bulk"),
     ("cem_a22oi_rd_1", ".subckt cem_a22oi_rd_1", ".subckt cem_a22oi_rd_2", r": no \.subckt cem_a22oi_rd_1"),

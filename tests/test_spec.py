@@ -59,7 +59,7 @@ def test_a22oi_fields():
     assert s.reference == "sg13g2_a22oi_1"
     st = s.stages[0]
     assert (st.out, st.kind, st.half, st.order, st.drive) == ("Y", model.COMPLEMENTARY, "lower", ["A1", "B1"], None)
-    assert (s.sizing.wn_ref, s.sizing.wp_ref, s.sizing.drive, s.sizing.shrink) == (0.45, 0.56, 1.0, {})
+    assert (s.sizing.wn_ref, s.sizing.wp_ref, s.sizing.drive) == (0.37, 0.56, 1.0)
     assert s.layout == {} and s.source == "cells/cem_a22oi_rd_1.toml"
 
 
