@@ -280,10 +280,11 @@ def csv_text(cell: str, keys: list[tuple[str, str]], steps: list[Step], head: st
     return out.getvalue()
 
 
-def commit() -> str:
+def commit(spec: Path) -> str:
+    """The commit of the run, and whether the generator or this cell's spec differ from it."""
     try:
         out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "cemgen", "cells"], capture_output=True,
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "cemgen", str(spec)], capture_output=True,
                                text=True, check=True).stdout.strip()
         return out.stdout.strip() + (" with local changes" if dirty else "")
     except (OSError, subprocess.CalledProcessError):
@@ -298,7 +299,7 @@ def main(argv=None) -> int:
     ap.add_argument("--check", action="store_true", help="fail unless the kept widths equal the spec's shrink table")
     a = ap.parse_args(argv)
     steps: list[Step] = []
-    run = f"make size CELL={a.spec.stem} at {commit()}"     # before any spec is written back
+    run = f"make size CELL={a.spec.stem} at {commit(a.spec)}"     # before any spec is written back
     try:
         sp = specmod.load(a.spec)
         name = sp.name
