@@ -10,7 +10,7 @@ TIMES   := build/ci-times.csv
 stage = @mkdir -p build; t0=$$(date +%s.%N); $(2); rc=$$?; t1=$$(date +%s.%N); \
 	echo "$(1),$$(awk "BEGIN{printf \"%.1f\", $$t1 - $$t0}")" >> $(TIMES); exit $$rc
 
-.PHONY: views switch extract char cells update-views drc lvs corners test check clean block cases size
+.PHONY: views switch extract char cells update-views drc lvs corners test check clean block cases size size-check
 
 include flow/gls.mk
 
@@ -58,6 +58,10 @@ size:
 	@test -n "$(CELL)" || { echo "make size: give CELL=NAME"; exit 1; }
 	$(PYTHON) -m cemgen.size cells/$(CELL).toml --write
 
+# one real loop in make check (about 50 s on 2 cores): cem_wdrv_2's kept widths must equal its shrink table
+size-check:
+	$(PYTHON) -m cemgen.size cells/cem_wdrv_2.toml --csv build/size/size-cem_wdrv_2.csv --check
+
 # array netlist, Yosys, OpenROAD, then one GDS by KLayout; the cells' GDS come from signoff extract
 block:
 	@test -z "$$(for f in $(CELLGDS); do test -f $$f || echo $$f; done)" || $(MAKE) --no-print-directory extract
@@ -100,6 +104,7 @@ check:
 	$(call stage,test,$(MAKE) --no-print-directory test)
 	$(call stage,switch views extract,$(MAKE) --no-print-directory switch views extract)
 	$(call stage,cases,$(MAKE) --no-print-directory cases)
+	$(call stage,size,$(MAKE) --no-print-directory size-check)
 	$(call stage,char,$(MAKE) --no-print-directory char)
 	$(call stage,block,$(MAKE) --no-print-directory block)
 	$(call stage,gls,$(MAKE) --no-print-directory gls)

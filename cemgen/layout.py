@@ -713,12 +713,21 @@ def _route_half(ch: Channel, strap_cols: set[int]) -> Route | None:
             and not any(min(cols) - 2 <= c <= max(cols) + 2 for c in strap_cols)]
     tries = [set()] + [{net} for net in rows] + ([set(rows)] if len(rows) > 1 else [])
     for m2 in tries:
+        if not m2_rows_apart({net: by_net[net] for net in m2}):
+            continue
         ch.m2_rows = m2
         r = channel.route(ch) or channel.route(ch, top_down=True)
         if r is not None:
             return r
     ch.m2_rows = set()
     return None
+
+
+def m2_rows_apart(nets: dict[str, dict]) -> bool:
+    """Metal2 lines over one row, one a net, each from its first to its last column, must not meet:
+    two nets of one row whose columns overlap would share the row's Metal2 track (a short)."""
+    spans = sorted((channel.row_only(cols), min(cols), max(cols), net) for net, cols in nets.items())
+    return all(not (a[0] == b[0] and b[1] <= a[2] + 1) for a, b in zip(spans, spans[1:]))
 
 
 def _net_at(h: Half, c: int) -> str:

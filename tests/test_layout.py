@@ -491,3 +491,23 @@ def test_failed_layout_removes_outputs(tmp_path):
 def test_failed_layout_leaves_no_file_of_cell(tmp_path):
     build = good_and_bad(tmp_path)
     assert sorted(str(p.relative_to(build)) for p in build.rglob("ly_missing_gate.*")) == []
+
+
+# METAL2 OVER A ROW: the folded cem_a22oi_rd_1 of wp_ref 0.6 (2026-12-21) drew Y_n0 over columns 2 to 26
+# and Y_n1 over 10 to 18 on one Metal2 line of the nFET row, which signoff's lvs found as one net
+def _row_net(kind, cols):
+    from cemgen.channel import Term
+    return {c: [Term(net="x", col=c, kind=kind)] for c in cols}
+
+
+@pytest.mark.parametrize("a, b, apart", [
+    ([2, 6, 22, 26], [10, 14, 18], False),     # the a22oi case, both orders below
+    ([2, 6], [8, 10], True),                   # two columns apart: 0.22 um of Metal2 space
+    ([2, 6], [7, 10], False),                  # one column apart: the lines meet
+])
+def test_m2_rows_apart(a, b, apart):
+    from cemgen.channel import NBOT, PTOP
+    assert layout.m2_rows_apart({"P": _row_net(NBOT, a), "Q": _row_net(NBOT, b)}) is apart
+    assert layout.m2_rows_apart({"P": _row_net(NBOT, b), "Q": _row_net(NBOT, a)}) is apart
+    # over the other row they never meet
+    assert layout.m2_rows_apart({"P": _row_net(NBOT, a), "Q": _row_net(PTOP, b)}) is True

@@ -274,3 +274,21 @@ def test_main_writes_record_and_shrink_table(tmp_path, monkeypatch):
     assert [(r[1], r[-2]) for r in rows] == [(s.group or "first size", "yes" if s.kept else "no") for s in steps]
     assert {"yes", "no"} <= {r[-2] for r in rows}
     assert spec.load(p).sizing.shrink == want and network.build(spec.load(p))
+
+
+def test_check_fails_unless_spec_holds_the_kept_widths(tmp_path, monkeypatch, capsys):
+    p = variant(tmp_path, WDRV, "cem_wdrv_2", {})
+    groups = size.cell_groups(spec.load(p))
+    first = {g.name: g.first for g in groups}
+    limits = size.cell_limits("cem_wdrv_2", (ROOT / size.LIMITS).read_text())
+
+    def measure(sizes):
+        return Result({k: (225.0 if k[1].startswith("slow") else 150.0)
+                       + 2 * sum(first[g] / w - 1 for g, w in sizes.items()) for k in limits}, width_um=2.4)
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(size, "Bench", lambda spec_path, folder: measure)
+    # the spec's table is empty, the loop keeps widths: --check fails and names both tables
+    assert size.main([str(p), "--csv", str(tmp_path / "a.csv"), "--check"]) == 1
+    assert "cem_wdrv_2: the loop keeps shrink = { " in capsys.readouterr().err
+    assert size.main([str(p), "--csv", str(tmp_path / "b.csv"), "--write"]) == 0
+    assert size.main([str(p), "--csv", str(tmp_path / "c.csv"), "--check"]) == 0
