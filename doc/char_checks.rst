@@ -5,10 +5,12 @@ Figures that signoff does not re-simulate are compared once with a second calcul
 catch a factor of 2 or a swapped edge ("cemgen architecture", section "Proof").
 ``python3 -m cemgen.char.second kit|hand|setup|step`` runs one check each; ``make char`` runs the first
 three, and ``step`` runs outside CI (section "Step rule"). Each prints a line per comparison
-and exits 1 on a miss or an error: a missing or garbled Liberty, netlist or ngspice log, or a measure that
-does not cross. Each ngspice run has a folder of its own under build/char/second/, with a .spiceinit
-that holds ngspice to one thread. tests/test_second.py covers the tolerance arithmetic and the readers,
-and runs kit, hand and setup on their cases (about 17 s on one core); ``step`` is tested with ngspice
+and exits 1 on a miss or an error: a missing or garbled Liberty, netlist, pending file or ngspice log,
+or a measure that does not cross. A miss listed in signoff/pending exits 0 (section "Listed
+misses"). Each ngspice run has a folder of its own under build/char/second/, with a
+.spiceinit that holds ngspice to one thread. tests/test_second.py covers the tolerance arithmetic,
+the readers and the listed misses, and runs kit, hand and setup on their cases (about 18 s, ``pytest
+-q tests/test_second.py`` under ``taskset -c 6,7``, 2026-12-21); ``step`` is tested with ngspice
 stubbed out.
 
 Kit twin through our bench
@@ -97,35 +99,103 @@ interpolation on each table's own index.
 Hand RC estimate
 ----------------
 
-``hand``. The textbook case of "Chapter 5: Static CMOS Logic Gates", section 16: cem_a22oi_rd_1's Y falls
-through two series nFETs, with t_p ≈ 0.69 R_stack C_L and R_stack ≈ k R_unit.
+``hand``. First-order RC estimates, t_p ≈ 0.69 R C_L ("Chapter 5: Static CMOS Logic Gates", section
+16), of both Y edges of cem_a22oi_rd_1 from A1 with A2 = 1 and B1 = B2 = 0, each against the bench's
+time of that edge. This is the stage that the area loop shrank (Y's nFETs from 0.74 to 0.59 um), so
+its fall line is the second calculation of the loop's result.
 
-- Edge: A1 rises with A2 = 1 and B1 = B2 = 0. A2's nFET is already on, so the node between the two
-  nFETs is already low, and only Y discharges (section 18 of the same chapter, internal nodes and
-  input order).
-- R_unit: R_eq = 0.75 VDD / I_Dsat of 1 um of sg13_lv_nmos (l = 0.13 um). I_Dsat comes from one
-  ngspice operating point with gate and drain at 1.2 V, mos_tt, 25 C. 0.75 VDD / I_Dsat is the mean
-  of V_DS / I_Dsat over the output's swing from VDD to VDD/2. The point gives 401.1 uA, so R_unit
-  is 2244 ohm um (sg13_lv_pmos: 211.7 uA, 4251 ohm um).
-- Widths, from build/extracted/cem_a22oi_rd_1.spice: the chain from Y to VSS is A1 then A2, 0.90 um
-  each. R_stack = 2 x 2244 / 0.90 = 4986 ohm.
-- C_L: the 23.4 fF load plus every capacitor of the netlist with one end on Y, 0.64 fF. Device
-  capacitance on Y is left out because it sits in the models, not in the netlist: drain junctions of
-  about 1 fF, from the models' zero-bias cjorbot, cjorsti and cjorgat, and gate overlap of about
-  2 fF, with A1's Miller share. Both make the estimate low by about 12%.
-- Input ramp: the step estimate is 0.69 x 4986 ohm x 24.04 fF = 82.7 ps. We treat the 161 ps ramp
-  (96.6 ps from 20% to 80%) as a drive that grows linearly from nothing at the input's 50% point to
-  full at the ramp's end. That drive lags a step by a quarter of the ramp, 40.3 ps, when the output
-  crosses after the ramp's end, as here. The estimate is 123.0 ps. It ignores conduction below the
-  input's 50% point, which makes it high.
-- Tolerance: 15% of the estimate. The estimate runs about 12% low on capacitance and high on the
-  ramp, and the stack's body effect is first order only (the same section 16). The bench's figure
-  for the other edge of the same input and side state (Y rise, 155.8 ps) is +26.7%, and a factor 2
-  is +113% or -47%. All three miss, and the command fails if any of them would pass.
+- Paths: Y fall through the A1 and A2 nFETs in series to VSS; Y rise through the A1 pFET in series
+  with B1 and B2 in parallel to VDD. The path reader takes the devices from the extracted netlist,
+  from Y to the rail, nearest the output first. Gates in parallel in one stage, and fingers of one
+  gate, add their widths, and the stage must meet again on one node.
+- R_eq = 0.75 VDD / I_Dsat of 1 um of each device (l = 0.13 um), from one ngspice operating point
+  with gate and drain at 1.2 V, mos_tt, 25 C: 401.1 uA and 2244 ohm um (sg13_lv_nmos), 211.7 uA and
+  4251 ohm um (sg13_lv_pmos). R_fall = 2 x 2244 / 0.59 = 7606 ohm; R_rise = 4251 / 1.12 + 4251 /
+  2.24 = 5694 ohm.
+- C_L: the bench load, 23.4 fF times the cell's drive of 1, plus every capacitor of the extracted
+  netlist with one end on Y, 0.59 fF. Device capacitance on Y sits in the models, not in the
+  netlist, and is left out.
+- Input ramp: the bench's own, 96.6 ps from 20% to 80%, 161 ps in full. We treat the ramp as a drive
+  that grows linearly from nothing at the input's 50% point to full at the ramp's end. It lags a
+  step by a quarter of the ramp when the output crosses after the ramp's end, and by sqrt(ramp x
+  step) from the 50% point before.
+- Timed edges: the delay bench of cem_a22oi_rd_1 at typ (``cemgen.char.bench.deck``, extracted
+  netlist), its A1 program, the two events with A2 = 1 and B1 = B2 = 0: da22oi_rd_1_a1_0 (A1 rises,
+  Y falls) and da22oi_rd_1_a1_1 (A1 falls, Y rises). The command reads the bench's own measures.
+- Tolerance: 15% of each edge's own estimate. The two estimates must lie more than 35.3% apart
+  (1.15 / 0.85), so that a figure within 15% of one cannot pass for the other. Each run also checks
+  that twice and half of each figure, and each figure against the other edge's estimate, miss. The
+  command fails if any of these would pass.
 
-The rise and fall figures differ enough here: 130.8 against 155.8 ps. We have not estimated the rise.
-Its pull-up is A1's pFET in series with B1 and B2 in parallel, and the same method gives 134.7 ps,
-13.5% under 155.8 ps. That rise estimate is not a check.
+Run of 2026-12-21, ngspice-45: ``python3 -m cemgen.views cells/cem_a22oi_rd_1.toml``, ``signoff
+extract signoff/cemgen.toml cem_a22oi_rd_1``, then ``python3 -m cemgen.char.second hand``, each
+under ``taskset -c 6,7``. It printed the lines below, shortened: the folders are under
+build/char/second/hand/, the netlist is build/extracted/cem_a22oi_rd_1.spice, and the last line
+ends in the reason of the pending row (section "Listed misses"). An earlier run of the same day on
+the same netlist, before the listed misses, printed the same figures.
+
+.. code-block:: text
+
+   hand: Y fall through A1 0.59 um and A2 0.59 um in series, 7606 ohm; C_L 23.4 fF load + 0.59 fF on Y
+   hand: Y fall: 0.69 R_stack C_L = 125.9 ps, with the bench's 161 ps input ramp (96.6 ps from 20% to
+         80%) 166.2 ps
+   hand: Y rise through A1 1.12 um and B1 || B2 2.24 um in series, 5694 ohm; C_L 23.4 fF load + 0.59 fF
+         on Y
+   hand: Y rise: 0.69 R_stack C_L = 94.3 ps, with the bench's 161 ps input ramp (96.6 ps from 20% to
+         80%) 134.5 ps
+   hand A1 rise to Y fall, A2=1 B1=0 B2=0: bench 181.5 ps (da22oi_rd_1_a1_0), estimate 166.2 ps, +9.3%,
+         tolerance 15%: pass
+   hand A1 fall to Y rise, A2=1 B1=0 B2=0: bench 152.9 ps (da22oi_rd_1_a1_1), estimate 134.5 ps, +13.7%,
+         tolerance 15%: pass
+   hand apart: estimates Y fall 166.2 ps and Y rise 134.5 ps, 23.5% apart; 15% bands part past 35.3%:
+         MISS (a swapped edge cannot be told apart)
+   hand blind: Y fall twice (+118.5%) and half (-45.4%), Y rise twice (+127.4%) and half (-43.2%) of
+         their own estimates, Y fall against the rise estimate (+35.0%) and Y rise against the fall
+         estimate (-8.0%) each miss: MISS (rise as fall would pass)
+   cemgen.char.second hand: listed miss (signoff/pending: ...)
+
+Both edges lie within 15% of their own estimates, but the estimates lie only 23.5% apart. A rise
+taken as a fall lands 8.0% under the fall estimate and would pass, so the apart and blind lines
+miss. The cause is the gate's own sizing: k = 2 in both networks, as the kit twin's, balances it,
+and the nFET stack is 7606 ohm against 5694 ohm for the rise path. The area loop's shrink of the
+nFETs from 0.74 to 0.59 um took the stack from 6064 to 7606 ohm. By the same arithmetic (not a run)
+that moved the estimates apart from about 5% to 23.5%, but not to 35.3%. We keep the case and have
+not widened the tolerance or changed the estimate to fit.
+
+Listed misses
+~~~~~~~~~~~~~
+
+When a kind ends in MISS and signoff/pending holds a row whose key is exactly
+``miss:char:second_KIND``, the command's last line is ``cemgen.char.second KIND: listed miss
+(signoff/pending: REASON)`` and it exits 0, so ``make char`` goes on. A kind that passes while its
+row is listed exits 1 and says that the row must go, as a strict xfail does. An error (a crash, a
+missing or garbled file, an ngspice error) exits 1 whether or not the kind is listed. The command
+reads the file as tests/conftest.py does, key then reason, and fails on a garbled file: a miss: row
+without a reason, an indented miss: row, or a key listed twice. ``--pending`` names another file.
+The rows of this case:
+
+- ``miss:char:second_hand``: the real run's figures above and the cause.
+- ``miss:second:test_hand_command``: ``test_hand_command`` runs ``hand`` on the schematic netlist and
+  asks every line to pass, so tests/conftest.py marks it a strict xfail. The schematic, without
+  capacitors, gives Y fall 186.3 ps against 163.0 ps (+14.3%) and Y rise 156.8 ps against 132.2 ps
+  (+18.6%, a miss), 23.4% apart, and a rise taken as a fall at -3.8% (``pytest
+  tests/test_second.py``, 2026-12-21). ``test_hand_command_figures`` pins these figures within 5%,
+  so a change shows.
+
+The Q0-stage trial
+~~~~~~~~~~~~~~~~~~
+
+We tried moving the case to the output inverter of bit 0 of cem_lat2_1 (Q0 from X0, nFET and pFET
+both 0.55 um), whose two edges lie apart by construction, with X0's own 20% to 80% time from the
+bench run as the input ramp. That trial was not kept: the a22oi case fails, so it stays in as a
+listed miss rather than being swapped for another stage. The trial's run of 2026-12-21 (``python3
+-m cemgen.char.second hand`` of the trial, on the extracted cem_lat2_1) gave estimates 52.6% apart,
+but both edges missed: Q0 fall 128.8 ps against 97.0 ps (+32.8%) and Q0 rise 177.9 ps against
+148.1 ps (+20.2%). A waveform dump of the schematic bench (a scratch run of the same day, not kept)
+showed three things that the estimate leaves out. Q0 first rose 12 mV through the
+gate overlap and started to fall only about 20 ps after X0's 50% point. X0 then crept from 1.13 V to
+1.17 V over 90 ps, so the nFET never saw its full gate voltage. Q0's fall at mid-swing, 6.7 mV/ps
+into 23.4 fF, took about 157 uA, against the 220 uA of I_Dsat of 0.55 um.
 
 Setup entry against two transients
 ----------------------------------
@@ -155,7 +225,8 @@ Results
 Runs of 2026-12-20 on the working tree at 2e32252, with cemgen/char/ not yet committed, ngspice-45,
 IHP SG13G2 models from $PDK_ROOT. The run folders are under build/char/second/. The last
 two rows are from the ``make char`` run of the same day, on the Liberty it wrote, after the
-constraint runs' largest step came down to 10 ps.
+constraint runs' largest step came down to 10 ps. The four ``hand`` rows are from the run of
+2026-12-21 in section "Hand RC estimate", on the extracted cem_a22oi_rd_1 of that day.
 
 .. list-table::
    :header-rows: 1
@@ -208,11 +279,29 @@ constraint runs' largest step came down to 10 ps.
      - equal
      - pass
      - ``kit``
-   * - a22oi_rd_1 A1 rise to Y fall, typ
-     - bench 130.8 ps
-     - estimate 123.0 ps
+   * - a22oi_rd_1 A1 rise to Y fall, A2=1 B1=0 B2=0, typ (2026-12-21)
+     - bench 181.5 ps
+     - estimate 166.2 ps
      - 15%
-     - pass, +6.4%
+     - pass, +9.3%
+     - ``hand``
+   * - a22oi_rd_1 A1 fall to Y rise, A2=1 B1=0 B2=0, typ (2026-12-21)
+     - bench 152.9 ps
+     - estimate 134.5 ps
+     - 15%
+     - pass, +13.7%
+     - ``hand``
+   * - a22oi_rd_1 Y estimates apart, typ (2026-12-21)
+     - fall 166.2 ps
+     - rise 134.5 ps
+     - over 35.3%
+     - **miss**, 23.5% (listed)
+     - ``hand``
+   * - a22oi_rd_1 Y rise against the fall estimate, typ (2026-12-21)
+     - bench 152.9 ps
+     - estimate 166.2 ps
+     - must miss 15%
+     - **miss**, -8.0% passes (listed)
      - ``hand``
    * - lat2_1 D0 setup at (1, 0), at s
      - s = 168.5 ps (case file)
@@ -239,7 +328,8 @@ constraint runs' largest step came down to 10 ps.
      - pass
      - ``setup``
 
-Every command is ``python3 -m cemgen.char.second`` with the sub-command shown, run on 2026-12-20.
+Every command is ``python3 -m cemgen.char.second`` with the sub-command shown, run on 2026-12-20
+(the ``hand`` rows on 2026-12-21).
 
 The setup miss is real. We bisected the same plain deck at several maximum steps. D0 must lead WE
 by 171.8 to 172.0 ps at 1, 2, 5 and 10 ps steps, by 171.0 ps at 20 ps, and by 167.4 ps at 50 ps.

@@ -480,3 +480,69 @@ Rows of issue 14, in which a stage may share its columns between the halves (``h
      - tests/test_split.py (every device once with its full width, automatic and given, 2+1 and 1+2
        fingers); ``make cases``: cemgen.switch and signoff's drc, lvs and pex pass on
        tests/cases/ly_split_nor2.toml.
+
+First sizing and the area loop
+------------------------------
+
+Rows of issue 15: the first sizes that make every delay row hold, and the loop that shrinks them
+(doc/area_loop.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 30 32
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - A1
+     - A loop that keeps a step at exactly the limit leaves no room for a rebuilt Liberty, which may
+       differ by 1% from the committed one, or for a later extraction.
+     - serious
+     - A step is kept only where every delay row of the cell stays under 99% of its limit at both
+       corners; the first size itself must hold. Groups go widest first, then by name, so the result
+       does not hang on the order in which a spec lists its stages.
+     - tests/test_size.py: test_misses_with_spare (99.05 and 98.95 against 100),
+       test_step_missing_one_row_at_one_corner_is_refused (each row and corner),
+       test_same_widths_whichever_order_groups_are_listed. ``make size-check`` in ``make check``:
+       cem_wdrv_2's real loop keeps the widths of its spec.
+   * - A2
+     - cem_lat2_1: WE rising to Q took 256.3 ps typ and 396.3 ps slow against 252 and 384 with a WE
+       inverter of 0.55 um devices.
+     - serious
+     - First size of the WE inverter at drive 3 (N and P 0.825 um), in cem_lat2_1 and cem_lat2rd_1.
+       The loop then kept its pFET at 0.33 um: WE_N rising only opens the latch's pFETs.
+     - doc/runs/size-cem_lat2_1.csv and size-cem_lat2rd_1.csv; the delay rows of ``make char``.
+   * - A3
+     - cem_lat2rd_1: RE rising to RBL took 346.1 ps typ against 232 with read drivers of 0.55 um devices
+       in series; a taller read driver did not route in the old stick order.
+     - blocker
+     - Read-driver pFETs at 0.98 um (``drive = { n = 1, p = 1.78 }``, a stage's nFETs and pFETs at
+       drives of their own), X next to RBL so that no gate contact faces RBL's strip, and the RE
+       inverter's nFET at 0.935 um. The cell keeps its 12 sites.
+     - doc/area_loop.rst (first sizing, and the trials that did not route); ``signoff run --only
+       drc,lvs,abutment,pex,lef,original,logic`` after ``make update-views``.
+   * - A4
+     - cem_a22oi_rd_1: the slow row missed by 0.5 ps on Y rising, with the pFETs already at the
+       1.12 um of one finger.
+     - minor
+     - nFETs at 0.74 um, as the kit twin's, which takes junction off Y; the loop then kept 0.59 um.
+       The second calculation of the loop is the hand RC estimate of this stage (doc/char_checks.rst);
+       at the balanced sizes its two edges no longer tell a swap apart, a listed miss.
+     - doc/runs/size-cem_a22oi_rd_1.csv; ``python3 -m cemgen.char.second hand``.
+   * - A5
+     - A WE inverter of 0.825 um nFET reached the channel's first track, and the Metal2 strap put a
+       Via1 0.17 um from the node's own Via1 (V1.b, found by Magic's DRC count in a trial build).
+     - blocker
+     - Where a trunk lies closer than V1.b to a node's Via1, the node's strip meets it in Metal1 and
+       the trunk gets no Via1 (cemgen.geometry).
+     - ``make views``: Magic DRC count 0 for all five cells; signoff's drc after
+       ``make update-views``.
+   * - A6
+     - cem_a22oi_rd_1 with pFETs in two fingers (a trial of wp_ref 0.6) drew Y_n0 and Y_n1 on one
+       Metal2 line over the nFET row; signoff extract refused it (one net in the layout for two).
+     - blocker
+     - Metal2 lines of two nets over one row must leave two grid columns between them
+       (cemgen.layout.m2_rows_apart), else that try is not routed.
+     - tests/test_layout.py::test_m2_rows_apart (the case in both orders, two and one columns apart).

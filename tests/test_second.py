@@ -1,6 +1,7 @@
+import contextlib
+import io
 import os
 import re
-import shutil
 import tomllib
 from functools import cache
 from pathlib import Path
@@ -70,17 +71,42 @@ def test_twin_reports_what_it_cannot_see():
     assert second.twin_unseen({"rise": 90.0, "fall": 90.0}, {"rise": 100.0, "fall": 100.0}) == ["exchanged edges"]
 
 
-@pytest.mark.parametrize("other, unseen", [(123.0 * 1.1501, []), (123.0 * 1.1499, ["the other edge"]),
-                                           (123.0 * 0.8499, []), (123.0 * 0.8501, ["the other edge"])])
-def test_hand_other_edge_bounds(other, unseen):
-    assert second.hand_unseen(130.8, other, 123.0) == unseen
+# estimates 166.2 ps (fall) and 112.0 ps (rise): 48% apart, so their 15% bands do not meet
+HAND_EST = {"fall": 166.2, "rise": 112.0}
 
 
-def test_hand_sees_factor_two_both_ways():
-    assert second.hand_unseen(130.8, 155.8, 123.0) == []
-    # a figure far from the estimate still tells twice and half from itself
-    assert second.hand_unseen(70.0, 155.8, 123.0) == ["twice"]
-    assert second.hand_unseen(240.0, 155.8, 123.0) == ["half"]
+@pytest.mark.parametrize("swap", [False, True])
+@pytest.mark.parametrize("ratio, passes", [(1.1501, False), (1.1499, True), (0.8499, False), (0.8501, True)])
+def test_hand_swapped_edge_bounds_both_orders(swap, ratio, passes):
+    # each edge's figure at ratio of the other edge's estimate
+    est = {"fall": HAND_EST["rise"], "rise": HAND_EST["fall"]} if swap else HAND_EST
+    for e, x in (("fall", "rise"), ("rise", "fall")):
+        got = {e: est[x] * ratio, x: est[x]}
+        assert (f"{e} as {x}" in second.hand_unseen(got, est)) is passes, (e, got)
+
+
+def test_hand_sees_factor_two_and_swapped_edges():
+    assert second.hand_unseen({"fall": 181.5, "rise": 121.3}, HAND_EST) == []
+    assert second.hand_unseen({"fall": 121.3, "rise": 181.5}, HAND_EST) == ["rise as fall", "fall as rise"]
+    # a figure far from its estimate still tells twice and half from itself
+    assert second.hand_unseen({"fall": 90.0, "rise": 121.3}, HAND_EST) == ["fall twice"]
+    assert second.hand_unseen({"fall": 181.5, "rise": 210.0}, HAND_EST) == ["rise half"]
+
+
+# the bands of 15% part where the larger estimate is 1.15 / 0.85 of the smaller, 35.3% over it
+@pytest.mark.parametrize("ratio, apart", [(1.3530, True), (1.3528, False), (1.235, False), (1.0, False),
+                                          (1.48, True)])
+@pytest.mark.parametrize("smaller", ["fall", "rise"])
+def test_hand_estimates_apart_both_orders(smaller, ratio, apart):
+    est = {e: 120.0 if e == smaller else 120.0 * ratio for e in ("fall", "rise")}
+    assert second.hand_apart(est) is apart
+
+
+def test_hand_close_estimates_hide_a_swap():
+    # 23.5% apart, as the extracted cell at typ: a swapped rise passes as a fall
+    est = {"fall": 166.2, "rise": 134.5}
+    assert not second.hand_apart(est)
+    assert second.hand_unseen({"fall": 181.5, "rise": 152.9}, est) == ["rise as fall"]
 
 
 @pytest.mark.parametrize("s, shift", [(0.0334, 0.01002), (0.0333, 0.010), (-0.0334, 0.01002), (-0.0333, 0.010),
@@ -129,17 +155,59 @@ def test_netlist_stack_of_the_schematic(tmp_path):
     path = schematic(tmp_path, "cem_a22oi_rd_1")
     devices, caps = second.read_netlist(path, "cem_a22oi_rd_1")
     assert len(devices) == 8
-    assert second.stack(devices, path, "Y", ("A1", "A2"), second.NMOS, "VSS") == [("A1", 0.74), ("A2", 0.74)]
+    fall = [(("A1",), 0.59), (("A2",), 0.59)]
+    assert second.stack(devices, path, "Y", ("A1", "A2"), second.NMOS, "VSS") == fall
     # nearest the output first, whatever the order asked
-    assert second.stack(devices, path, "Y", ("A2", "A1"), second.NMOS, "VSS") == [("A1", 0.74), ("A2", 0.74)]
+    assert second.stack(devices, path, "Y", ("A2", "A1"), second.NMOS, "VSS") == fall
     assert caps == [] and second.net_capacitance(caps, "Y") == 0.0
+
+
+@pytest.mark.parametrize("stages", [("A1", ("B1", "B2")), (("B1", "B2"), "A1"), ("A1", ("B2", "B1"))])
+def test_netlist_parallel_gates_add(tmp_path, stages):
+    path = schematic(tmp_path, "cem_a22oi_rd_1")
+    devices, _ = second.read_netlist(path, "cem_a22oi_rd_1")
+    got = second.stack(devices, path, "Y", stages, second.PMOS, "VDD")
+    assert [g[0] if len(g) == 1 else set(g) for g, _ in got] == ["A1", {"B1", "B2"}]
+    assert [w for _, w in got] == [1.12, pytest.approx(2.24)]
+
+
+@pytest.mark.parametrize("new, message", [
+    ("", "no sg13_lv_pmos of B2 beside B1 on Y_p0"),
+    # B2 from Y to VDD: A1's stage and B2's both start on Y
+    ("XMP3 Y B2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n", "no single stage of A1 or B1 || B2 on Y")])
+def test_netlist_parallel_gate_missing(tmp_path, new, message):
+    path = tmp_path / "cem_a22oi_rd_1.spice"
+    text = schematic_text("cem_a22oi_rd_1")
+    old = "XMP3 Y_p0 B2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n"
+    assert old in text
+    path.write_text(text.replace(old, new))
+    devices, _ = second.read_netlist(path, "cem_a22oi_rd_1")
+    name = f"{path}: the sg13_lv_pmos path of A1, B1 || B2 from Y to VDD: "
+    with pytest.raises(SecondError, match=re.escape(name + message)):
+        second.stack(devices, path, "Y", ("A1", ("B1", "B2")), second.PMOS, "VDD")
+
+
+def test_netlist_parallel_gates_part(tmp_path):
+    # B2 beside B1 on Y_p0, but to VSS: the two do not meet again
+    path = tmp_path / "cem_a22oi_rd_1.spice"
+    path.write_text(schematic_text("cem_a22oi_rd_1").replace("XMP3 Y_p0 B2 VDD VDD", "XMP3 Y_p0 B2 VSS VDD"))
+    devices, _ = second.read_netlist(path, "cem_a22oi_rd_1")
+    with pytest.raises(SecondError, match=re.escape(": B1 || B2 on Y_p0 goes on to VDD and VSS, not to one node")):
+        second.stack(devices, path, "Y", ("A1", ("B1", "B2")), second.PMOS, "VDD")
+
+
+def test_netlist_inverter_of_the_latch(tmp_path):
+    path = schematic(tmp_path, "cem_lat2_1")
+    devices, _ = second.read_netlist(path, "cem_lat2_1")
+    assert second.stack(devices, path, "Q0", ("X0",), second.NMOS, "VSS") == [(("X0",), 0.55)]
+    assert second.stack(devices, path, "Q0", ("X0",), second.PMOS, "VDD") == [(("X0",), 0.55)]
 
 
 def test_netlist_fingers_add(tmp_path):
     path = tmp_path / "inv.spice"
     path.write_text(INV)
     devices, caps = second.read_netlist(path, "inv")
-    assert second.stack(devices, path, "Y", ("A",), second.NMOS, "VSS") == [("A", pytest.approx(0.74))]
+    assert second.stack(devices, path, "Y", ("A",), second.NMOS, "VSS") == [(("A",), pytest.approx(0.74))]
     assert second.net_capacitance(caps, "Y") == pytest.approx(1.7)
 
 
@@ -150,8 +218,8 @@ def test_netlist_missing():
 
 
 @pytest.mark.parametrize("name, old, new, message", [
-    ("cem_a22oi_rd_1", "XMN0 Y A1 Y_n0 VSS sg13_lv_nmos w=0.74u", "XMN0 Y A1 Y_n0 VSS sg13_lv_nmos w=0.74q",
-     r": line 3: '0.74q' is not a number"),
+    ("cem_a22oi_rd_1", "XMN0 Y A1 Y_n0 VSS sg13_lv_nmos w=0.59u", "XMN0 Y A1 Y_n0 VSS sg13_lv_nmos w=0.59q",
+     r": line 3: '0.59q' is not a number"),
     ("cem_a22oi_rd_1", "XMN2 Y B1 Y_n1 VSS sg13_lv_nmos", "XMN2 Y B1 Y_n1 sg13_lv_nmos",
      r": line 5: expected drain, gate, source, bulk"),
     ("cem_a22oi_rd_1", ".subckt cem_a22oi_rd_1", ".subckt cem_a22oi_rd_2", r": no \.subckt cem_a22oi_rd_1"),
@@ -172,10 +240,15 @@ def test_netlist_stack_broken(tmp_path):
     assert "XMN1 Y_n0 A2 VSS VSS" in text
     path.write_text(text.replace("XMN1 Y_n0 A2 VSS VSS", "XMN1 Y_n0 A2 Y_n1 VSS"))
     devices, _ = second.read_netlist(path, "cem_a22oi_rd_1")
-    with pytest.raises(SecondError, match=re.escape(f"{path}: the sg13_lv_nmos stack of A1, A2 from Y ends on Y_n1")):
+    with pytest.raises(SecondError, match=re.escape(f"{path}: the sg13_lv_nmos path of A1, A2 from Y to VSS ends "
+                                                    f"on Y_n1")):
         second.stack(devices, path, "Y", ("A1", "A2"), second.NMOS, "VSS")
-    with pytest.raises(SecondError, match=re.escape(f"{path}: no single sg13_lv_nmos of B2 or A2 on Y")):
+    with pytest.raises(SecondError, match=re.escape(f"{path}: the sg13_lv_nmos path of B2, A2 from Y to VSS: no "
+                                                    f"single stage of B2 or A2 on Y")):
         second.stack(devices, path, "Y", ("B2", "A2"), second.NMOS, "VSS")
+    # A1 and B1 are both on Y, so as two stages neither comes first
+    with pytest.raises(SecondError, match=re.escape(": no single stage of A1 or B1 on Y")):
+        second.stack(devices, path, "Y", ("A1", "B1"), second.NMOS, "VSS")
 
 
 def test_op_log_current_the_wrong_way(tmp_path):
@@ -234,6 +307,22 @@ def test_twin_log_fails(log, message):
     path = case(f"second/{log}")
     with pytest.raises(NgspiceError, match=re.escape(f"{path}: {message}")):
         second.read_twin(path, second.bench_edges(c, text), second.load_name(c))
+
+
+def test_hand_picks_a1_events_of_the_a1_program():
+    c = cell("cem_a22oi_rd_1")
+    lines, _ = bench.body([c], {c.name: ["A1", "A2", "B1", "B2", "Y", "VDD", "VSS"]})
+    edges = second.bench_edges(c, "\n".join(lines) + "\n")
+    state = {"A2": 1, "B1": 0, "B2": 0}
+    assert second.pick(edges, "A1", "A1", "rise", "Y", state).name == "da22oi_rd_1_a1_0"
+    assert second.pick(edges, "A1", "A1", "fall", "Y", state).name == "da22oi_rd_1_a1_1"
+    # B1 and B2 either way: three events of A1 rise
+    with pytest.raises(SecondError, match=re.escape("the bench has 3 events of A1 rise to Y with A2=1 in its A1 "
+                                                    "program, expected one")):
+        second.pick(edges, "A1", "A1", "rise", "Y", {"A2": 1})
+    with pytest.raises(SecondError, match=re.escape("the bench has 0 events of A1 rise to Y with A2=1 B1=0 B2=0 in "
+                                                    "its A2 program, expected one")):
+        second.pick(edges, "A2", "A1", "rise", "Y", state)
 
 
 # KIT LIBERTY
@@ -414,17 +503,174 @@ def test_kit_command(tmp_path, capsys):
     assert out.splitlines()[-1] == "cemgen.char.second kit: pass"
 
 
-def test_hand_command(tmp_path, capsys):
-    net = schematic(tmp_path / "net", "cem_a22oi_rd_1").parent
-    assert second.main(["hand", "--extracted", str(net), "--runs", str(tmp_path)]) == 0
-    out = capsys.readouterr().out
-    line = re.search(r"(?m)^hand A1 rise to Y fall, A2=1 B1=0 B2=0: bench (\S+) ps .* estimate (\S+) ps, .*: pass$",
-                     out)
-    assert line and re.search(r"(?m)^hand blind: .*: pass$", out), out
-    # schematic at typ: Y fall 134.5 ps, Y rise 160.5 ps (+19%), estimate 120.8 ps; 5% tells twice, half
-    # and the other edge apart
-    assert float(line.group(1)) == pytest.approx(134.5, rel=0.05), out
-    assert float(line.group(2)) == pytest.approx(120.8, rel=0.05), out
+HAND_ARCS = {"fall": "A1 rise to Y fall", "rise": "A1 fall to Y rise"}
+
+
+@pytest.fixture(scope="module")
+def hand_run(tmp_path_factory) -> tuple[int, str]:
+    """hand on the schematic netlist of cem_a22oi_rd_1, once for the tests that read it."""
+    tmp = tmp_path_factory.mktemp("hand")
+    net = schematic(tmp / "net", "cem_a22oi_rd_1").parent
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        rc = second.main(["hand", "--extracted", str(net), "--runs", str(tmp)])
+    return rc, out.getvalue()
+
+
+def test_hand_command_figures(hand_run):
+    _, out = hand_run
+    got = {}
+    for e, arc in HAND_ARCS.items():
+        line = re.search(rf"(?m)^hand {arc}, A2=1 B1=0 B2=0: bench (\S+) ps .* estimate (\S+) ps, .*: \w+$", out)
+        assert line, out
+        got[e] = (float(line.group(1)), float(line.group(2)))
+    # schematic at typ, nFETs 0.59 um and pFETs 1.12 um, no capacitor in the netlist: Y fall 186.3 ps against
+    # 163.0 ps (+14.3%), Y rise 156.8 ps against 132.2 ps (+18.6%); the estimates lie 23.4% apart
+    assert got["fall"] == (pytest.approx(186.3, rel=0.05), pytest.approx(163.0, rel=0.05)), out
+    assert got["rise"] == (pytest.approx(156.8, rel=0.05), pytest.approx(132.2, rel=0.05)), out
+    assert re.search(r"(?m)^hand: Y fall through A1 0\.59 um and A2 0\.59 um in series, 7606 ohm; C_L 23\.4 fF "
+                     r"load \+ 0\.00 fF on Y", out), out
+    assert re.search(r"(?m)^hand: Y rise through A1 1\.12 um and B1 \|\| B2 2\.24 um in series, 5694 ohm;", out), out
+    assert re.search(r"(?m)^hand apart: .* 23\.\d% apart; .*: MISS", out), out
+
+
+def test_hand_command(hand_run):
+    rc, out = hand_run
+    for what in (*HAND_ARCS.values(), "apart", "blind"):
+        assert re.search(rf"(?m)^hand {what}[:,] .*: pass$", out), out
+    assert out.splitlines()[-1] == "cemgen.char.second hand: pass" and rc == 0, out
+
+
+def without_a2_nfet(tmp_path) -> tuple[Path, Path]:
+    net = tmp_path / "net"
+    path = schematic(net, "cem_a22oi_rd_1")
+    text = path.read_text()
+    old = "XMN1 Y_n0 A2 VSS VSS sg13_lv_nmos w=0.59u l=0.13u\n"
+    assert old in text
+    path.write_text(text.replace(old, ""))
+    return net, path
+
+
+def test_hand_without_a_stack_device(tmp_path, capsys):
+    # the A2 nFET gone: the fall path stops on Y_n0, and the command names it before any run
+    net, path = without_a2_nfet(tmp_path)
+    assert second.main(["hand", "--extracted", str(net), "--runs", str(tmp_path / "runs")]) == 1
+    err = capsys.readouterr().err
+    assert err == (f"cemgen.char.second hand: {path}: the sg13_lv_nmos path of A1, A2 from Y to VSS: no single stage "
+                   f"of A2 on Y_n0\n"), err
+    assert not (tmp_path / "runs" / "hand").exists()
+
+
+# LISTED MISSES
+def pending(tmp_path, *rows: tuple[str, str], extra: str = "") -> Path:
+    """A pending file in the project's layout with these miss: rows under miss:*."""
+    path = tmp_path / "pending"
+    path.write_text("# cemgen: what is not met yet\n\ncemgen:spec:a22oi_rd_1_slow             334.5 ps against 334\n"
+                    "miss:*                                  own test cases that fail\n"
+                    + "".join(f"{k:<40}{why}\n" for k, why in rows) + extra)
+    return path
+
+
+KINDS = ("kit", "hand", "setup", "step")
+
+
+def stub(monkeypatch, what: str, result) -> list:
+    """The kind's check stands aside: it returns result, or raises it."""
+    calls = []
+
+    def check(a):
+        calls.append(a.what)
+        if isinstance(result, Exception):
+            raise result
+        return result
+    monkeypatch.setattr(second, what, check)
+    return calls
+
+
+def test_pending_read_as_conftest_reads_it():
+    import conftest
+    assert second.pending_misses(second.PENDING) == conftest.misses()
+    assert second.shown(second.PENDING) == "signoff/pending"
+
+
+@pytest.mark.parametrize("what", KINDS)
+def test_listed_miss_exits_0(tmp_path, capsys, monkeypatch, what):
+    calls = stub(monkeypatch, what, False)
+    path = pending(tmp_path, ("miss:char:other", "x"), (f"miss:char:second_{what}", "estimates 23.5% apart"))
+    assert second.main([what, "--pending", str(path), "--runs", str(tmp_path)]) == 0
+    assert capsys.readouterr().out == f"cemgen.char.second {what}: listed miss ({path}: estimates 23.5% apart)\n"
+    assert calls == [what]
+
+
+@pytest.mark.parametrize("key", ["miss:char:second_setup", "miss:char:second_hand_a22oi", "miss:char:second_han",
+                                 "miss:second:second_hand", "miss:char:test_hand_command", "miss:char:second_*"])
+def test_not_listed_miss_exits_1(tmp_path, capsys, monkeypatch, key):
+    # only the exact key lists a kind
+    stub(monkeypatch, "hand", False)
+    path = pending(tmp_path, (key, "another row"))
+    assert second.main(["hand", "--pending", str(path), "--runs", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == "cemgen.char.second hand: MISS\n"
+
+
+@pytest.mark.parametrize("what", KINDS)
+def test_listed_but_passing_exits_1(tmp_path, capsys, monkeypatch, what):
+    stub(monkeypatch, what, True)
+    path = pending(tmp_path, (f"miss:char:second_{what}", "estimates 23.5% apart"))
+    assert second.main([what, "--pending", str(path), "--runs", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == (f"cemgen.char.second {what}: pass, but {path} lists miss:char:second_{what}: "
+                                       f"the row must go\n")
+
+
+def test_passing_not_listed_exits_0(tmp_path, capsys, monkeypatch):
+    stub(monkeypatch, "setup", True)
+    path = pending(tmp_path, ("miss:char:second_hand", "estimates 23.5% apart"))
+    assert second.main(["setup", "--pending", str(path), "--runs", str(tmp_path)]) == 0
+    assert capsys.readouterr().out == "cemgen.char.second setup: pass\n"
+
+
+@pytest.mark.parametrize("error", [NgspiceError("delay.log: ngspice: Error: timestep too small"),
+                                   SecondError("cem_a22oi_rd_1.spice: no such extracted netlist")])
+def test_error_while_listed_exits_1(tmp_path, capsys, monkeypatch, error):
+    stub(monkeypatch, "hand", error)
+    path = pending(tmp_path, ("miss:char:second_hand", "estimates 23.5% apart"))
+    assert second.main(["hand", "--pending", str(path), "--runs", str(tmp_path)]) == 1
+    got = capsys.readouterr()
+    assert got.out == "" and got.err == f"cemgen.char.second hand: {error}\n", got
+
+
+def test_broken_netlist_while_listed_exits_1(tmp_path, capsys):
+    net, path = without_a2_nfet(tmp_path)
+    rows = pending(tmp_path, ("miss:char:second_hand", "estimates 23.5% apart"))
+    assert second.main(["hand", "--extracted", str(net), "--runs", str(tmp_path / "runs"), "--pending", str(rows)]) == 1
+    got = capsys.readouterr()
+    assert got.out == "" and got.err.startswith(f"cemgen.char.second hand: {path}: the sg13_lv_nmos path"), got
+
+
+@pytest.mark.parametrize("extra, message", [
+    ("miss:char:second_hand\n", "line 6: miss:char:second_hand has no reason"),
+    ("miss:char:second_hand    \n", "line 6: miss:char:second_hand has no reason"),
+    ("miss:char:second_hand                   again\n", "line 6: miss:char:second_hand is listed twice"),
+    ("  miss:char:second_hand                 indented\n", "line 6: an indented miss: row"),
+    # another kind's row garbles the file as well
+    ("miss:char:second_kit\n", "line 6: miss:char:second_kit has no reason")])
+def test_garbled_pending_fails(tmp_path, capsys, monkeypatch, extra, message):
+    calls = stub(monkeypatch, "hand", False)
+    path = pending(tmp_path, ("miss:char:second_hand", "estimates 23.5% apart"), extra=extra)
+    assert second.main(["hand", "--pending", str(path), "--runs", str(tmp_path)]) == 1
+    got = capsys.readouterr()
+    assert got.out == "" and got.err == f"cemgen.char.second hand: {path}: {message}\n", got
+    assert calls == []
+
+
+def test_unreadable_pending_fails(tmp_path, capsys, monkeypatch):
+    calls = stub(monkeypatch, "hand", False)
+    path = tmp_path / "pending"
+    assert second.main(["hand", "--pending", str(path), "--runs", str(tmp_path)]) == 1
+    assert capsys.readouterr().err == f"cemgen.char.second hand: {path}: no such pending file\n"
+    path.write_bytes(b"miss:char:second_hand  estimates \xff apart\n")
+    assert second.main(["hand", "--pending", str(path), "--runs", str(tmp_path)]) == 1
+    assert capsys.readouterr().err.startswith(f"cemgen.char.second hand: {path}: expected a readable pending file")
+    assert calls == []
 
 
 def setup_case(tmp_path, s: str) -> Path:
@@ -433,12 +679,14 @@ def setup_case(tmp_path, s: str) -> Path:
     return path
 
 
-# the schematic stores D0 from s = 177.9 ps, so s passes from there to 254 ps, where s less 30% reaches it
+# the schematic stores D0 from s = 198.5 ps: a bisection of this deck at typ on the schematic (a scratch run of
+# 2026-12-21, not kept) stored 0 at 198.1 ps and 1 at 198.5 ps; s passes from there to 283.6 ps, where s less
+# 30% reaches it
 @pytest.mark.parametrize("s, rc, misses", [
-    ("0.181", 0, []),                   # 3 ps past the boundary
-    ("0.175", 1, ["at_s"]),             # 3 ps short of it
-    ("0.0905", 1, ["at_s"]),            # half
-    ("0.362", 1, ["past_s"]),           # twice: 253 ps still stores
+    ("0.2015", 0, []),                  # 3 ps past the boundary
+    ("0.1955", 1, ["at_s"]),            # 3 ps short of it
+    ("0.10075", 1, ["at_s"]),           # half
+    ("0.403", 1, ["past_s"]),           # twice: 282.1 ps still stores
     ("0.4", 1, ["past_s"])])            # far too loose: 280 ps still stores
 def test_setup_command(tmp_path, capsys, s, rc, misses):
     lib = setup_case(tmp_path, s)

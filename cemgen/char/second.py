@@ -1,10 +1,14 @@
 """Second calculations of figures that signoff does not re-simulate, each compared once.
 
 kit: the kit twin of cem_wdrv_2 (sg13g2_buf_2, schematic netlist) through our delay bench at both corners,
-against the kit's Liberty. hand: a first-order RC estimate of cem_a22oi_rd_1's Y fall through its A1-A2
-stack, against the bench. setup: one setup_falling entry of cem_lat2_1 against two plain transients.
-step: the delay sessions' step rule against a 1 ps largest step, at 8 table points of one gate and one latch
-arc (outside CI). Each prints a line per comparison and exits 1 on a miss or an error.
+against the kit's Liberty. hand: first-order RC estimates of both Y edges of cem_a22oi_rd_1 from A1 with
+A2=1 B1=0 B2=0, each against the delay bench: Y fall through the A1 and A2 nFETs in series, Y rise through
+the A1 pFET in series with B1 || B2, with the bench's input ramp; the two estimates must lie far enough
+apart that a swapped edge misses. setup: one setup_falling entry of cem_lat2_1 against two plain
+transients. step: the delay sessions' step rule against a 1 ps largest step, at 8 table points of one gate
+and one latch arc (outside CI). Each prints a line per comparison and exits 1 on a miss or an error. A miss
+of a kind whose row miss:char:second_KIND is in signoff/pending is a listed miss and exits 0; a pass while
+the row is listed exits 1, since the row must go.
 """
 from __future__ import annotations
 
@@ -26,6 +30,7 @@ from .ngspice import TYP, Corner, NgspiceError
 CELLS = run.ROOT / "cells"
 RUNS = run.RUNS / "second"
 LIB = run.ROOT / "build" / "views" / "lib" / "cemgen_typ_1p20V_25C.lib"
+PENDING = run.ROOT / "signoff" / "pending"
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 EDGES = ("rise", "fall")
 PS = 1e12
@@ -42,8 +47,11 @@ SETTLE_NS = 2.0
 
 # THE CASES
 TWIN_OF = "cem_wdrv_2"
-HAND_CELL, HAND_OUT, HAND_IN = "cem_a22oi_rd_1", "Y", "A1"
-HAND_STACK = ("A1", "A2")
+# the stage the area loop shrank (Y nFETs 0.74 to 0.59 um); its estimates lie 23.5% apart, a listed miss
+HAND_CELL, HAND_PROG, HAND_IN, HAND_OUT = "cem_a22oi_rd_1", "A1", "A1", "Y"
+# output edge: input edge, devices, rail and the path's stages from the output; a tuple is gates in parallel
+HAND_PATHS = {"fall": ("rise", NMOS, "VSS", ("A1", "A2")),
+              "rise": ("fall", PMOS, "VDD", ("A1", ("B1", "B2")))}
 HAND_SIDE = {"A2": 1, "B1": 0, "B2": 0}
 SETUP_CELL, SETUP_PIN = "cem_lat2_1", "D0"
 # unequal slews: a data edge placed by its start, not its 50% point, would be off by half its ramp (430 ps)
@@ -84,10 +92,23 @@ def twin_unseen(got: dict[str, float], kit: dict[str, float]) -> list[str]:
     return [name for name, x in tries.items() if not twin_misses(x, kit)]
 
 
-def hand_unseen(got: float, other: float, estimate: float) -> list[str]:
-    """Errors that the hand check would let through: a factor 2 either way, the other edge's figure."""
-    tries = {"twice": 2 * got, "half": got / 2, "the other edge": other}
-    return [name for name, x in tries.items() if within(x, estimate, HAND_TOL)]
+def hand_unseen(got: dict[str, float], estimate: dict[str, float]) -> list[str]:
+    """Errors that the hand check would let through: each edge's figure twice or half against its own
+    estimate, and against the other edge's estimate (a swapped edge)."""
+    flip = {"rise": "fall", "fall": "rise"}
+    tries = {}
+    for e in EDGES:
+        tries[f"{e} twice"] = (2 * got[e], e)
+        tries[f"{e} half"] = (got[e] / 2, e)
+        tries[f"{e} as {flip[e]}"] = (got[e], flip[e])
+    return [name for name, (x, e) in tries.items() if within(x, estimate[e], HAND_TOL)]
+
+
+def hand_apart(estimate: dict[str, float]) -> bool:
+    """The two estimates' tolerance bands do not meet, so no figure within tolerance of one estimate can
+    pass for the other edge."""
+    lo, hi = sorted(estimate.values())
+    return hi * (1 - HAND_TOL) > lo * (1 + HAND_TOL)
 
 
 # KIT LIBERTY
@@ -329,20 +350,39 @@ def read_netlist(path: Path, cell: str) -> tuple[list[Device], list[tuple[str, s
     return devices, caps
 
 
-def stack(devices: list[Device], path: Path, out: str, gates, model: str, rail: str) -> list[tuple[str, float]]:
-    """The series devices of one gate each from out to the rail, nearest the output first: (gate, width);
-    parallel fingers of a gate add."""
-    left, at, got = list(gates), out, []
+def stage_name(gates: tuple[str, ...]) -> str:
+    return " || ".join(gates)
+
+
+def stack(devices: list[Device], path: Path, out: str, stages, model: str,
+          rail: str) -> list[tuple[tuple[str, ...], float]]:
+    """The stages in series from out to the rail, nearest the output first: (gates, width). A stage is a
+    gate or a tuple of gates in parallel between the same two nodes; parallel gates and fingers add."""
+    want = [(s,) if isinstance(s, str) else tuple(s) for s in stages]
+    name = f"the {model} path of {', '.join(stage_name(s) for s in want)} from {out} to {rail}"
+    left, at, got = list(want), out, []
     while left:
-        here = [d for d in devices if d.model == model and d.g in left and at in (d.d, d.s)]
+        asked = {g for s in left for g in s}
+        here = [d for d in devices if d.model == model and d.g in asked and at in (d.d, d.s)]
+        gates = {d.g for d in here}
+        found = [s for s in left if gates & set(s)]
+        if len(found) != 1:
+            raise SecondError(f"{path}: {name}: no single stage of "
+                              f"{' or '.join(stage_name(s) for s in left)} on {at}")
+        s = found[0]
+        missing = [g for g in s if g not in gates]
+        if missing:
+            raise SecondError(f"{path}: {name}: no {model} of {' or '.join(missing)} beside "
+                              f"{stage_name(tuple(g for g in s if g in gates))} on {at}")
         nxt = {d.s if d.d == at else d.d for d in here}
-        if len({d.g for d in here}) != 1 or len(nxt) != 1:
-            raise SecondError(f"{path}: no single {model} of {' or '.join(left)} on {at}")
-        got.append((here[0].g, sum(d.w for d in here)))
-        left.remove(here[0].g)
+        if len(nxt) != 1:
+            raise SecondError(f"{path}: {name}: {stage_name(s)} on {at} goes on to "
+                              f"{' and '.join(sorted(nxt))}, not to one node")
+        got.append((s, sum(d.w for d in here)))
+        left.remove(s)
         at = nxt.pop()
     if at != rail:
-        raise SecondError(f"{path}: the {model} stack of {', '.join(gates)} from {out} ends on {at}, not {rail}")
+        raise SecondError(f"{path}: {name} ends on {at}")
     return got
 
 
@@ -388,12 +428,14 @@ def step_delay(r_ohm: float, c_ff: float) -> float:
     return 0.69 * r_ohm * c_ff * 1e-3
 
 
-def pick(edges: list[Edge], related: str, edge: str, output: str, state: dict[str, int]) -> Edge:
-    found = [e for e in edges if e.event.related == related and e.event.edge == edge and e.event.output == output
-             and side(e.event) == state]
+def pick(edges: list[Edge], prog: str, related: str, edge: str, output: str, state: dict[str, int]) -> Edge:
+    """The one event of prog with these edges whose side state holds state; the rest of its side may be
+    anything."""
+    found = [e for e in edges if e.prog == prog and e.event.related == related and e.event.edge == edge
+             and e.event.output == output and state.items() <= side(e.event).items()]
     if len(found) != 1:
         raise SecondError(f"the bench has {len(found)} events of {related} {edge} to {output} with "
-                          f"{' '.join(f'{k}={v}' for k, v in state.items())}, expected one")
+                          f"{' '.join(f'{k}={v}' for k, v in state.items())} in its {prog} program, expected one")
     return found[0]
 
 
@@ -403,44 +445,62 @@ def hand(a) -> bool:
     extracted = Path(a.extracted).resolve()
     netlist = extracted / f"{cell.name}.spice"
     devices, caps = read_netlist(netlist, cell.name)
-    chain = stack(devices, netlist, HAND_OUT, HAND_STACK, NMOS, "VSS")
+    chains = {e: stack(devices, netlist, HAND_OUT, stages, model, rail)
+              for e, (_, model, rail, stages) in HAND_PATHS.items()}
     c_load = LOADS[SPEC_LOAD] * cell.drive * 1e3
     c_net = net_capacitance(caps, HAND_OUT)
-    ramp_ps = SLEWS[SPEC_SLEW] / RAMP * 1e3
+    slew_ps = SLEWS[SPEC_SLEW] * 1e3
+    ramp_ps = slew_ps / RAMP
 
     folder = Path(a.runs) / "hand" / "op"
     ngspice.prepare(folder)
     (folder / "op.sp").write_text(op_deck(TYP))
     ngspice.run(folder / "op.sp", folder / "op.log", ["idsat_n", "idsat_p"])
     r = r_units(folder / "op.log", TYP.vdd)
-    r_stack = sum(r[NMOS] / w for _, w in chain)
-    t_step = step_delay(r_stack, c_load + c_net)
-    estimate = ramp_delay(t_step, ramp_ps)
+    r_stack = {e: sum(r[HAND_PATHS[e][1]] / w for _, w in chains[e]) for e in HAND_PATHS}
+    t_step = {e: step_delay(r_stack[e], c_load + c_net) for e in HAND_PATHS}
+    estimate = {e: ramp_delay(t_step[e], ramp_ps) for e in HAND_PATHS}
+    print(f"hand: R_eq = 0.75 VDD / I_Dsat at {TYP.name}: {NMOS} {r[NMOS]:.0f} ohm um, {PMOS} {r[PMOS]:.0f} ohm um, "
+          f"in {folder}")
+    for e in HAND_PATHS:
+        print(f"hand: {HAND_OUT} {e} through " + " and ".join(f"{stage_name(g)} {w:.2f} um" for g, w in chains[e])
+              + (" in series" if len(chains[e]) > 1 else "")
+              + f", {r_stack[e]:.0f} ohm; C_L {c_load:g} fF load + {c_net:.2f} fF on {HAND_OUT} in {netlist}")
+        print(f"hand: {HAND_OUT} {e}: 0.69 R_stack C_L = {t_step[e]:.1f} ps, with the bench's {ramp_ps:.0f} ps "
+              f"input ramp ({slew_ps:g} ps from 20% to 80%) {estimate[e]:.1f} ps")
 
     ports = run.subckt_ports(netlist, cell.name)
     text, _ = bench.deck([cell], {cell.name: ports}, TYP, extracted)
     edges = bench_edges(cell, text)
-    fall = pick(edges, HAND_IN, "rise", HAND_OUT, HAND_SIDE)
-    rise = pick(edges, HAND_IN, "fall", HAND_OUT, HAND_SIDE)
+    events = {e: pick(edges, HAND_PROG, HAND_IN, HAND_PATHS[e][0], HAND_OUT, HAND_SIDE) for e in HAND_PATHS}
     folder = Path(a.runs) / "hand" / "bench"
-    bench.run_deck(text, [fall.name, rise.name], extracted, folder)
-    values = ngspice.read_log(folder / "delay.log", [fall.name, rise.name])
-    got, other = values[fall.name] * PS, values[rise.name] * PS
+    names = [events[e].name for e in HAND_PATHS]
+    bench.run_deck(text, names, extracted, folder)
+    values = ngspice.read_log(folder / "delay.log", names)
+    got = {e: values[events[e].name.lower()] * PS for e in HAND_PATHS}
 
     state = " ".join(f"{k}={v}" for k, v in HAND_SIDE.items())
-    print(f"hand: R_eq = 0.75 VDD / I_Dsat at {TYP.name}: {NMOS} {r[NMOS]:.0f} ohm um, {PMOS} {r[PMOS]:.0f} ohm um, "
-          f"from {folder.parent / 'op'}")
-    print(f"hand: {HAND_OUT} fall through " + " and ".join(f"{g} {w:.2f} um" for g, w in chain)
-          + f" in series, {r_stack:.0f} ohm; C_L {c_load:g} fF load + {c_net:.2f} fF on {HAND_OUT} in {netlist}")
-    print(f"hand: 0.69 R_stack C_L = {t_step:.1f} ps, with the {ramp_ps:.0f} ps input ramp {estimate:.1f} ps")
-    ok = within(got, estimate, HAND_TOL)
-    print(f"hand {HAND_IN} rise to {HAND_OUT} fall, {state}: bench {got:.1f} ps in {folder}, "
-          f"estimate {estimate:.1f} ps, {off(got, estimate)}, tolerance {HAND_TOL:.0%}: {verdict(ok)}")
-    unseen = hand_unseen(got, other, estimate)
-    print(f"hand blind: the other edge ({HAND_OUT} rise, {other:.1f} ps, {off(other, estimate)}), twice "
-          f"({off(2 * got, estimate)}) and half ({off(got / 2, estimate)}) each miss: {verdict(not unseen)}"
-          + (f" ({', '.join(unseen)} would pass)" if unseen else ""))
-    return ok and not unseen
+    ok = True
+    for e in HAND_PATHS:
+        mine = within(got[e], estimate[e], HAND_TOL)
+        print(f"hand {HAND_IN} {HAND_PATHS[e][0]} to {HAND_OUT} {e}, {state}: bench {got[e]:.1f} ps "
+              f"({events[e].name}) in {folder}, estimate {estimate[e]:.1f} ps, {off(got[e], estimate[e])}, "
+              f"tolerance {HAND_TOL:.0%}: {verdict(mine)}")
+        ok &= mine
+    apart = hand_apart(estimate)
+    lo, hi = sorted(estimate.values())
+    print(f"hand apart: estimates {HAND_OUT} fall {estimate['fall']:.1f} ps and {HAND_OUT} rise "
+          f"{estimate['rise']:.1f} ps, {hi / lo - 1:.1%} apart; {HAND_TOL:.0%} bands part past "
+          f"{(1 + HAND_TOL) / (1 - HAND_TOL) - 1:.1%}: {verdict(apart)}"
+          + ("" if apart else " (a swapped edge cannot be told apart)"))
+    unseen = hand_unseen(got, estimate)
+    print("hand blind: " + ", ".join(f"{HAND_OUT} {e} twice ({off(2 * got[e], estimate[e])}) and half "
+                                     f"({off(got[e] / 2, estimate[e])})" for e in HAND_PATHS)
+          + " of their own estimates, " + " and ".join(
+              f"{HAND_OUT} {e} against the {x} estimate ({off(got[e], estimate[x])})"
+              for e, x in (("fall", "rise"), ("rise", "fall")))
+          + f" each miss: {verdict(not unseen)}" + (f" ({', '.join(unseen)} would pass)" if unseen else ""))
+    return ok and apart and not unseen
 
 
 # SETUP
@@ -759,11 +819,57 @@ def step(a) -> bool:
                 seen = step_unseen(ref, values[s.rule.name], s.measures, prog.events)
                 unseen = [n for n, v in seen.items() if not v > 1]
                 print(f"{head} blind: in the reference, " + ", ".join(f"{n} shows {v:.3g}" for n, v in seen.items())
-                      + f", each over 1: {verdict(not unseen)}" + (f" ({', '.join(unseen)} would pass)" if unseen else ""))
+                      + f", each over 1: {verdict(not unseen)}"
+                      + (f" ({', '.join(unseen)} would pass)" if unseen else ""))
                 ok &= not unseen
             else:
                 print(f"{line}; not held")
     return ok
+
+
+# LISTED MISSES
+def pending_misses(path) -> dict[str, str]:
+    """The miss: rows of a pending file, key then reason, read as tests/conftest.py reads them. A miss: row
+    without a reason, indented, or with a key seen before makes the file garbled."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise SecondError(f"{path}: no such pending file") from None
+    except (OSError, UnicodeDecodeError) as e:
+        raise SecondError(f"{path}: expected a readable pending file: {e}") from None
+    rows: dict[str, str] = {}
+    for k, line in enumerate(text.splitlines(), 1):
+        key, _, why = line.partition(" ")
+        if line[:1].isspace() and line.lstrip().startswith("miss:"):
+            raise SecondError(f"{path}: line {k}: an indented miss: row")
+        if not key.startswith("miss:") or key == "miss:*":
+            continue
+        if not why.strip():
+            raise SecondError(f"{path}: line {k}: {key} has no reason")
+        if key in rows:
+            raise SecondError(f"{path}: line {k}: {key} is listed twice")
+        rows[key] = why.strip()
+    return rows
+
+
+def miss_key(what: str) -> str:
+    return f"miss:char:second_{what}"
+
+
+def shown(path) -> str:
+    """The pending file as the repository names it."""
+    p = Path(path).resolve()
+    return str(p.relative_to(run.ROOT)) if p.is_relative_to(run.ROOT) else str(path)
+
+
+def outcome(what: str, ok: bool, listed: str | None, pending) -> tuple[str, int]:
+    """The last line and exit code: a miss listed in pending exits 0, a pass while listed exits 1."""
+    head = f"cemgen.char.second {what}"
+    if listed is None:
+        return f"{head}: {verdict(ok)}", 0 if ok else 1
+    if ok:
+        return f"{head}: pass, but {shown(pending)} lists {miss_key(what)}: the row must go", 1
+    return f"{head}: listed miss ({shown(pending)}: {listed})", 0
 
 
 # COMMAND
@@ -773,7 +879,7 @@ def main(argv=None) -> int:
     k = sub.add_parser("kit", help="sg13g2_buf_2 through the delay bench against the kit's Liberty")
     k.add_argument("--kit-spice", help="the kit's schematic netlist (default: in PDK_ROOT)")
     k.add_argument("--kit-lib", help="folder of the kit's Liberty files (default: in PDK_ROOT)")
-    h = sub.add_parser("hand", help="hand RC estimate of one cem_a22oi_rd_1 edge against the bench")
+    h = sub.add_parser("hand", help="RC estimates of both Y edges of cem_a22oi_rd_1 from A1 against the bench")
     s = sub.add_parser("setup", help="one cem_lat2_1 setup entry against two plain transients")
     s.add_argument("--lib", default=str(LIB), help="our typical Liberty")
     t = sub.add_parser("step", help="the delay sessions' step rule against a 1 ps step, 8 points of two arcs")
@@ -782,15 +888,19 @@ def main(argv=None) -> int:
         p.add_argument("--extracted", default=str(run.EXTRACTED))
     for p in (k, h, s, t):
         p.add_argument("--runs", default=str(RUNS), help="run folders go under this")
+        p.add_argument("--pending", default=str(PENDING), help="the listed misses, miss:char:second_KIND rows")
     a = ap.parse_args(argv)
     try:
+        listed = pending_misses(a.pending).get(miss_key(a.what))
         ok = {"kit": kit, "hand": hand, "setup": setup, "step": step}[a.what](a)
     except (SecondError, NgspiceError, run.CharError, liberty.LibertyError, specmod.SpecError,
             program.ProgramError) as e:
+        # an error is never a listed miss
         print(f"cemgen.char.second {a.what}: {e}", file=sys.stderr)
         return 1
-    print(f"cemgen.char.second {a.what}: {verdict(ok)}")
-    return 0 if ok else 1
+    line, rc = outcome(a.what, ok, listed, a.pending)
+    print(line)
+    return rc
 
 
 if __name__ == "__main__":
