@@ -120,8 +120,11 @@ def width(k: int, w_ref: float, drive: float) -> float:
 
 
 def devices(n: Net, kind: str, out: str, rail: str, w_ref: float, drive: float,
-            first: int, role: str, first_net: int = 0) -> list[model.Device]:
-    """Devices of one network, walked from the output to the rail; stack nets from OUT_n<first_net>."""
+            first: int, role: str, first_net: int = 0, gate_drive: dict[str, float] | None = None
+            ) -> list[model.Device]:
+    """Devices of one network, walked from the output to the rail; stack nets from OUT_n<first_net>.
+    gate_drive gives the devices of a gate a drive of their own."""
+    gate_drive = gate_drive or {}
     prefix = "MN" if kind == "nmos" else "MP"
     inner = f"{out}_{'n' if kind == 'nmos' else 'p'}"
     ks = iter(stacks(n))
@@ -131,7 +134,8 @@ def devices(n: Net, kind: str, out: str, rail: str, w_ref: float, drive: float,
     def walk(x: Net, top: str, bottom: str):
         if isinstance(x, Leaf):
             made.append(model.Device(name=f"{prefix}{first + len(made)}", kind=kind, drain=top,
-                                     gate=x.name, source=bottom, w=width(next(ks), w_ref, drive),
+                                     gate=x.name, source=bottom,
+                                     w=width(next(ks), w_ref, gate_drive.get(x.name, drive)),
                                      l=L_UM, stage=out, role=role))
         elif isinstance(x, Parallel):
             for i in x.items:
@@ -158,12 +162,13 @@ def drives(drive: float | tuple[float, float]) -> tuple[float, float]:
 
 def complementary(out: str, half: str, drive: float | tuple[float, float], pdn: Net, pun: Net, wn_ref: float,
                   wp_ref: float, first_n: int = 0, first_p: int = 0, kind: str = model.COMPLEMENTARY,
-                  first_nets: tuple[int, int] = (0, 0)) -> model.Stage:
+                  first_nets: tuple[int, int] = (0, 0), gate_drive: dict[str, float] | None = None
+                  ) -> model.Stage:
     """A stage of two networks; kind TRISTATE when pun is given rather than the dual of pdn."""
     ins = list(dict.fromkeys(leaves(pdn) + leaves(pun)))
     dn, dp = drives(drive)
-    devs = devices(pdn, "nmos", out, model.VSS, wn_ref, dn, first_n, "pull_down", first_nets[0])
-    devs += devices(pun, "pmos", out, model.VDD, wp_ref, dp, first_p, "pull_up", first_nets[1])
+    devs = devices(pdn, "nmos", out, model.VSS, wn_ref, dn, first_n, "pull_down", first_nets[0], gate_drive)
+    devs += devices(pun, "pmos", out, model.VDD, wp_ref, dp, first_p, "pull_up", first_nets[1], gate_drive)
     return model.Stage(out=out, kind=kind, half=half, inputs=ins, devices=devs, drive=min(dn, dp))
 
 
@@ -219,7 +224,8 @@ def _other(s: specmod.StageSpec, sp: specmod.Spec, nn: int, npp: int, built: lis
         pun = arrange(pull_up(s, sp.path), s.order)
         devs = [d for x in built if x.out == s.out for d in x.devices]
         st = complementary(s.out, s.half, drive, pdn, pun, sp.sizing.wn_ref, sp.sizing.wp_ref, nn, npp,
-                           model.TRISTATE, (_next_net(devs, s.out, "n"), _next_net(devs, s.out, "p")))
+                           model.TRISTATE, (_next_net(devs, s.out, "n"), _next_net(devs, s.out, "p")),
+                           s.gate_drive)
     st.float_when = boolean.fmt(s.float_when) if s.float_when is not None else ""
     return keep(st) if s.keeper else st
 
@@ -237,7 +243,8 @@ def build(sp: specmod.Spec) -> model.Circuit:
         pdn = arrange(pull_down(s, sp.path), s.order)
         pun = dual(pdn)
         pun = arrange(pun, s.order)
-        st = complementary(s.out, s.half, drive, pdn, pun, sp.sizing.wn_ref, sp.sizing.wp_ref, nn, npp)
+        st = complementary(s.out, s.half, drive, pdn, pun, sp.sizing.wn_ref, sp.sizing.wp_ref, nn, npp,
+                           gate_drive=s.gate_drive)
         nn += sum(d.kind == "nmos" for d in st.devices)
         npp += sum(d.kind == "pmos" for d in st.devices)
         stages.append(keep(st) if s.keeper else st)

@@ -70,6 +70,7 @@ class StageSpec:
     order: list[str] = field(default_factory=list)
     drive: float | tuple[float, float] | None = None    # one for both networks, or (n, p)
     group: str | None = None           # device group of the area loop; default: out
+    gate_drive: dict[str, float] = field(default_factory=dict)    # drive of the devices of one gate
 
     @property
     def key(self) -> str:
@@ -432,9 +433,13 @@ def _stage(r: _Reader, i: int, t: dict) -> StageSpec:
     s.passgate = _sub(r, t, "pass", PASS_KEYS, p)
     s.order = r.names(t, "order", p, required=False, empty=True)
     if isinstance(t.get("drive"), dict):
-        # a stage's nFETs and pFETs at drives of their own: drive = { n = 1, p = 1.8 }
-        r.keys(t["drive"], ("n", "p"), p + "drive.")
-        s.drive = (r.number(t["drive"], "n", p + "drive."), r.number(t["drive"], "p", p + "drive."))
+        # a stage's nFETs and pFETs at drives of their own, and devices of one gate at a drive of their
+        # own (a tapered stack): drive = { n = 1, p = 2, RE_N = 1.5 }
+        d = t["drive"]
+        s.drive = (r.number(d, "n", p + "drive."), r.number(d, "p", p + "drive."))
+        for k in d:
+            if k not in ("n", "p"):
+                s.gate_drive[r.name(k, f"{p}drive.{k}")] = r.number(d, k, p + "drive.")
     else:
         s.drive = r.number(t, "drive", p, required=False)
     if "group" in t:
@@ -461,6 +466,10 @@ def _stage(r: _Reader, i: int, t: dict) -> StageSpec:
                                 "always drives its output")
     else:
         s.kind = model.COMPLEMENTARY
+
+    for g in s.gate_drive:
+        if g not in s.inputs():
+            r.err(f"{p}drive.{g}", f"expected n, p or a gate of this stage ({', '.join(s.inputs())}), got {g}")
 
     # LITERALS
     if s.pull_down is not None and boolean.has_not(s.pull_down):
