@@ -7,8 +7,8 @@ its output; keepers belong to none. Groups go widest first, then by name, so the
 them does not change the result. A group stops at its first refused step, after 8 steps, or where its next
 step would take a device under 0.30 um (Cnt.a plus twice Cnt.c), which is never tried. A step whose layout
 does not build (a given [layout] whose finger counts no longer match, or no plan that routes) is a refused
-step. Any other failure, and a delay figure that is missing or not a number, ends the loop with the cell
-named.
+step, and so is one whose layout Magic's DRC flags. Any other failure, and a delay figure that is missing
+or not a number, ends the loop with the cell named.
 
 Each step builds the cell's views in a run folder of its own (build/size/NAME), runs `signoff extract` there
 and the cell's rows of the delay bench at the typical and the slow corner, one ngspice thread each. Every step
@@ -238,6 +238,9 @@ class Bench:
         except (specmod.SpecError, magic.MagicError) as e:
             raise SizeError(f"{name}: step {self.count} does not build: {e}") from None
         m = re.search(r": ([0-9.]+) x 7\.56 um", line)
+        dirty = drc_refusal(name, line)
+        if dirty:
+            return Result(refused=dirty, width_um=float(m.group(1)) if m else None)
         extract = subprocess.run(["signoff", "extract", str(CONFIG), name], cwd=self.folder,
                                  capture_output=True, text=True)
         (self.folder / "extract.log").write_text(extract.stdout + extract.stderr)
@@ -258,6 +261,14 @@ class Bench:
             raise SizeError(f"{name}: the delay bench failed at step {self.count}: {e}") from None
         delays = {(f, c): v for c, values in got for f, v in values.items()}
         return Result(delays=delays, width_um=float(m.group(1)) if m else None)
+
+
+def drc_refusal(cell: str, line: str) -> str:
+    """The reason to refuse a step whose layout Magic's DRC flags; "" for a clean one."""
+    m = re.search(r"Magic DRC count (\d+)$", line)
+    if not m:
+        raise SizeError(f"{cell}: no Magic DRC count in {line!r}")
+    return f"layout: Magic DRC count {m.group(1)}" if int(m.group(1)) else ""
 
 
 # THE RUN RECORD

@@ -292,3 +292,18 @@ def test_check_fails_unless_spec_holds_the_kept_widths(tmp_path, monkeypatch, ca
     assert "cem_wdrv_2: the loop keeps shrink = { " in capsys.readouterr().err
     assert size.main([str(p), "--csv", str(tmp_path / "b.csv"), "--write"]) == 0
     assert size.main([str(p), "--csv", str(tmp_path / "c.csv"), "--check"]) == 0
+
+
+@pytest.mark.parametrize("line, why", [
+    ("cem_t: 2.40 x 7.56 um, Magic DRC count 0", ""),
+    ("cem_t: 2.40 x 7.56 um, Magic DRC count 2", "layout: Magic DRC count 2"),
+    ("cem_t: 2.40 x 7.56 um, Magic DRC count 10", "layout: Magic DRC count 10"),
+])
+def test_a_step_that_magic_flags_is_refused(line, why):
+    assert size.drc_refusal("cem_t", line) == why
+
+
+@pytest.mark.parametrize("line", ["cem_t: 2.40 x 7.56 um", "cem_t: 2.40 x 7.56 um, Magic DRC count ?"])
+def test_drc_count_missing_or_garbled_stops_the_loop(line):
+    with pytest.raises(SizeError, match="^cem_t: no Magic DRC count"):
+        size.drc_refusal("cem_t", line)
