@@ -3,7 +3,8 @@ shrink each device group in steps of 10% of its first size, and keep a step only
 cell still holds at both corners with 1% to spare.
 
 A group is a stage's nFETs or its pFETs (GROUP.n, GROUP.p), where GROUP is the stage's `group` key or else
-its output; keepers belong to none. Groups go widest first, then by name, so the order in which a spec lists
+its output; keepers belong to none. A step that moves no delay row by 0.5 ps or more is refused: its group is
+on no limited arc and keeps its first size. Groups go widest first, then by name, so the order in which a spec lists
 them does not change the result. A group stops at its first refused step, after 8 steps, or where its next
 step would take a device under 0.30 um (Cnt.a plus twice Cnt.c), which is never tried. A step whose layout
 does not build (a given [layout] whose finger counts no longer match, or no plan that routes) is a refused
@@ -36,6 +37,7 @@ from . import spec as specmod
 STEP = 0.10                    # of the first size
 STEPS_MAX = 8                  # a group
 SPARE = 0.01                   # every row under 99% of its limit
+MOVE_PS = 0.5                  # a step that moves no delay row this much: its group is on no limited arc
 W_LEAST_UM = 0.30              # least contacted width
 LIMITS = Path("signoff/cemgen.limits.toml")
 CONFIG = Path("signoff/cemgen.toml")
@@ -108,8 +110,8 @@ def misses(result: Result, limits: dict[tuple[str, str], float], spare: float, c
 
 
 def loop(cell: str, groups: list[Group], limits: dict[tuple[str, str], float],
-         measure: Callable[[dict[str, float]], Result], record: Callable[[Step], None] = lambda s: None
-         ) -> dict[str, float]:
+         measure: Callable[[dict[str, float]], Result], record: Callable[[Step], None] = lambda s: None,
+         move_ps: float = MOVE_PS) -> dict[str, float]:
     """The kept widths, GROUP.x to its widest device in um, of groups that shrank."""
     if not limits:
         raise SizeError(f"{cell}: no delay row of the cell has a limit, so no step can be judged")
@@ -122,6 +124,7 @@ def loop(cell: str, groups: list[Group], limits: dict[tuple[str, str], float],
         raise SizeError(f"{cell}: the first size misses {'; '.join(bad)}; upsize the group on that arc "
                         f"before the loop")
     kept: dict[str, float] = {}
+    last = first
     for g in ordered(groups):
         for n in range(1, STEPS_MAX + 1):
             w = step_width(g.first, n)
@@ -129,12 +132,21 @@ def loop(cell: str, groups: list[Group], limits: dict[tuple[str, str], float],
                 break
             trial = {**kept, g.name: w}
             r = measure(trial)
-            why = r.refused or "; ".join(misses(r, limits, SPARE, cell))
+            why = r.refused or "; ".join(misses(r, limits, SPARE, cell)) or unmoved(r, last, limits, move_ps)
             record(Step(g.name, w, trial, r, not why, why))
             if why:
                 break
-            kept = trial
+            kept, last = trial, r
     return kept
+
+
+def unmoved(r: Result, last: Result, limits: dict[tuple[str, str], float], move_ps: float = MOVE_PS) -> str:
+    """The reason to refuse a step that moves no delay row by move_ps: its group is on no limited arc and
+    keeps its first size (shared/architecture.md, Sizing and the area loop)."""
+    moved = max(abs(r.delays[k] - last.delays[k]) for k in limits)
+    if moved >= move_ps:
+        return ""
+    return f"no delay row moved by {move_ps:g} ps or more (at most {moved:.2f}): on no limited arc"
 
 
 # ONE CELL'S GROUPS AND ROWS

@@ -414,7 +414,8 @@ RBL0 = 'drive = { n = 1.74, p = 2.04, RE = 1, RE_N0 = 1.5 }'
 
 
 def test_drive_table_tapers_the_read_stack():
-    c = network.build(spec.load(ROOT / "cells" / "cem_lat2rd_1.toml"))
+    s = spec.load(ROOT / "cells" / "cem_lat2rd_1.toml")
+    c = network.build(replace(s, sizing=replace(s.sizing, shrink={})))      # first sizes
     got = {(d.kind, d.gate): d.w for d in c.devices() if d.stage == "RBL0"}
     assert got == {("nmos", "RE"): 0.55, ("nmos", "X0"): 0.955, ("pmos", "RE_N0"): 0.825, ("pmos", "X0"): 1.12}
 

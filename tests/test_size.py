@@ -25,9 +25,10 @@ def stand_in(groups, k, base=90.0, seen=None):
     return measure
 
 
-def run(groups, measure):
+def run(groups, measure, move_ps=0.0):
+    # the stand-ins move their rows by less than 0.5 ps a step; the rule on no limited arc has tests of its own
     steps = []
-    return size.loop("cem_t", groups, LIMITS, measure, steps.append), steps
+    return size.loop("cem_t", groups, LIMITS, measure, steps.append, move_ps), steps
 
 
 # THE LOOP
@@ -262,7 +263,7 @@ def test_main_writes_record_and_shrink_table(tmp_path, monkeypatch):
 
     def measure(sizes):                        # 150 ps typ and 225 ps slow at first
         return Result({k: (225.0 if k[1].startswith("slow") else 150.0)
-                       + 2 * sum(first[g] / w - 1 for g, w in sizes.items()) for k in limits}, width_um=2.4)
+                       + 20 * sum(first[g] / w - 1 for g, w in sizes.items()) for k in limits}, width_um=2.4)
     steps = []
     want = size.loop("cem_wdrv_2", groups, limits, measure, steps.append)
     monkeypatch.chdir(ROOT)
@@ -284,7 +285,7 @@ def test_check_fails_unless_spec_holds_the_kept_widths(tmp_path, monkeypatch, ca
 
     def measure(sizes):
         return Result({k: (225.0 if k[1].startswith("slow") else 150.0)
-                       + 2 * sum(first[g] / w - 1 for g, w in sizes.items()) for k in limits}, width_um=2.4)
+                       + 20 * sum(first[g] / w - 1 for g, w in sizes.items()) for k in limits}, width_um=2.4)
     monkeypatch.chdir(ROOT)
     monkeypatch.setattr(size, "Bench", lambda spec_path, folder: measure)
     # the spec's table is empty, the loop keeps widths: --check fails and names both tables
@@ -307,3 +308,19 @@ def test_a_step_that_magic_flags_is_refused(line, why):
 def test_drc_count_missing_or_garbled_stops_the_loop(line):
     with pytest.raises(SizeError, match="^cem_t: no Magic DRC count"):
         size.drc_refusal("cem_t", line)
+
+
+def test_a_group_on_no_limited_arc_keeps_its_first_size():
+    # G moves r1 by 0.444 ps at its first step, under 0.5: refused; H moves it by 2.2 ps: kept
+    g, h = Group("G.n", (1.0,)), Group("H.n", (0.8,))
+    measure = stand_in([g, h], {"G.n": {("r1", "typ"): 4.0}, "H.n": {("r1", "typ"): 20.0}})
+    kept, steps = run([g, h], measure, move_ps=size.MOVE_PS)
+    assert "G.n" not in kept and kept["H.n"] < 0.8
+    assert [s.why for s in steps if s.group == "G.n"] == [
+        "no delay row moved by 0.5 ps or more (at most 0.44): on no limited arc"]
+
+
+@pytest.mark.parametrize("a, b, why", [(90.0, 90.49, True), (90.0, 90.5, False), (90.5, 90.0, False), (90.49, 90.0, True)])
+def test_unmoved_at_the_threshold_both_ways(a, b, why):
+    last, r = Result({("r1", "typ"): a}), Result({("r1", "typ"): b})
+    assert bool(size.unmoved(r, last, {("r1", "typ"): 100.0})) is why
