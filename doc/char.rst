@@ -161,6 +161,7 @@ cap before any run; ``make char`` does the same first.
 - Progress: a line as each job ends, with jobs done of all, point-edges done of all, CPU-s so far,
   seconds since the start, the job and its own CPU-s. Calibrations start first, then the other jobs
   in order of projected cost, the costliest first, so that the last job to end is a short one.
+
 Runs that set the rates (2026-12-21, this machine, Xeon 2.0 GHz, one thread a core):
 
 .. list-table::
@@ -243,8 +244,9 @@ benches/delay.sp is the `[[bench]]` named delay that signoff runs at each corner
 release cell's programs at 96.6 ps and 23.4 fF times the drive in one transient and prints, for each
 of the specification's delay rows, the slowest edge, input and side state, and each cell's load.
 benches/delay_typ_1p20V_25C.sp and delay_slow_1p08V_125C.sp are the same deck with the corner's models
-and the extracted netlists; `make char` runs them. Figures of the `make char` run on 2026-12-20 (our
-decks; signoff's runs of benches/delay.sp are in its report):
+and the extracted netlists; `make char` runs them. Figures of the `make update-views` run of
+2026-12-21, on the committed sizes of issue 15 (our decks; signoff's runs of
+benches/delay.sp are in its report):
 
 .. list-table::
    :header-rows: 1
@@ -256,61 +258,55 @@ decks; signoff's runs of benches/delay.sp are in its report):
      - limit
      - kit twin
    * - cem_lat2_1 D to Q
-     - 241.3
+     - 252.7
      - 277
-     - 367.6
+     - 387.3
      - 417
      - sg13g2_dlhq_1 D->Q
    * - cem_lat2_1 WE to Q
-     - 256.3 (miss)
+     - 243.6
      - 252
-     - 396.3 (miss)
+     - 372.3
      - 384
      - sg13g2_dlhq_1 GATE->Q
    * - cem_lat2rd_1 RE to RBL
-     - 346.1 (miss)
+     - 228.9
      - 232
-     - 537.6 (miss)
+     - 348.3
      - 378
      - sg13g2_ebufn_2 enable at 46.8 fF
    * - cem_lat2rd_1 D to RBL
-     - 418.3 (miss)
+     - 322.5
      - 405
-     - 651.8 (miss)
+     - 504.7
      - 622
      - dlhq_1 into ebufn_2
    * - cem_lat2rd_1 WE to RBL
-     - 411.9 (miss)
+     - 332.6
      - 379
-     - 638.2 (miss)
+     - 521.0
      - 582
      - dlhq_1 into ebufn_2
    * - cem_a22oi_rd_1 any input to Y
-     - 222.9
+     - 212.7
      - 226
-     - 334.5 (miss)
+     - 318.7
      - 334
      - sg13g2_a22oi_1
    * - cem_wdrv_2 A to X at 46.8 fF
-     - 148.5
+     - 159.9
      - 165
-     - 213.9
+     - 231.8
      - 238
      - sg13g2_buf_2
    * - cem_wlbuf_4 A to X at 93.6 fF
-     - 150.9
+     - 184.2
      - 189
-     - 217.4
+     - 269.1
      - 273
      - sg13g2_buf_4
 
-Causes of the misses, read from the cells' specs and the tables (no resizing was tried in this issue):
-
-- cem_lat2rd_1 RE to RBL: the read driver is a clocked inverter of two 0.55 um devices in series
-  each side, so at drive 1 it drives 23.4 fF through about twice the resistance of an inverter of
-  that width, and RBL rising waits on the RE inverter as well. The kit's twin is sg13g2_ebufn_2.
-- cem_lat2rd_1 D and WE to RBL: the same driver after the latch; the latch alone (cem_lat2_1 D to Q)
-  holds its limit.
-- cem_lat2_1 WE to Q: 4.3 ps over at typ and 12.3 ps at slow; WE reaches the clocked inverters of
-  both bits through one WE inverter of 0.55 um devices.
-- cem_a22oi_rd_1 at slow: 0.5 ps over; its slowest arc is a rising Y through the pFET stack.
+All sixteen rows hold. The nine that missed at the 0.55 um devices of the ``make char`` run of
+2026-12-20 (cem_lat2_1 WE to Q, cem_lat2rd_1's three rows, cem_a22oi_rd_1 at slow) were mended by the
+first sizes of doc/area_loop.rst: the WE inverter at drive 3, a tapered read driver with its enable
+devices next to RBL, and nFETs of 0.74 um in cem_a22oi_rd_1.

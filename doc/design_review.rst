@@ -511,18 +511,24 @@ Rows of issue 15: the first sizes that make every delay row hold, and the loop t
      - cem_lat2_1: WE rising to Q took 256.3 ps typ and 396.3 ps slow against 252 and 384 with a WE
        inverter of 0.55 um devices.
      - serious
-     - First size of the WE inverter at drive 3 (N and P 0.825 um), in cem_lat2_1 and cem_lat2rd_1.
-       The loop then kept its pFET at 0.33 um: WE_N rising only opens the latch's pFETs.
+     - First size of the WE inverter at drive 3 (N and P 0.825 um), in cem_lat2_1 and cem_lat2rd_1;
+       the loop keeps it (design review A7 and A8).
      - doc/runs/size-cem_lat2_1.csv and size-cem_lat2rd_1.csv; the delay rows of ``make char``.
    * - A3
      - cem_lat2rd_1: RE rising to RBL took 346.1 ps typ against 232 with read drivers of 0.55 um devices
-       in series; a taller read driver did not route in the old stick order.
+       in series; a taller read driver did not route in the old stick order. A first size with X next
+       to RBL routed and held every delay row, but signoff's arcs then found the RE enable arc of
+       RBL falling 84 ps off the table at the largest slew (48.89 against -35.48 ps at typ): in
+       three-state, RBL shared charge with the stack's inner node through the X device.
      - blocker
-     - Read-driver pFETs at 0.98 um (``drive = { n = 1, p = 1.78 }``, a stage's nFETs and pFETs at
-       drives of their own), X next to RBL so that no gate contact faces RBL's strip, and the RE
-       inverter's nFET at 0.935 um. The cell keeps its 12 sites.
-     - doc/area_loop.rst (first sizing, and the trials that did not route); ``signoff run --only
-       drc,lvs,abutment,pex,lef,original,logic`` after ``make update-views``.
+     - The enable devices stay next to RBL, and the stack is tapered: a stage's ``drive`` table may
+       give one gate's devices a drive of their own. X pFET 1.12 um, RE_N pFET 0.825 um, X nFET
+       0.955 um, RE nFET 0.55 um; the RE and RE_N gate contacts share the split column at y = 1.26
+       and 2.10 um, so those two devices stay short. The RE inverter is N 0.55, P 0.30 um. The cell
+       keeps its 12 sites.
+     - doc/area_loop.rst (first sizing, and the trials that did not route);
+       tests/test_network.py::test_drive_table_tapers_the_read_stack and test_drive_table_refused;
+       ``signoff run`` after ``make update-views``.
    * - A4
      - cem_a22oi_rd_1: the slow row missed by 0.5 ps on Y rising, with the pFETs already at the
        1.12 um of one finger.
@@ -546,3 +552,30 @@ Rows of issue 15: the first sizes that make every delay row hold, and the loop t
      - Metal2 lines of two nets over one row must leave two grid columns between them
        (cemgen.layout.m2_rows_apart), else that try is not routed.
      - tests/test_layout.py::test_m2_rows_apart (the case in both orders, two and one columns apart).
+   * - A7
+     - A loop that judges delays alone kept a step of cem_lat2rd_1 whose layout Magic's DRC flagged
+       (count 2; signoff's drc then found M1.b at (0.38, 1.12) in the cell and 38 abutment and 4
+       routed-block markers of it).
+     - blocker
+     - A step whose Magic DRC count is not 0 is a refused step (cemgen.size.drc_refusal); a line
+       without the count stops the loop.
+     - tests/test_size.py::test_a_step_that_magic_flags_is_refused and
+       test_drc_count_missing_or_garbled_stops_the_loop; doc/runs/size-cem_lat2rd_1.csv, step 5.
+   * - A8
+     - The loop took groups that no delay row depends on down to 0.30 um, such as cem_lat2_1's and
+       cem_lat2rd_1's WE inverter pFET, which only opens the latch's pFETs when WE falls (each step
+       moved the rows by 0.2 ps). The architecture keeps such groups at their first size.
+     - serious
+     - A step that moves no delay row by 0.5 ps or more is refused: its group is on no limited arc.
+     - tests/test_size.py::test_a_group_on_no_limited_arc_keeps_its_first_size and
+       test_unmoved_at_the_threshold_both_ways.
+   * - A9
+     - With the widths of its area loop (output inverter and write stack at 0.33 um, X nFET of the
+       read driver at 0.765 um), cem_lat2rd_1's hold tables came out 15 to 37 ps short: at the
+       table's hold signoff's arcs found RBL moving by 52 to 58% of its swing, though the latch kept
+       its bit. Our hold search judges the stored value at the end of a run, not a glitch on an
+       output that should stand. The same failure stood with and without the WE inverter's shrink.
+     - blocker
+     - Not mended in this issue: cem_lat2rd_1 is committed at its first size, where the arcs pass
+       (``signoff run --only`` of 2026-12-21 on a copy of the tree), and its loop record stays.
+     - listed miss miss:char:hold_glitch_at_rbl with tests/cases/size/lat2rd_kept.toml.

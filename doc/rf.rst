@@ -114,14 +114,15 @@ Figures
 -------
 
 From build/block/area.rpt of ``make block`` on the tree of the commit that adds these figures
-(2026-12-21, OpenROAD 26Q2), after issue 14 redrew cem_wdrv_2 at 1.92 um (it was 2.40):
+(2026-12-21, OpenROAD 26Q2), after the area loop of issue 15 took cem_wlbuf_4 from 2.88 to 2.40 um
+(issue 14's figures in brackets):
 
 ========================= ============================
 core                      38.40 x 30.24 um (1161.22 um²)
-cell area, fill apart     996.11 um² (1010.62 before)
-utilisation               85.8% (87.0% before)
+cell area, fill apart     974.33 um² (996.11)
+utilisation               83.9% (85.8%)
 core area per bit         72.58 um²
-cell area per bit         62.26 um² (63.16 before)
+cell area per bit         60.90 um² (62.26)
 ========================= ============================
 
 The core is a fixed value in flow/pnr.tcl, so the smaller cells lower the utilisation, not the core
@@ -134,7 +135,7 @@ cem_lat2rd_1      4     174.18
 cem_lat2_1        4     116.12
 cem_a22oi_rd_1    4     87.09
 cem_wdrv_2        4     58.06
-cem_wlbuf_4       6     130.64
+cem_wlbuf_4       6     108.86
 sg13g2_dfrbpq_1   4     195.96
 sg13g2_lgcp_1     4     108.86
 sg13g2_a21oi_1    4     36.29
@@ -144,10 +145,11 @@ sg13g2_inv_1      3     16.33
 sg13g2_tiehi      1     7.26
 ================= ===== ==========
 
-- ``signoff run signoff/cemgen.toml --only routed,spec`` on the same tree passed drc (no marker) and
-  lvs (578 devices match), and found all five release-1 cells in the block as now drawn; the
-  write-hold bench gave 2071.4, 2116.5 and 2047.6 ps at typ, slow and fast (doc/write_hold.rst). Its other six items
-  are the release 2 and 3 cells, not drawn yet, each a row of signoff/pending.
+- ``signoff run signoff/cemgen.toml`` on the same tree passed routed drc (no marker) and lvs (594
+  devices match: the read drivers' X devices are wider), and found all five release-1 cells in the
+  block as now drawn; the write-hold bench gave 2076.3, 2124.6 and 2050.5 ps at typ, slow and fast
+  (doc/write_hold.rst). Its other six items are the release 2 and 3 cells, not drawn yet, each a row
+  of signoff/pending.
 - At 4x4 the kit cells of the control (flops, clock gates and gates: 430 um²) take more area than the
   storage and read cells together (377 um²). We make no comparison with a register file of kit cells
   alone here; that is the area study's.

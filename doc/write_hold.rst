@@ -35,11 +35,11 @@ the clock gates' and flops' CLK pins, and a SPEF that gives one net twice.
 Results
 -------
 
-Run: ``signoff run signoff/cemgen.toml --only routed,spec`` on the tree of the commit that adds
-these figures (2026-12-21, issue 14: cem_wdrv_2 at 1.92 um, cem_wlbuf_4 redrawn, placement without
-pin-density inflation), ngspice-45, on the block of ``make block`` of that tree (8 kit rows by 80
-sites). The pick was word line array_wl[3] (6.496 fF) and bitline array_bl[2] (2.407 fF); the
-measured cell is array_lat_w3_b2, pin D0. Decks and logs:
+Run: ``signoff run signoff/cemgen.toml`` on the tree of the commit that adds these figures
+(2026-12-21, issue 15: the first sizes and the area loop's widths, cem_wlbuf_4 at 2.40 um),
+ngspice-45, on the block of ``make block`` of that tree (8 kit rows by 80 sites). The pick was word
+line array_wl[3] (5.921 fF) and bitline array_bl[2] (2.751 fF); the measured cell is
+array_lat_w3_b2, pin D0. Decks and logs:
 build/signoff/cemgen/spec/write_hold/typ_1p20V_25C/.
 
 .. list-table::
@@ -53,26 +53,27 @@ build/signoff/cemgen/spec/write_hold/typ_1p20V_25C/.
      - write_ok, held_ok
    * - typ
      - mos_tt, 1.20 V, 25 C
-     - 2071.4
-     - 2084.8
-     - 2071.4
+     - 2076.3
+     - 2084.2
+     - 2076.3
      - 1, 1
    * - slow
      - mos_ss, 1.08 V, 125 C
-     - 2116.5
-     - 2139.2
-     - 2116.5
+     - 2124.6
+     - 2138.3
+     - 2124.6
      - 1, 1
    * - fast
      - mos_ff, 1.32 V, -40 C
-     - 2047.6
-     - 2056.9
-     - 2047.6
+     - 2050.5
+     - 2056.4
+     - 2050.5
      - 1, 1
 
-The least margin, ``margin_ps``, is 2047.6 ps at the fast corner, 548 ps above the 1500 ps minimum.
-At f782b14 (2026-12-20, before issue 14) the same bench gave 2076.5, 2124.7 and 2050.8 ps, with
-array_wl[0] (4.595 fF) and array_bl[3] (3.197 fF) picked.
+The least margin, ``margin_ps``, is 2050.5 ps at the fast corner, 551 ps above the 1500 ps minimum.
+On the block of issue 14 (2026-12-21) the same bench gave 2071.4, 2116.5 and 2047.6 ps; at f782b14
+(2026-12-20, before issue 14) it gave 2076.5, 2124.7 and 2050.8 ps, with array_wl[0] (4.595 fF) and
+array_bl[3] (3.197 fF) picked.
 
 The fast corner is the worst because the data path leads the WE path by a fixed share of the
 delays, which shrink there.

@@ -16,14 +16,14 @@ module cem_lat2_1 (D0, D1, WE, Q0, Q1);
     if (WE) Q1 <= D1;
 
   specify
-    (D0 => Q0) = (0.241, 0.230);
-    (posedge WE => (Q0 : D0)) = (0.234, 0.256);
-    (D1 => Q1) = (0.236, 0.221);
-    (posedge WE => (Q1 : D1)) = (0.228, 0.249);
-    $setup(D0, negedge WE, 0.554);
-    $hold(negedge WE, D0, 0.116);
-    $setup(D1, negedge WE, 0.538);
-    $hold(negedge WE, D1, 0.118);
+    (D0 => Q0) = (0.253, 0.224);
+    (posedge WE => (Q0 : D0)) = (0.244, 0.240);
+    (D1 => Q1) = (0.247, 0.216);
+    (posedge WE => (Q1 : D1)) = (0.236, 0.233);
+    $setup(D0, negedge WE, 0.668);
+    $hold(negedge WE, D0, 0.074);
+    $setup(D1, negedge WE, 0.652);
+    $hold(negedge WE, D1, 0.078);
   endspecify
 endmodule
 `endcelldefine

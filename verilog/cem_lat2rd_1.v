@@ -19,16 +19,16 @@ module cem_lat2rd_1 (D0, D1, WE, RE, RBL0, RBL1);
   assign RBL1 = ~RE ? 1'bz : Q1;
 
   specify
-    (D0 => RBL0) = (0.419, 0.346);
-    (posedge WE => (RBL0 : D0)) = (0.412, 0.370);
-    (RE => RBL0) = (0.344, 0.183, 0.000, 0.344, 0.054, 0.183);
-    (D1 => RBL1) = (0.416, 0.337);
-    (posedge WE => (RBL1 : D1)) = (0.407, 0.362);
-    (RE => RBL1) = (0.346, 0.183, 0.000, 0.346, 0.056, 0.183);
-    $setup(D0, negedge WE, 0.660);
-    $hold(negedge WE, D0, 0.068);
-    $setup(D1, negedge WE, 0.646);
-    $hold(negedge WE, D1, 0.068);
+    (D0 => RBL0) = (0.303, 0.323);
+    (posedge WE => (RBL0 : D0)) = (0.297, 0.333);
+    (RE => RBL0) = (0.227, 0.157, 0.000, 0.227, 0.076, 0.157);
+    (D1 => RBL1) = (0.300, 0.314);
+    (posedge WE => (RBL1 : D1)) = (0.293, 0.327);
+    (RE => RBL1) = (0.229, 0.156, 0.000, 0.229, 0.079, 0.156);
+    $setup(D0, negedge WE, 0.714);
+    $hold(negedge WE, D0, 0.006);
+    $setup(D1, negedge WE, 0.702);
+    $hold(negedge WE, D1, 0.008);
   endspecify
 endmodule
 `endcelldefine

@@ -8,7 +8,7 @@ module cem_wdrv_2 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.148, 0.144);
+    (A => X) = (0.160, 0.154);
   endspecify
 endmodule
 `endcelldefine

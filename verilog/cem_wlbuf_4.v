@@ -8,7 +8,7 @@ module cem_wlbuf_4 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.151, 0.148);
+    (A => X) = (0.184, 0.175);
   endspecify
 endmodule
 `endcelldefine

@@ -15,10 +15,14 @@ clean in the kit's DRC and LVS, works after extraction, abuts kit cells, and rou
 |---|---|
 | `make cells` | builds the library: netlists, Magic layouts, LEF in build/, the switch-level check, `signoff extract`, and `make char`: the characterisation of both corners, Liberty, the delay bench decks and Verilog with specify delays |
 | `make corners` | runs signoff's logic, spec and arcs checks at every corner of the specification (`signoff run signoff/cemgen.toml --only logic,spec,arcs`), on the views of `make cells`; it passes on SIGNOFF PARTIAL and fails on SIGNOFF FAIL or SIGNOFF ERROR |
-| `make check` | passes the tests: pytest, `make cells`, `make cases` (our layout test cases through the switch check and signoff's drc, lvs and pex), `make block` (the routed 4x4 register file), `make gls` (its gate-level simulation), then `signoff run signoff/cemgen.toml`, which must end in SIGNOFF PASS or SIGNOFF OPEN; it then prints signoff/pending |
+| `make check` | passes the tests: pytest, `make cells`, `make cases` (our layout test cases through the switch check and signoff's drc, lvs and pex), `make size-check` (one real area loop), `make block` (the routed 4x4 register file), `make gls` (its gate-level simulation), then `signoff run signoff/cemgen.toml`, which must end in SIGNOFF PASS or SIGNOFF OPEN; it then prints signoff/pending |
 
 `make update-views` runs `make cells` and copies the built LEF, Liberty, Verilog and delay bench decks
-into lef/, lib/, verilog/ and benches/ for a commit. `make clean` removes build/.
+into lef/, lib/, verilog/ and benches/ for a commit. `make size CELL=NAME` runs the area loop of one
+cell outside CI: it shrinks device groups while every delay row holds with 1% to spare, records each
+step in doc/runs/size-NAME.csv and writes the kept widths into the spec's `shrink` table
+(doc/area_loop.rst); `make check` runs cem_wdrv_2's loop once and requires the widths of its spec.
+`make clean` removes build/.
 
 The project needs these tools on PATH, with `PDK_ROOT` pointing at a folder that holds ihp-sg13g2:
 - `signoff`, the project's tested sign-off command (`signoff help`). Only a run whose last line is
@@ -69,55 +73,62 @@ present, so that bit reads 0 while WL is 1.
 |---|---|---|---|---|---|
 | cem_a22oi_rd_1 | 1 | Y = !(A1&A2 \| B1&B2) | yes | 2.88 x 7.56 = 21.77 | sg13g2_a22oi_1, 10.89 |
 | cem_wdrv_2 | 1 | X = A, write-bitline driver | yes | 1.92 x 7.56 = 14.52 | sg13g2_buf_2, 9.07 |
-| cem_wlbuf_4 | 1 | X = A, word-line buffer | yes | 2.88 x 7.56 = 21.77 | sg13g2_buf_4, 14.52 |
+| cem_wlbuf_4 | 1 | X = A, word-line buffer | yes | 2.40 x 7.56 = 18.14 | sg13g2_buf_4, 14.52 |
 | cem_lat2_1 | 1 | two latches, one WE | yes | 3.84 x 7.56 = 29.03 | 2 x sg13g2_dlhq_1, 61.69 |
 | cem_lat2rd_1 | 1 | two latches with tri-state read drivers | yes | 5.76 x 7.56 = 43.55 | 2 x (sg13g2_dlhq_1 + sg13g2_ebufn_2), 97.98 |
 | cem_lat2rd_2, cem_wldec2_1, cem_a22oi_rd_2, cem_wdrv_4 | 2 | | no | | |
 | cem_rom4_1_p1010, cem_camb_1 | 3 | | no | | |
 
-The sizes are the areas that signoff's lvs reported in the `signoff run` of issue 6 (2026-12-20), and
-for cem_wdrv_2 in the `signoff run --only drc,lvs,abutment,pex,lef,original,logic` of issue 14
-(2026-12-21).
-The five built cells pass signoff's drc, abutment (beside sg13g2_nand2_1, sg13g2_dfrbpq_1,
-sg13g2_inv_1 and sg13g2_fill_1), lvs, pex, lef, original and logic at both corners. cem_lat2_1 meets
-its area goal of 30.84 um² (8 sites). cem_lat2rd_1 misses its goal of 36.29 um² (10 sites) by two
-sites; signoff/pending says where the area goes. The three gates still take 1.5 to 2.0 times the area
-of their kit twins. Three sites (1.44 um) hold one contacted gate column a half, and a net of diffusion
-that must cross the VDD rail costs columns of its own. cem_wdrv_2 gained a site from halves one column
-apart. cem_a22oi_rd_1 fits 5 sites on both halves (tests/cases/ly_a22oi_both.toml, clean in drc, lvs
-and abutment), but its output's diffusion and wiring grow and its typical delay would miss its limit
-(229.1 against 226 ps), so it stays in one half. cem_wlbuf_4's shares of 3 and 3 columns found no pin
-landing for A.
+The sizes are the cell widths of the area loop's runs (`make size CELL=NAME` of 2026-12-21, records
+in doc/runs/size-NAME.csv, each naming its commit: 227e844 for cem_wdrv_2 and cem_wlbuf_4, 0d38116
+for cem_lat2_1 and cem_a22oi_rd_1, ebc7c46 for cem_lat2rd_1). The device widths are in each spec: its
+first sizes, and the `shrink` table that the loop kept (doc/area_loop.rst). The five built cells
+pass signoff's drc, abutment (beside sg13g2_nand2_1, sg13g2_dfrbpq_1, sg13g2_inv_1 and
+sg13g2_fill_1), lvs, pex, lef, original and logic at both corners (`signoff run` of 2026-12-21 after
+`make update-views`). cem_lat2_1 meets its area goal of 30.84 um² (8 sites). cem_lat2rd_1 misses its
+goal of 36.29 um² (10 sites) by two sites; signoff/pending says where the area goes. The three gates
+still take 1.25 to 2.0 times the area of their kit twins. Three sites (1.44 um) hold one contacted
+gate column a half, and a net of diffusion that must cross the VDD rail costs columns of its own.
+The area loop gave cem_wlbuf_4 one site (6 to 5); it gave the other cells none, and cem_lat2rd_1
+keeps its first size. cem_a22oi_rd_1 fits
+5 sites on both halves (tests/cases/ly_a22oi_both.toml, at the sizes of issue 14), but its output's
+diffusion and wiring grow and its typical delay would miss its limit (229.1 against 226 ps), so it
+stays in one half.
 
 Delays at the specification's point (96.6 ps, 23.4 fF times the drive), from our delay bench in the
-`make char` run of 2026-12-20, and for the two buffers redrawn in issue 14 of 2026-12-21; doc/char.rst
-gives the method and the causes of the misses:
+`make update-views` run of 2026-12-21 on the committed sizes; doc/char.rst gives the method
+and doc/area_loop.rst the first sizes that made the nine rows that missed hold:
 
 | row | typ (ps) | limit | slow (ps) | limit |
 |---|---|---|---|---|
-| cem_lat2_1 D to Q | 241.3 | 277 | 367.6 | 417 |
-| cem_lat2_1 WE to Q | 256.3 | 252 | 396.3 | 384 |
-| cem_lat2rd_1 RE to RBL | 346.1 | 232 | 537.6 | 378 |
-| cem_lat2rd_1 D to RBL | 418.3 | 405 | 651.8 | 622 |
-| cem_lat2rd_1 WE to RBL | 411.9 | 379 | 638.2 | 582 |
-| cem_a22oi_rd_1 any input to Y | 222.9 | 226 | 334.5 | 334 |
-| cem_wdrv_2 A to X | 148.3 | 165 | 213.5 | 238 |
-| cem_wlbuf_4 A to X | 151.4 | 189 | 218.4 | 273 |
+| cem_lat2_1 D to Q | 252.7 | 277 | 387.3 | 417 |
+| cem_lat2_1 WE to Q | 243.6 | 252 | 372.3 | 384 |
+| cem_lat2rd_1 RE to RBL | 228.9 | 232 | 348.3 | 378 |
+| cem_lat2rd_1 D to RBL | 322.5 | 405 | 504.7 | 622 |
+| cem_lat2rd_1 WE to RBL | 332.6 | 379 | 521.0 | 582 |
+| cem_a22oi_rd_1 any input to Y | 212.7 | 226 | 318.7 | 334 |
+| cem_wdrv_2 A to X | 159.9 | 165 | 231.8 | 238 |
+| cem_wlbuf_4 A to X | 184.2 | 189 | 269.1 | 273 |
 
-Seven of the sixteen rows hold. The nine that miss stay in signoff/pending with their figures.
+All sixteen rows hold, each by 1% or more.
 
 ### The latch cells
 
 Each bit of cem_lat2_1 is a clocked inverter that writes X = !D while WE is 1, an output inverter
 Q = !X, and a keeper: a clocked inverter from Q that holds X while WE is 0. One WE inverter serves both
-bits. The keeper is drawn at the least contacted width, 0.30 um (design review B3); every other device is
-0.55 um, so that four channel tracks stay free. The keeper reads the output pin Q, which saves an
+bits. The keeper is drawn at the least contacted width, 0.30 um (design review B3). The other devices
+start at 0.55 um, so that four channel tracks stay free, except the WE inverter at 0.825 um; the area
+loop then kept the write stack's nFETs at 0.44 um (doc/area_loop.rst). The keeper reads the output pin Q, which saves an
 inverter a bit; sg13g2_dlhq_1 buffers its output instead, so here a heavy disturbance on Q reaches the
 stored node.
 
-cem_lat2rd_1 adds, per bit, a clocked inverter from X that drives RBL = Q while RE is 1. Each half
-has its own RE inverter: the two RE gates line up as one poly line through the VDD rail, which is how RE
-reaches both read drivers without a crossing of its own.
+cem_lat2rd_1 adds, per bit, a clocked inverter from X that drives RBL = Q while RE is 1. Its enable
+devices sit next to RBL, so that RBL in three-state sees no inner node, and the stack is tapered: pFETs
+of 1.12 um (X) and 0.825 um (RE_N), nFETs of 0.955 um (X) and 0.55 um (RE). Each half has its own RE
+inverter (nFET 0.55 um, pFET 0.30 um): the two RE gates line up as one poly line through the VDD rail,
+which is how RE reaches both read drivers without a crossing of its own. The cell is committed at its
+first size: with the widths its area loop kept, signoff's arcs found its hold tables short of an RBL
+that stands (listed miss miss:char:hold_glitch_at_rbl, doc/area_loop.rst).
 
 In both cells the write clock's nFET and the keeper clock's pFET share a column, and the other way
 round, so that WE and WE_N each run through both halves as one pFET gate line. In each half, WE's
@@ -197,7 +208,7 @@ block's figures; doc/write_hold.rst the write-path bench.
 
 | path | contents |
 |---|---|
-| cemgen/ | spec, boolean, network, switch (checker), template, order, channel, layout (the plan), geometry, magic, lef, liberty, verilog, views (the `make views` driver), array (the register file's storage array), writepath (the write-path bench) |
+| cemgen/ | spec, boolean, network, switch (checker), template, order, channel, layout (the plan), geometry, magic, lef, liberty, verilog, views (the `make views` driver), size (the area loop), array (the register file's storage array), writepath (the write-path bench) |
 | cells/ | one TOML spec per cell |
 | flow/ | the register file: rf4x4.v (control RTL), rf4x4.toml (array size), gen/ (the array, generated), synth.tcl, pnr.tcl, def2gds.py, tb_rf4x4.v and gls.mk |
 | cemgen/char/ | characterisation: ngspice sessions, programs, constraint search, tables, the delay bench writer, second calculations |
@@ -205,4 +216,4 @@ block's figures; doc/write_hold.rst the write-path bench.
 | benches/ | delay.sp (signoff's delay bench) and its corner decks, generated; write_hold.sp (the write-path template) |
 | signoff/ | cemgen.limits.toml (the locked specification), cemgen.toml, pending, cases.toml (layout test cases through signoff's drawn checks, `make cases`) |
 | tests/ | pytest; cases/ holds our inputs, fixtures/ files taken from runs (each says which in its first line), faults/ the planted-fault patches |
-| doc/ | design_review.rst, char.rst (characterisation), char_checks.rst (second calculations), rf.rst, write_hold.rst, and run records in doc/runs/ |
+| doc/ | design_review.rst, char.rst (characterisation), char_checks.rst (second calculations), area_loop.rst (first sizing and the area loop), rf.rst, write_hold.rst, and run records in doc/runs/ |
