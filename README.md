@@ -80,9 +80,9 @@ present, so that bit reads 0 while WL is 1.
 | cem_rom4_1_p1010, cem_camb_1 | 3 | | no | | |
 
 The sizes are the cell widths of the area loop's runs (`make size CELL=NAME` of 2026-12-21, records
-in doc/runs/size-NAME.csv, each naming its commit: 227e844 for cem_wdrv_2 and cem_wlbuf_4, 0d38116
-for cem_lat2_1 and cem_a22oi_rd_1, ebc7c46 for cem_lat2rd_1). The device widths are in each spec: its
-first sizes, and the `shrink` table that the loop kept (doc/area_loop.rst). The five built cells
+in doc/runs/size-NAME.csv, each naming its commit: 5598603 for cem_wdrv_2, 518688c for the other
+four). The device widths are in each spec: its first sizes, and the `shrink` table that the loop
+kept (doc/area_loop.rst). The five built cells
 pass signoff's drc, abutment (beside sg13g2_nand2_1, sg13g2_dfrbpq_1, sg13g2_inv_1 and
 sg13g2_fill_1), lvs, pex, lef, original and logic at both corners (`signoff run` of 2026-12-21 after
 `make update-views`). cem_lat2_1 meets its area goal of 30.84 um² (8 sites). cem_lat2rd_1 misses its
