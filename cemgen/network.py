@@ -173,9 +173,12 @@ def complementary(out: str, half: str, drive: float | tuple[float, float], pdn: 
 
 
 def passgate(out: str, half: str, drive: float | tuple[float, float], gate: dict[str, str], wn_ref: float,
-             wp_ref: float, first_n: int = 0, first_p: int = 0) -> model.Stage:
-    """Transmission gate from gate["from"] to out; k = 1."""
+             wp_ref: float, first_n: int = 0, first_p: int = 0, gate_drive: dict[str, float] | None = None
+             ) -> model.Stage:
+    """Transmission gate from gate["from"] to out; k = 1. gate_drive as for devices()."""
+    gate_drive = gate_drive or {}
     dn, dp = drives(drive)
+    dn, dp = gate_drive.get(gate["on"], dn), gate_drive.get(gate["on_n"], dp)
     devs = [model.Device(f"MN{first_n}", "nmos", out, gate["on"], gate["from"], width(1, wn_ref, dn), L_UM,
                          out, "pass"),
             model.Device(f"MP{first_p}", "pmos", out, gate["on_n"], gate["from"], width(1, wp_ref, dp), L_UM,
@@ -218,7 +221,7 @@ def _other(s: specmod.StageSpec, sp: specmod.Spec, nn: int, npp: int, built: lis
     """Tri-state and pass stages; stack nets go on from other stages on the same net."""
     drive = s.drive if s.drive is not None else sp.sizing.drive
     if s.kind == model.PASS:
-        st = passgate(s.out, s.half, drive, s.passgate, sp.sizing.wn_ref, sp.sizing.wp_ref, nn, npp)
+        st = passgate(s.out, s.half, drive, s.passgate, sp.sizing.wn_ref, sp.sizing.wp_ref, nn, npp, s.gate_drive)
     else:
         pdn = arrange(pull_down(s, sp.path), s.order)
         pun = arrange(pull_up(s, sp.path), s.order)

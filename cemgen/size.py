@@ -26,12 +26,11 @@ import shutil
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from . import files, layout, magic, network
+from . import files, layout, magic, network, views
 from . import spec as specmod
 
 STEP = 0.10                    # of the first size
@@ -221,11 +220,9 @@ class Bench:
     """Steps of one cell in its run folder: a copy of the spec and the sign-off configuration."""
 
     def __init__(self, spec_path: Path, folder: Path):
-        self.spec_path = spec_path
         self.text = spec_path.read_text()
         self.sp = specmod.load(spec_path)
         self.folder = folder
-        self.root = Path(__file__).resolve().parent.parent
         if folder.exists():
             shutil.rmtree(folder)
         (folder / "cells").mkdir(parents=True)
@@ -236,7 +233,6 @@ class Bench:
 
     def __call__(self, sizes: dict[str, float]) -> Result:
         from .char import bench, ngspice, program, run
-        from . import views
         self.count += 1
         name = self.sp.name
         path = self.folder / "cells" / f"{name}.toml"
@@ -250,29 +246,22 @@ class Bench:
         except (specmod.SpecError, magic.MagicError) as e:
             raise SizeError(f"{name}: step {self.count} does not build: {e}") from None
         m = re.search(r": ([0-9.]+) x 7\.56 um", line)
+        width = float(m.group(1)) if m else None
         dirty = drc_refusal(name, line)
         if dirty:
-            return Result(refused=dirty, width_um=float(m.group(1)) if m else None)
+            return Result(refused=dirty, width_um=width)
         extract = subprocess.run(["signoff", "extract", str(CONFIG), name], cwd=self.folder,
                                  capture_output=True, text=True)
         (self.folder / "extract.log").write_text(extract.stdout + extract.stderr)
         if extract.returncode != 0:
             raise SizeError(f"{name}: signoff extract failed at step {self.count}; see {self.folder}/extract.log")
         extracted = build / "extracted"
-        cell = program.Cell(sp)
         ports = {name: run.subckt_ports(extracted / f"{name}.spice", name)}
-
-        def one(corner):
-            text, figures = bench.deck([cell], ports, corner, extracted)
-            return corner.name, bench.run_deck(text, figures, extracted, self.folder / "bench" / corner.name)
-
         try:
-            with ThreadPoolExecutor(max_workers=len(ngspice.CORNERS)) as pool:
-                got = list(pool.map(one, ngspice.CORNERS))
+            delays = bench.run_corners([program.Cell(sp)], ports, extracted, self.folder / "bench")
         except (ngspice.NgspiceError, run.CharError) as e:
             raise SizeError(f"{name}: the delay bench failed at step {self.count}: {e}") from None
-        delays = {(f, c): v for c, values in got for f, v in values.items()}
-        return Result(delays=delays, width_um=float(m.group(1)) if m else None)
+        return Result(delays=delays, width_um=width)
 
 
 def drc_refusal(cell: str, line: str) -> str:

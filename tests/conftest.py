@@ -9,13 +9,10 @@ sys.path.insert(0, str(ROOT))
 
 
 def misses() -> dict[str, str]:
-    """miss:AREA:CASE rows of signoff/pending: own cases that fail and stay in."""
-    rows = {}
-    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
-        key, _, why = line.partition(" ")
-        if key.startswith("miss:") and key != "miss:*":
-            rows[key] = why.strip()
-    return rows
+    """miss:AREA:CASE rows of signoff/pending: own cases that fail and stay in. The product's reader, so that
+    a garbled row fails here as it fails cemgen.char.second."""
+    from cemgen.char.second import pending_misses
+    return pending_misses(ROOT / "signoff" / "pending")
 
 
 def pytest_collection_modifyitems(config, items):

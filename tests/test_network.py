@@ -430,3 +430,14 @@ def test_drive_table_refused(tmp_path, new, key):
     with pytest.raises(spec.SpecError) as e:
         spec.load(p)
     assert e.value.key == key
+
+
+def test_drive_table_reaches_a_pass_gate(tmp_path):
+    # the stage of B: nFET gated by S, pFET by S_N; S's devices at drive 2, the pFET at p = 1
+    old = 'pass = { from = "B", on = "S", on_n = "S_N" }'
+    p = variant(tmp_path, "pass.toml", "t_pass", {old: old + '\ndrive = { n = 1, p = 1, S = 2 }'})
+    c = network.build(spec.load(p))
+    got = {(d.kind, d.gate): d.w for d in c.devices() if d.source == "B" or d.drain == "B"}
+    base = network.build(spec.load(case("pass.toml")))
+    was = {(d.kind, d.gate): d.w for d in base.devices() if d.source == "B" or d.drain == "B"}
+    assert got == {("nmos", "S"): 2 * was[("nmos", "S")], ("pmos", "S_N"): was[("pmos", "S_N")]}

@@ -142,6 +142,15 @@ def run_deck(text: str, figures: list[str], extracted: Path, folder: Path) -> di
     return ngspice.run(path, folder / "delay.log", figures)
 
 
+def run_corners(cells, ports, extracted: Path, root: Path) -> dict[tuple[str, str], float]:
+    """The corner decks of these cells, both at once, one ngspice thread each, in root/CORNER:
+    (figure, corner) to its value."""
+    decks = {c.name: deck(cells, ports, c, extracted) for c in ngspice.CORNERS}
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = {c: pool.submit(run_deck, text, figures, extracted, root / c) for c, (text, figures) in decks.items()}
+        return {(f, c): v for c, fut in runs.items() for f, v in fut.result().items()}
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m cemgen.char.bench", description=__doc__)
     ap.add_argument("specs", nargs="+")
@@ -155,22 +164,13 @@ def main(argv=None) -> int:
         extracted = Path(a.extracted)
         ports = {c.name: run.subckt_ports(extracted / f"{c.name}.spice", c.name) for c in cells}
         out = Path(a.dir)
-        decks = {}
         for corner in (None, *ngspice.CORNERS):
-            text, figures = deck(cells, ports, corner, extracted)
+            text, _ = deck(cells, ports, corner, extracted)
             name = "delay.sp" if corner is None else f"delay_{corner.name}.sp"
             print(f"cemgen.char.bench: {files.write(out / name, text)}")
-            if corner is not None:
-                decks[corner.name] = (text, figures)
         if a.run:
-            # both corners at once, one ngspice thread each
-            with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-                runs = {c: pool.submit(run_deck, text, figures, extracted, Path("build/char/bench") / c)
-                        for c, (text, figures) in decks.items()}
-                for c, fut in runs.items():
-                    values = fut.result()
-                    for f in decks[c][1]:
-                        print(f"delay.{f} = {values[f]:.1f} at {c}")
+            for (f, c), v in run_corners(cells, ports, extracted, Path("build/char/bench")).items():
+                print(f"delay.{f} = {v:.1f} at {c}")
     except (specmod.SpecError, run.CharError, ngspice.NgspiceError, program.ProgramError) as e:
         print(f"cemgen.char.bench: {e}", file=sys.stderr)
         return 1

@@ -829,7 +829,7 @@ def step(a) -> bool:
 
 # LISTED MISSES
 def pending_misses(path) -> dict[str, str]:
-    """The miss: rows of a pending file, key then reason, read as tests/conftest.py reads them. A miss: row
+    """The miss: rows of a pending file, key then reason; tests/conftest.py reads its xfails here too. A miss: row
     without a reason, indented, or with a key seen before makes the file garbled."""
     try:
         text = Path(path).read_text()
