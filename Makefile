@@ -39,7 +39,7 @@ char: extract
 	for c in $(CORNERS); do $(PYTHON) -m cemgen.liberty build/char/$$c.json -o build/views/lib/cemgen_$$c.lib || exit 1; done
 	$(PYTHON) -m cemgen.char.bench --run $(SPECS)
 	$(PYTHON) -m cemgen.verilog --liberty build/views/lib/cemgen_typ_1p20V_25C.lib -d build/views/verilog $(SPECS)
-	for c in kit hand setup; do $(PYTHON) -m cemgen.char.second $$c || exit 1; done
+	for c in kit hand setup load; do $(PYTHON) -m cemgen.char.second $$c || exit 1; done
 
 cells: switch views extract char
 

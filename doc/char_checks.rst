@@ -3,15 +3,15 @@ Second calculations of the characterisation figures
 
 Figures that signoff does not re-simulate are compared once with a second calculation, tightly enough to
 catch a factor of 2 or a swapped edge ("cemgen architecture", section "Proof").
-``python3 -m cemgen.char.second kit|hand|setup|step`` runs one check each; ``make char`` runs the first
-three, and ``step`` runs outside CI (section "Step rule"). Each prints a line per comparison
+``python3 -m cemgen.char.second kit|hand|setup|load|step`` runs one check each; ``make char`` runs the
+first four, and ``step`` runs outside CI (section "Step rule"). Each prints a line per comparison
 and exits 1 on a miss or an error: a missing or garbled Liberty, netlist, pending file or ngspice log,
 or a measure that does not cross. A miss listed in signoff/pending exits 0 (section "Listed
 misses"). Each ngspice run has a folder of its own under build/char/second/, with a
 .spiceinit that holds ngspice to one thread. tests/test_second.py covers the tolerance arithmetic,
-the readers and the listed misses, and runs kit, hand and setup on their cases (about 18 s, ``pytest
--q tests/test_second.py`` under ``taskset -c 6,7``, 2026-12-21); ``step`` is tested with ngspice
-stubbed out.
+the readers and the listed misses, and runs kit, hand, setup and six of load's transients on their
+cases (21 s, ``pytest -q tests/test_second.py`` under ``taskset -c 0,1``, 2026-12-21); ``step`` and
+the rest of load are tested with ngspice stubbed out.
 
 Kit twin through our bench
 --------------------------
@@ -343,6 +343,35 @@ Liberty of that run the entry is 175.1 ps and both transients pass (the last two
 
 What was not run here: ``signoff run``; its arcs check re-simulates every setup and hold at one grid
 point on its own.
+
+Setup and hold at the loads Liberty allows
+------------------------------------------
+
+``load`` runs three entries, at typ and slow, each in plain transients written apart from
+``cemgen.char.constraint``: cem_lat2_1's D0 setup_falling, rise_constraint and fall_constraint at
+grid point (0, 0) (D0 and WE 18.6 ps), and cem_lat2rd_1's D0 hold_falling fall_constraint at
+(0, 3) (D0 18.6 ps, WE 2507.4 ps), from build/views/lib/ (``--lib-dir``).
+
+- Loads: every output at the specification's load (23.4 fF times the drive), then every output at
+  the max_capacitance that the Liberty gives it.
+- D1: at 0 (as the runs that found the fault held it), at 1, rising with D0 and falling with D0
+  (50% at the same instant). RE is 1 in cem_lat2rd_1.
+- WE is high from the start and falls. D0 crosses 50% the entry plus 5% or 2 ps (the brief's
+  tolerance for Liberty against ngspice) before WE does for setup, after it for hold. A setup entry
+  must then store D0's new value, a hold entry keep the written one, read at Q0 or RBL0 2 ns plus
+  46 ns per pF of load after the last edge (4.6 RC at 10 ns per pF; the calibrations of 2026-12-21
+  gave 6.8 for RBL and 5.8 for Q0 at typ), with a largest step of 2 ps. The output must show the
+  written value before D0 moves, or the run tells nothing.
+- The tolerance: our run takes a finer step than the constraint search's (7.5 ps at the fastest
+  ramps), which may move a boundary by a fraction of the search's 2 ps grid.
+
+That is 48 transients (about 70 s on 2 cores). The row miss:char:constraints_at_output_load of
+signoff/pending lists the case while it fails.
+
+Run of 2026-12-21 (``taskset -c 0,1 python3 -m cemgen.char.second load --lib-dir lib -j 2``, on the
+extracted netlists of 2745273 and its lib/): 44 of 48 miss. cem_lat2_1 misses in all 32 at both
+corners (table 68 and 72 ps at typ, 106 and 112 ps at slow). cem_lat2rd_1's hold (6 ps at typ,
+-10 ps at slow) holds only with D1 falling with D0, at both loads and corners.
 
 Step rule
 ---------

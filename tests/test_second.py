@@ -492,6 +492,310 @@ def test_setup_deck_places_the_edges_by_their_50_percent_points(monkeypatch):
     assert "vd1 d1 0 0" in text and "xdut d0 d1 we q0 q1 vdd 0 cem_lat2_1" in text
 
 
+# LOAD ENTRIES
+LOAD_LIB = case("second/load_typ.lib")
+LAT2_SETUP_RISE = second.Entry("cem_lat2_1", "D0", "setup_falling", "rise", (0, 0))
+LAT2RD_HOLD_FALL = second.Entry("cem_lat2rd_1", "D0", "hold_falling", "fall", (0, 3))
+LAT2_PORTS = ["D0", "D1", "WE", "Q0", "Q1", "VDD", "VSS"]
+LAT2RD_PORTS = ["D0", "D1", "WE", "RE", "RBL0", "RBL1", "VDD", "VSS"]
+
+
+def load_lib(tmp_path, edits: dict[str, str] | None = None, name: str = "cemgen_typ_1p20V_25C.lib") -> Path:
+    """The load case with each old text replaced once; every old text must occur."""
+    text = LOAD_LIB.read_text()
+    for old, new in (edits or {}).items():
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_load_entries():
+    assert second.LOAD_ENTRIES == (LAT2_SETUP_RISE, second.Entry("cem_lat2_1", "D0", "setup_falling", "fall", (0, 0)),
+                                   LAT2RD_HOLD_FALL)
+    assert second.LOAD_OTHERS == (0, 1, "rise", "fall")
+
+
+@pytest.mark.parametrize("e, related, want", [
+    (LAT2_SETUP_RISE, "WE", (0.0612, 0.0186, 0.0186)),
+    (second.Entry("cem_lat2_1", "D0", "setup_falling", "fall", (0, 0)), "WE", (0.0521, 0.0186, 0.0186)),
+    (second.Entry("cem_lat2_1", "D0", "hold_falling", "rise", (0, 0)), "WE", (0.0433, 0.0186, 0.0186)),
+    # data slew from index_1, enable slew from index_2, in both orders
+    (second.Entry("cem_lat2_1", "D0", "setup_falling", "rise", (2, 1)), "WE", (0.2723, 1.263, 0.51636)),
+    (second.Entry("cem_lat2_1", "D0", "setup_falling", "rise", (1, 2)), "WE", (0.1834, 0.51636, 1.263)),
+    (second.Entry("cem_lat2_1", "D1", "setup_falling", "rise", (0, 0)), "WE", (0.0955, 0.0186, 0.0186)),
+    (LAT2RD_HOLD_FALL, "WE", (0.0799, 0.0186, 2.5074))])
+def test_entry_value_of_the_case(e, related, want):
+    assert second.entry_value(second.read_cell(LOAD_LIB, e.cell), LOAD_LIB, e, related) == pytest.approx(want)
+
+
+@pytest.mark.parametrize("e, related, message", [
+    (second.Entry("cem_lat2_1", "D2", "setup_falling", "rise", (0, 0)), "WE",
+     "cem_lat2_1 has 0 setup_falling entries of D2 against WE, expected one"),
+    (second.Entry("cem_lat2_1", "D0", "setup_falling", "rise", (0, 0)), "RE",
+     "cem_lat2_1 has 0 setup_falling entries of D0 against RE, expected one"),
+    (second.Entry("cem_lat2_1", "D0", "setup_rising", "rise", (0, 0)), "WE",
+     "cem_lat2_1 has 0 setup_rising entries of D0 against WE, expected one"),
+    (second.Entry("cem_lat2_1", "D0", "setup_falling", "rise", (4, 0)), "WE",
+     "cem_lat2_1 D0 setup_falling rise_constraint has no point (4,0)"),
+    (second.Entry("cem_lat2_1", "D0", "setup_falling", "rise", (0, 4)), "WE",
+     "cem_lat2_1 D0 setup_falling rise_constraint has no point (0,4)")])
+def test_entry_value_missing(e, related, message):
+    with pytest.raises(SecondError, match=re.escape(f"{LOAD_LIB}: {message}")):
+        second.entry_value(second.read_cell(LOAD_LIB, e.cell), LOAD_LIB, e, related)
+
+
+HOLD0 = '        related_pin : "WE";\n        timing_type : hold_falling;\n        rise_constraint'
+HOLD0_FALL = ('        fall_constraint (CONSTRAINT_4x4) {\n          index_1 ("0.0186, 0.51636, 1.263, 2.5074");\n'
+              '          index_2 ("0.0186, 0.51636, 1.263, 2.5074");\n          values ( \\\n'
+              '            "0.0344, 0.0455, 0.0566, 0.0677", \\\n            "0.1344, 0.1455, 0.1566, 0.1677", \\\n'
+              '            "0.2344, 0.2455, 0.2566, 0.2677", \\\n            "0.3344, 0.3455, 0.3566, 0.3677" \\\n'
+              '          );\n        }\n')
+
+
+@pytest.mark.parametrize("edits, e, message", [
+    # D0's hold entry taken for a second setup entry: no hold entry, two setup entries
+    ({HOLD0: HOLD0.replace("hold_falling", "setup_falling")},
+     second.Entry("cem_lat2_1", "D0", "hold_falling", "rise", (0, 0)), "has 0 hold_falling entries of D0"),
+    ({HOLD0: HOLD0.replace("hold_falling", "setup_falling")}, LAT2_SETUP_RISE, "has 2 setup_falling entries of D0"),
+    ({HOLD0_FALL: ""}, second.Entry("cem_lat2_1", "D0", "hold_falling", "fall", (0, 0)),
+     "cem_lat2_1 D0 hold_falling has no fall_constraint")])
+def test_entry_value_edited(tmp_path, edits, e, message):
+    path = load_lib(tmp_path, edits)
+    with pytest.raises(SecondError, match=re.escape(f"{path}: ") + ".*" + re.escape(message)):
+        second.entry_value(second.read_cell(path, e.cell), path, e, "WE")
+
+
+def test_entry_value_missing_cell():
+    with pytest.raises(SecondError, match=re.escape(f"{LOAD_LIB}: no cell cem_lat2_9")):
+        second.read_cell(LOAD_LIB, "cem_lat2_9")
+
+
+def pin_cell(**attrs) -> liberty.Cell:
+    return liberty.Cell("cem_lat2_1", 29.0, 0.0, pins={"Q0": liberty.Pin("Q0", "output", attrs)})
+
+
+def test_max_load_of_the_case():
+    assert second.max_load(second.read_cell(LOAD_LIB, "cem_lat2_1"), LOAD_LIB, "Q1") == 0.039
+    assert second.max_load(second.read_cell(LOAD_LIB, "cem_lat2rd_1"), LOAD_LIB, "RBL1") == 0.0648
+    assert second.max_load(pin_cell(max_capacitance="1e-06"), "x.lib", "Q0") == 1e-6
+
+
+@pytest.mark.parametrize("c, pin, message", [
+    (pin_cell(max_capacitance="0.0234"), "Q1", "cem_lat2_1 has no pin Q1"),
+    (pin_cell(capacitance="0.002"), "Q0", "cem_lat2_1 pin Q0 has no max_capacitance"),
+    (pin_cell(max_capacitance="0.02x"), "Q0", "cem_lat2_1 pin Q0 max_capacitance '0.02x' is not a number"),
+    (pin_cell(max_capacitance=""), "Q0", "cem_lat2_1 pin Q0 max_capacitance '' is not a number"),
+    (pin_cell(max_capacitance="0"), "Q0", "cem_lat2_1 pin Q0 max_capacitance 0 is not above 0"),
+    (pin_cell(max_capacitance="-0.0234"), "Q0", "cem_lat2_1 pin Q0 max_capacitance -0.0234 is not above 0")])
+def test_max_load_fails(c, pin, message):
+    with pytest.raises(SecondError, match=re.escape(f"x.lib: {message}")):
+        second.max_load(c, "x.lib", pin)
+
+
+def test_load_cases_of_the_case():
+    assert second.load_cases(LAT2_SETUP_RISE, LOAD_LIB) == [
+        ("spec load", {"Q0": pytest.approx(0.0234), "Q1": pytest.approx(0.0234)}),
+        ("max_capacitance", {"Q0": 0.0234, "Q1": 0.039})]
+    assert second.load_cases(LAT2RD_HOLD_FALL, LOAD_LIB) == [
+        ("spec load", {"RBL0": pytest.approx(0.0234), "RBL1": pytest.approx(0.0234)}),
+        ("max_capacitance", {"RBL0": 0.039, "RBL1": 0.0648})]
+
+
+def lat2_deck(monkeypatch, x: float, old: int = 0, data_slew: float = 0.51636, en_slew: float = 0.0186,
+              loads=None, fixed=None, ports=LAT2_PORTS, cell="cem_lat2_1"):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    loads = {"Q0": 0.0234, "Q1": 0.039} if loads is None else loads
+    fixed = {"D1": 0} if fixed is None else fixed
+    return second.entry_deck(cell, ports, Path(f"/x/{cell}.spice"), ngspice.TYP, "D0", "WE", old, x, data_slew,
+                             en_slew, loads, fixed)
+
+
+def pwl(text: str, pin: str) -> tuple[str, float, float, str]:
+    """A ramp source: from level, start, end, to level."""
+    m = re.search(rf"(?m)^v{pin} {pin} 0 pwl\(0 (\S+) (\S+)n (\S+) (\S+)n (\S+)\)$", text)
+    assert m and m.group(1) == m.group(3), text
+    return m.group(1), float(m.group(2)), float(m.group(4)), m.group(5)
+
+
+@pytest.mark.parametrize("data_slew, en_slew", [(0.51636, 0.0186), (0.0186, 0.51636), (0.0186, 2.5074)])
+@pytest.mark.parametrize("x", [0.1685, -0.1685, 0.0])
+@pytest.mark.parametrize("old", [0, 1])
+def test_entry_deck_places_the_edges_by_their_50_percent_points(monkeypatch, x, old, data_slew, en_slew):
+    text, start, stop = lat2_deck(monkeypatch, x, old, data_slew, en_slew)
+    a, d0, d1, b = pwl(text, "d0")
+    assert (a, b) == (("0", "'vdd'") if old == 0 else ("'vdd'", "0"))
+    assert pwl(text, "we")[::3] == ("'vdd'", "0")
+    _, e0, e1, _ = pwl(text, "we")
+    # x > 0: the data's 50% point before the enable's; x < 0: after it
+    assert (e0 + e1) / 2 - (d0 + d1) / 2 == pytest.approx(x, abs=1e-6)
+    assert d1 - d0 == pytest.approx(data_slew / 0.6, abs=1e-6) and e1 - e0 == pytest.approx(en_slew / 0.6, abs=1e-6)
+    assert start == pytest.approx(d0) and min(d0, e0) >= 0.2 - 1e-9
+    assert stop == pytest.approx(max(d1, e1) + second.SETTLE_NS + second.LOAD_SETTLE_NS_PER_PF * 0.039, abs=1e-5)
+    assert re.search(rf"(?m)^\.tran 1p {stop:.6g}n 0 2p$", text)
+    word = "before" if x >= 0 else "after"
+    assert text.startswith(f"cem_lat2_1: D0 {'rises' if old == 0 else 'falls'} {abs(x) * 1e3:.1f} ps {word} WE falls")
+
+
+@pytest.mark.parametrize("how, line", [(0, "vd1 d1 0 0"), (1, "vd1 d1 0 'vdd'")])
+def test_entry_deck_still_pins(monkeypatch, how, line):
+    text, _, _ = lat2_deck(monkeypatch, 0.1, fixed={"D1": how})
+    assert re.search(rf"(?m)^{re.escape(line)}$", text), text
+    assert "xdut d0 d1 we q0 q1 vdd 0 cem_lat2_1" in text
+
+
+@pytest.mark.parametrize("old", [0, 1])
+@pytest.mark.parametrize("how, levels", [("rise", ("0", "'vdd'")), ("fall", ("'vdd'", "0"))])
+def test_entry_deck_moving_pin_ramps_with_the_data(monkeypatch, old, how, levels):
+    text, _, _ = lat2_deck(monkeypatch, 0.1685, old, fixed={"D1": how})
+    _, d0, d1, _ = pwl(text, "d0")
+    a, t0, t1, b = pwl(text, "d1")
+    assert (a, b) == levels and (t0, t1) == (d0, d1)
+
+
+@pytest.mark.parametrize("loads", [{"Q0": 0.0234, "Q1": 0.039}, {"Q0": 0.039, "Q1": 0.0234}])
+def test_entry_deck_loads_and_the_largest_settles(monkeypatch, loads):
+    text, _, stop = lat2_deck(monkeypatch, 0.1, loads=loads)
+    for o, c in loads.items():
+        assert re.search(rf"(?m)^c{o.lower()} {o.lower()} 0 {c * 1e3:g}f$", text), text
+    _, _, d1, _ = pwl(text, "d0")
+    assert stop - max(d1, pwl(text, "we")[2]) == pytest.approx(second.SETTLE_NS + 46.0 * 0.039, abs=1e-5)
+    assert "Q0 " + f"{loads['Q0'] * 1e3:g} fF, Q1 {loads['Q1'] * 1e3:g} fF, D1 at 0" in text.splitlines()[0]
+
+
+def test_entry_deck_of_the_read_cell(monkeypatch):
+    text, _, _ = lat2_deck(monkeypatch, -0.0799, old=1, loads={"RBL0": 0.039, "RBL1": 0.0648},
+                           fixed={"D1": "rise", "RE": 1}, ports=LAT2RD_PORTS, cell="cem_lat2rd_1")
+    assert "vre re 0 'vdd'" in text and "xdut d0 d1 we re rbl0 rbl1 vdd 0 cem_lat2rd_1" in text
+    assert "crbl1 rbl1 0 64.8f" in text and "vq0" not in text
+
+
+@pytest.mark.parametrize("fixed, ports, cell, missing", [
+    ({}, LAT2_PORTS, "cem_lat2_1", "D1"),
+    ({"D1": 0}, LAT2RD_PORTS, "cem_lat2rd_1", "RE"),
+    ({"RE": 1}, LAT2RD_PORTS, "cem_lat2rd_1", "D1")])
+def test_entry_deck_input_without_a_level(monkeypatch, fixed, ports, cell, missing):
+    loads = {o: 0.0234 for o in ports if o.startswith(("Q", "RBL"))}
+    with pytest.raises(SecondError, match=re.escape(f"{cell}: no level for {missing}")):
+        lat2_deck(monkeypatch, 0.1, loads=loads, fixed=fixed, ports=ports, cell=cell)
+
+
+@pytest.mark.parametrize("how", ["up", 2])
+def test_entry_deck_garbled_condition(monkeypatch, how):
+    with pytest.raises(SecondError, match=re.escape(f"cem_lat2_1: D1 must be 0, 1, rise or fall, got {how!r}")):
+        lat2_deck(monkeypatch, 0.1, fixed={"D1": how})
+
+
+def ideal_latch(monkeypatch) -> list[Path]:
+    """ngspice stands aside: the latch takes the new value where the data's 50% point comes before the
+    enable's, and keeps the old one otherwise (no setup and no hold)."""
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    monkeypatch.setattr(ngspice, "prepare", lambda folder: folder.mkdir(parents=True, exist_ok=True))
+    decks = []
+
+    def fake(deck_path, log, names):
+        text = deck_path.read_text()
+        pin, related = re.match(r"\w+: (\w+) (?:rises|falls) .* (\w+) falls \(50% to 50%\)", text).groups()
+        vdd = float(re.search(r"(?m)^\.param vdd=(\S+)$", text).group(1))
+        a, d0, d1, b = pwl(text, second.node(pin))
+        _, e0, e1, _ = pwl(text, second.node(related))
+        old, new = int(a != "0"), int(b != "0")
+        end = new if (d0 + d1) / 2 < (e0 + e1) / 2 else old
+        log.write_text(f"before = {old * vdd:g}\nafter = {end * vdd:g}\n")
+        decks.append(deck_path)
+        return ngspice.read_log(log, names)
+    monkeypatch.setattr(ngspice, "run", fake)
+    return decks
+
+
+def load_command(tmp_path, libs=None, rows=()) -> int:
+    """load on the case Liberty, edited per corner (a corner left out has no file), and the schematic
+    netlists."""
+    libs = {c.name: {} for c in ngspice.CORNERS} if libs is None else libs
+    folder = tmp_path / "libs"
+    folder.mkdir(exist_ok=True)
+    for c, edits in libs.items():
+        load_lib(folder, edits, f"cemgen_{c}.lib")
+    net = tmp_path / "net"
+    for name in ("cem_lat2_1", "cem_lat2rd_1"):
+        schematic(net, name)
+    return second.main(["load", "--lib-dir", str(folder), "--extracted", str(net), "--runs", str(tmp_path / "runs"),
+                        "--pending", str(pending(tmp_path, *rows)), "-j", "2"])
+
+
+@pytest.mark.parametrize("value, tol", [(0.039, 0.002), (0.041, 0.00205), (-0.041, 0.00205), (-0.039, 0.002),
+                                        (0.0, 0.002), (0.4, 0.02)])
+def test_entry_tolerance_five_percent_or_two_ps(value, tol):
+    assert second.entry_tolerance(value) == pytest.approx(tol, abs=1e-12)
+
+
+def test_load_command_without_ngspice(tmp_path, capsys, monkeypatch):
+    decks = ideal_latch(monkeypatch)
+    assert load_command(tmp_path) == 0
+    out = capsys.readouterr().out
+    lines = out.splitlines()
+    # 3 entries, 2 corners, 2 loads, 4 conditions of the other bit
+    assert len(decks) == len([x for x in lines if x.startswith("load ")]) == 48, out
+    assert all(x.endswith(": pass") for x in lines[:-1]) and lines[-1] == "cemgen.char.second load: pass", out
+    head = ("load slow_1p08V_125C cem_lat2_1 D0 setup_falling rise_constraint at (0, 0): table 61.2 ps "
+            "(D0 18.6 ps, WE 18.6 ps), run at 64.3 ps; ")
+    assert f"{head}max_capacitance, Q0 23.4 fF, Q1 39 fF, D1 falling with it: Q0 stores 1, must store 1, in " in out
+    assert f"{head}spec load, Q0 23.4 fF, Q1 23.4 fF, D1 at 1: Q0 stores 1, must store 1, in " in out
+    head = ("load typ_1p20V_25C cem_lat2rd_1 D0 hold_falling fall_constraint at (0, 3): table 79.9 ps "
+            "(D0 18.6 ps, WE 2507.4 ps), run at 83.9 ps; ")
+    assert (f"{head}max_capacitance, RBL0 39 fF, RBL1 64.8 fF, D1 rising with it, RE at 1: RBL0 stores 1, "
+            f"must store 1") in out
+    folder = (tmp_path / "runs" / "load" / "typ_1p20V_25C" /
+              "cem_lat2rd_1_D0_hold_falling_fall_max_capacitance_others_rise")
+    text = (folder / "entry.sp").read_text()
+    assert "crbl1 rbl1 0 64.8f" in text and "vre re 0 'vdd'" in text
+    assert re.search(r"(?m)^\.meas tran before find v\(rbl0\) at=\S+n$", text), text
+
+
+@pytest.mark.parametrize("old, new, corner, entry", [
+    ('"0.0612, ', '"-0.0612, ', "typ_1p20V_25C", "cem_lat2_1 D0 setup_falling rise_constraint at (0, 0)"),
+    # minus 79.9 ps moves the data before the enable falls
+    ('"0.0466, 0.0577, 0.0688, 0.0799"', '"0.0466, 0.0577, 0.0688, -0.0799"', "slow_1p08V_125C",
+     "cem_lat2rd_1 D0 hold_falling fall_constraint at (0, 3)")])
+def test_load_command_misses_an_entry(tmp_path, capsys, monkeypatch, old, new, corner, entry):
+    ideal_latch(monkeypatch)
+    libs = {c.name: {old: new} if c.name == corner else {} for c in ngspice.CORNERS}
+    assert load_command(tmp_path, libs) == 1
+    lines = capsys.readouterr().out.splitlines()
+    missed = [x for x in lines[:-1] if x.endswith(": MISS")]
+    assert len(missed) == 8 and all(x.startswith(f"load {corner} {entry}: ") for x in missed), lines
+    assert lines[-1] == "cemgen.char.second load: MISS"
+
+
+@pytest.mark.parametrize("present", [(), ("typ_1p20V_25C",)])
+def test_load_missing_liberty(tmp_path, capsys, monkeypatch, present):
+    ideal_latch(monkeypatch)
+    assert load_command(tmp_path, {c: {} for c in present}, rows=[(second.LOAD_ROW, "listed")]) == 1
+    got = capsys.readouterr()
+    path = tmp_path / "libs" / ("cemgen_slow_1p08V_125C.lib" if present else "cemgen_typ_1p20V_25C.lib")
+    assert got.out == "" and got.err.startswith(
+        f"cemgen.char.second load: {path}: file: expected a readable Liberty file"), got
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("    }\n    pin (WE)", "    pin (WE)", "unbalanced brace"),
+    ('"0.0612, 0.0723', '"0.0612, 0.07q', "expected a number"),
+    ("  cell (cem_lat2rd_1) {", "  cell (cem_lat2rd_9) {", "no cell cem_lat2rd_1"),
+    ("      max_capacitance : 0.039;\n    }\n    latch", "    }\n    latch",
+     "cem_lat2_1 pin Q1 has no max_capacitance"),
+    ("      max_capacitance : 0.039;\n    }\n    pin (RBL1)", "      max_capacitance : 0;\n    }\n    pin (RBL1)",
+     "cem_lat2rd_1 pin RBL0 max_capacitance 0 is not above 0")])
+def test_load_garbled_liberty(tmp_path, capsys, monkeypatch, old, new, message):
+    # both corners garbled, the row listed: an error all the same
+    ideal_latch(monkeypatch)
+    assert load_command(tmp_path, {c.name: {old: new} for c in ngspice.CORNERS},
+                        rows=[(second.LOAD_ROW, "listed")]) == 1
+    got = capsys.readouterr()
+    path = tmp_path / "libs" / "cemgen_typ_1p20V_25C.lib"
+    assert got.out == "" and got.err.startswith(f"cemgen.char.second load: {path}: ") and message in got.err, got
+
+
 # NGSPICE RUNS
 def test_kit_command(tmp_path, capsys):
     assert second.main(["kit", "--runs", str(tmp_path)]) == 0
@@ -628,6 +932,58 @@ def test_passing_not_listed_exits_0(tmp_path, capsys, monkeypatch):
     assert capsys.readouterr().out == "cemgen.char.second setup: pass\n"
 
 
+def test_load_miss_key():
+    assert second.miss_key("load") == second.LOAD_ROW == "miss:char:constraints_at_output_load"
+    assert second.miss_key("setup") == "miss:char:second_setup"
+
+
+def test_load_listed_miss_exits_0(tmp_path, capsys, monkeypatch):
+    calls = stub(monkeypatch, "load", False)
+    path = pending(tmp_path, ("miss:char:second_load", "another row"), (second.LOAD_ROW, "Q0 at 23.4 fF"))
+    assert second.main(["load", "--pending", str(path), "--runs", str(tmp_path)]) == 0
+    assert capsys.readouterr().out == f"cemgen.char.second load: listed miss ({path}: Q0 at 23.4 fF)\n"
+    assert calls == ["load"]
+
+
+def test_load_listed_but_passing_exits_1(tmp_path, capsys, monkeypatch):
+    stub(monkeypatch, "load", True)
+    path = pending(tmp_path, (second.LOAD_ROW, "Q0 at 23.4 fF"))
+    assert second.main(["load", "--pending", str(path), "--runs", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == (f"cemgen.char.second load: pass, but {path} lists "
+                                       f"miss:char:constraints_at_output_load: the row must go\n")
+
+
+@pytest.mark.parametrize("key", ["miss:char:second_load", "miss:char:constraints_at_output",
+                                 "miss:char:constraints_at_output_load_typ", "miss:second:constraints_at_output_load"])
+def test_load_not_listed_exits_1(tmp_path, capsys, monkeypatch, key):
+    # only the exact row lists load; the kinds' miss:char:second_KIND does not
+    stub(monkeypatch, "load", False)
+    path = pending(tmp_path, (key, "another row"))
+    assert second.main(["load", "--pending", str(path), "--runs", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == "cemgen.char.second load: MISS\n"
+
+
+def test_load_passing_not_listed_exits_0(tmp_path, capsys, monkeypatch):
+    stub(monkeypatch, "load", True)
+    path = pending(tmp_path, ("miss:char:second_load", "another row"))
+    assert second.main(["load", "--pending", str(path), "--runs", str(tmp_path)]) == 0
+    assert capsys.readouterr().out == "cemgen.char.second load: pass\n"
+
+
+@pytest.mark.parametrize("error", [NgspiceError("entry.log: ngspice: Error: timestep too small"),
+                                   SecondError("entry.log: Q0 is not 0 before D0 moves, so the run tells nothing"),
+                                   liberty.LibertyError("x.lib", "line 3", "expected a number"),
+                                   run.CharError("cem_lat2_1.spice: no .subckt cem_lat2_1"),
+                                   spec.SpecError("cells/cem_lat2_1.toml", "liberty.max_capacitance",
+                                                  "expected a positive number")])
+def test_load_error_while_listed_exits_1(tmp_path, capsys, monkeypatch, error):
+    stub(monkeypatch, "load", error)
+    path = pending(tmp_path, (second.LOAD_ROW, "Q0 at 23.4 fF"))
+    assert second.main(["load", "--pending", str(path), "--runs", str(tmp_path)]) == 1
+    got = capsys.readouterr()
+    assert got.out == "" and got.err == f"cemgen.char.second load: {error}\n", got
+
+
 @pytest.mark.parametrize("error", [NgspiceError("delay.log: ngspice: Error: timestep too small"),
                                    SecondError("cem_a22oi_rd_1.spice: no such extracted netlist")])
 def test_error_while_listed_exits_1(tmp_path, capsys, monkeypatch, error):
@@ -695,6 +1051,25 @@ def test_setup_command(tmp_path, capsys, s, rc, misses):
     out = capsys.readouterr().out
     got = [tag for tag in ("at_s", "past_s") if re.search(rf"(?m)^setup .* in {tmp_path}/setup/{tag}: MISS$", out)]
     assert got == misses, out
+
+
+def test_load_check_on_the_schematic(tmp_path, monkeypatch):
+    # 6 transients at typ: 400 ps of setup stores at both loads with D1 at 0 and falling; 300 ps after the
+    # enable does not
+    net = schematic(tmp_path / "net", "cem_lat2_1").parent
+    monkeypatch.setattr(second, "LOAD_OTHERS", (0, "fall"))
+    got = second.load_check(LAT2_SETUP_RISE, ngspice.TYP, load_lib(tmp_path, {'"0.0612, ': '"0.4, '}), net,
+                            tmp_path / "runs")
+    assert [ok for _, ok in got] == [True] * 4, got
+    assert all(": Q0 stores 1, must store 1, in " in line for line, _ in got), got
+    folder = (tmp_path / "runs" / "load" / "typ_1p20V_25C" /
+              "cem_lat2_1_D0_setup_falling_rise_max_capacitance_others_fall")
+    assert "cq1 q1 0 39f" in (folder / "entry.sp").read_text()
+    monkeypatch.setattr(second, "LOAD_OTHERS", ("rise",))
+    got = second.load_check(LAT2_SETUP_RISE, ngspice.TYP, load_lib(tmp_path, {'"0.0612, ': '"-0.3, '}), net,
+                            tmp_path / "runs")
+    assert [ok for _, ok in got] == [False] * 2, got
+    assert all(": Q0 stores 0, must store 1, in " in line and line.endswith(": MISS") for line, _ in got), got
 
 
 # STEP RULE

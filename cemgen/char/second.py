@@ -593,6 +593,196 @@ def setup(a) -> bool:
     return ok
 
 
+# LOAD
+# 4.6 RC at 10 ns per pF; the calibrations of 2026-12-21 gave 6.8 (RBL) and 5.8 (Q0) at typical
+LOAD_SETTLE_NS_PER_PF = 46.0
+LOAD_STEP_PS = 2.0        # the least largest step of the constraint runs
+# each other data pin: still at 0, as the issue's runs hold it, at 1, or moving with the pin either way
+LOAD_OTHERS = (0, 1, "rise", "fall")
+LOAD_SHOWN = {0: "at 0", 1: "at 1", "rise": "rising with it", "fall": "falling with it"}
+LOAD_ROW = "miss:char:constraints_at_output_load"
+LOAD_JOBS = 4
+LOAD_TOL, LOAD_FLOOR_NS = 0.05, 0.002     # 5% or 2 ps, whichever is larger
+
+
+@dataclass(frozen=True)
+class Entry:
+    """One setup or hold entry of a data pin against its latch enable: edge is the data pin's edge,
+    point the (data slew, enable slew) indices of the kit's constraint grid."""
+    cell: str
+    pin: str
+    kind: str                 # setup_falling or hold_falling
+    edge: str                 # rise or fall
+    point: tuple[int, int]
+
+    def label(self) -> str:
+        return f"{self.cell} {self.pin} {self.kind} {self.edge}_constraint at {self.point}"
+
+
+LOAD_ENTRIES = (Entry("cem_lat2_1", "D0", "setup_falling", "rise", (0, 0)),
+                Entry("cem_lat2_1", "D0", "setup_falling", "fall", (0, 0)),
+                Entry("cem_lat2rd_1", "D0", "hold_falling", "fall", (0, 3)))
+
+
+def entry_value(c: liberty.Cell, path, e: Entry, related: str) -> tuple[float, float, float]:
+    """The entry (ns) and its data and enable slews (ns)."""
+    found = [x for x in c.constraints if x.pin == e.pin and x.related == related and x.type == e.kind]
+    if len(found) != 1:
+        raise SecondError(f"{path}: {c.name} has {len(found)} {e.kind} entries of {e.pin} against {related}, "
+                          f"expected one")
+    key = f"{e.edge}_constraint"
+    t = found[0].tables.get(key)
+    if t is None:
+        raise SecondError(f"{path}: {c.name} {e.pin} {e.kind} has no {key}")
+    i, j = e.point
+    if i >= len(t.index_1) or j >= len(t.index_2) or i >= len(t.values) or j >= len(t.values[i]):
+        raise SecondError(f"{path}: {c.name} {e.pin} {e.kind} {key} has no point ({i},{j})")
+    return t.values[i][j], t.index_1[i], t.index_2[j]
+
+
+def entry_tolerance(value: float) -> float:
+    """ns past an entry that our run allows: the brief's 5% or 2 ps for Liberty against ngspice, since
+    our run takes a finer step than the search's."""
+    return max(LOAD_TOL * abs(value), LOAD_FLOOR_NS)
+
+
+def max_load(c: liberty.Cell, path, pin: str) -> float:
+    """max_capacitance of an output pin (pF); a pin without one is an error."""
+    p = c.pins.get(pin)
+    if p is None:
+        raise SecondError(f"{path}: {c.name} has no pin {pin}")
+    v = p.attrs.get("max_capacitance")
+    if v is None:
+        raise SecondError(f"{path}: {c.name} pin {pin} has no max_capacitance")
+    try:
+        x = float(v)
+    except ValueError:
+        raise SecondError(f"{path}: {c.name} pin {pin} max_capacitance {v!r} is not a number") from None
+    if not x > 0:
+        raise SecondError(f"{path}: {c.name} pin {pin} max_capacitance {v} is not above 0")
+    return x
+
+
+def entry_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, pin: str, related: str,
+               old: int, x: float, data_slew: float, en_slew: float, loads: dict[str, float],
+               fixed: dict[str, int | str]) -> tuple[str, float, float]:
+    """One plain transient: related high from the start and falling; pin moves from old to its other
+    level, crossing 50% x ns before related does (x < 0: after); each output loaded as loads gives
+    (pF); each other input as fixed gives: 0 or 1, or "rise" or "fall" with pin, at the same instant.
+    Returns the deck, the time the data starts to move and the stop."""
+    for p, v in fixed.items():
+        if not ((type(v) is int and v in (0, 1)) or v in ("rise", "fall")):
+            raise SecondError(f"{cell}: {p} must be 0, 1, rise or fall, got {v!r}")
+    dr, er = data_slew / RAMP, en_slew / RAMP
+    t_en = 0.2 + max(er / 2, x + dr / 2)
+    t_data = t_en - x
+    start = t_data - dr / 2
+    stop = max(t_en + er / 2, t_data + dr / 2) + SETTLE_NS + LOAD_SETTLE_NS_PER_PF * max(loads.values())
+    when = f"{x * 1e3:.1f} ps before" if x >= 0 else f"{-x * 1e3:.1f} ps after"
+    lines = [f"{cell}: {pin} {'falls' if old else 'rises'} {when} {related} falls (50% to 50%), "
+             f"{pin} {data_slew * 1e3:g} ps, {related} {en_slew * 1e3:g} ps, "
+             + ", ".join(f"{o} {c * 1e3:g} fF" for o, c in loads.items())
+             + "".join(f", {p} {LOAD_SHOWN[v]}" for p, v in fixed.items())
+             + f", at {corner.name}; written by cemgen.char.second",
+             ngspice.header(corner), ngspice.OPTIONS, f".include {netlist}", "vdd vdd 0 'vdd'",
+             f"v{node(related)} {node(related)} 0 pwl(0 'vdd' {t_en - er / 2:.6g}n 'vdd' {t_en + er / 2:.6g}n 0)"]
+
+    def ramp(p: str, a: int) -> str:
+        return f"v{node(p)} {node(p)} 0 pwl(0 {_v(a)} {start:.6g}n {_v(a)} {t_data + dr / 2:.6g}n {_v(1 - a)})"
+
+    lines.append(ramp(pin, old))
+    inputs = [p for p in ports if p not in loads and p not in ("VDD", "VSS", pin, related)]
+    missing = [p for p in inputs if p not in fixed]
+    if missing:
+        raise SecondError(f"{cell}: no level for {', '.join(missing)}")
+    for p in inputs:
+        v = fixed[p]
+        if v in ("rise", "fall"):
+            lines.append(ramp(p, int(v == "fall")))
+        else:
+            lines.append(f"v{node(p)} {node(p)} 0 {_v(v)}")
+    pins = {p: node(p) for p in ports}
+    pins.update(VDD="vdd", VSS="0")
+    lines.append(f"xdut {' '.join(pins[p] for p in ports)} {cell}")
+    lines += [f"c{node(o)} {node(o)} 0 {c * 1e3:.6g}f" for o, c in loads.items()]
+    lines += [f".tran 1p {stop:.6g}n 0 {LOAD_STEP_PS:g}p", ".end"]
+    return "\n".join(lines) + "\n", start, stop
+
+
+def _v(v: int) -> str:
+    return "'vdd'" if v else "0"
+
+
+def load_cases(e: Entry, lib) -> list[tuple[str, dict[str, float]]]:
+    """The loads of one entry: each output at the specification's load (23.4 fF times the drive), then
+    each at the max_capacitance that the Liberty gives it."""
+    sp = specmod.load(CELLS / f"{e.cell}.toml")
+    c = read_cell(lib, e.cell)
+    spec_load = LOADS[SPEC_LOAD] * sp.sizing.drive
+    return [("spec load", {o: spec_load for o in sp.outputs}),
+            ("max_capacitance", {o: max_load(c, lib, o) for o in sp.outputs})]
+
+
+def load_check(e: Entry, corner: Corner, lib: Path, extracted: Path, runs: Path) -> list[tuple[str, bool]]:
+    """The entry at each load of load_cases, with every other data pin at 0, at 1, rising with the pin
+    or falling with it: with the data 5% or 2 ps past the entry (more time before the enable falls for
+    setup, more after it for hold), a setup entry must store the new value and a hold entry keep the
+    written one. Returns a line and a verdict per load and condition."""
+    sp = specmod.load(CELLS / f"{e.cell}.toml")
+    cell = program.Cell(sp)
+    latch = next((x for x in sp.latches if x.data == e.pin), None)
+    if latch is None:
+        raise SecondError(f"{sp.path}: no latch takes {e.pin}")
+    value, data_slew, en_slew = entry_value(read_cell(lib, e.cell), lib, e, latch.enable)
+    shown_out = next(o for o in cell.outputs if e.pin in cell.support(o))
+    netlist = Path(extracted).resolve() / f"{e.cell}.spice"
+    ports = run.subckt_ports(netlist, e.cell)
+    old = 0 if e.edge == "rise" else 1
+    setup = e.kind == "setup_falling"
+    tol = entry_tolerance(value)
+    x, want = (value + tol, 1 - old) if setup else (-(value + tol), old)
+    others = [d for d in cell.data if d != e.pin]
+    got = []
+    for tag, loads in load_cases(e, lib):
+        for how in LOAD_OTHERS:
+            fixed = {**{d: how for d in others}, **cell.enabled()}
+            folder = (runs / "load" / corner.name /
+                      f"{e.cell}_{e.pin}_{e.kind}_{e.edge}_{tag.replace(' ', '_')}_others_{how}")
+            text, start, stop = entry_deck(e.cell, ports, netlist, corner, e.pin, latch.enable, old, x, data_slew,
+                                           en_slew, loads, fixed)
+            text = text.replace(".end\n", f".meas tran before find v({node(shown_out)}) at={start - 0.01:.6g}n\n"
+                                           f".meas tran after find v({node(shown_out)}) at={stop - 0.01:.6g}n\n.end\n")
+            ngspice.prepare(folder)
+            (folder / "entry.sp").write_text(text)
+            log = folder / "entry.log"
+            ngspice.run(folder / "entry.sp", log, ["before", "after"])
+            values = ngspice.read_log(log, ["before", "after"])
+            if stored(values["before"], corner.vdd, f"{log}: {shown_out} before {e.pin} moves") != old:
+                raise SecondError(f"{log}: {shown_out} is not {old} before {e.pin} moves, so the run tells nothing")
+            end = stored(values["after"], corner.vdd, f"{log}: {shown_out}")
+            line = (f"load {corner.name} {e.label()}: table {value * 1e3:.1f} ps ({e.pin} {data_slew * 1e3:g} ps, "
+                    f"{latch.enable} {en_slew * 1e3:g} ps), run at {(value + tol) * 1e3:.1f} ps; {tag}, "
+                    + ", ".join(f"{o} {c * 1e3:g} fF" for o, c in loads.items())
+                    + "".join(f", {p} {LOAD_SHOWN[v]}" for p, v in fixed.items())
+                    + f": {shown_out} stores {end}, must store {want}, in {folder}: {verdict(end == want)}")
+            got.append((line, end == want))
+    return got
+
+
+def load(a) -> bool:
+    lib_dir = Path(a.lib_dir)
+    jobs = [(e, corner) for e in LOAD_ENTRIES for corner in ngspice.CORNERS]
+    with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool:
+        results = list(pool.map(lambda j: load_check(j[0], j[1], lib_dir / f"cemgen_{j[1].name}.lib",
+                                                     Path(a.extracted), Path(a.runs)), jobs))
+    ok = True
+    for lines in results:
+        for line, good in lines:
+            print(line)
+            ok &= good
+    return ok
+
+
 # STEP RULE
 STEP_ARCS = (("cem_a22oi_rd_1", "A1"), ("cem_lat2_1", "WE"))
 # (slew, load) indices; at (3,6) cem_wdrv_2's A program used just over half the tolerance with the old
@@ -853,7 +1043,7 @@ def pending_misses(path) -> dict[str, str]:
 
 
 def miss_key(what: str) -> str:
-    return f"miss:char:second_{what}"
+    return LOAD_ROW if what == "load" else f"miss:char:second_{what}"
 
 
 def shown(path) -> str:
@@ -884,15 +1074,19 @@ def main(argv=None) -> int:
     s.add_argument("--lib", default=str(LIB), help="our typical Liberty")
     t = sub.add_parser("step", help="the delay sessions' step rule against a 1 ps step, 8 points of two arcs")
     t.add_argument("-j", "--jobs", type=int, default=min(STEP_JOBS, run.workers()), help="ngspice runs at once")
-    for p in (h, s, t):
+    ld = sub.add_parser("load", help="setup and hold entries of both latch cells at the loads Liberty allows")
+    ld.add_argument("--lib-dir", default=str(LIB.parent), help="folder of our Liberty files, one a corner")
+    ld.add_argument("-j", "--jobs", type=int, default=min(LOAD_JOBS, run.workers()), help="ngspice runs at once")
+    for p in (h, s, t, ld):
         p.add_argument("--extracted", default=str(run.EXTRACTED))
-    for p in (k, h, s, t):
+    for p in (k, h, s, t, ld):
         p.add_argument("--runs", default=str(RUNS), help="run folders go under this")
-        p.add_argument("--pending", default=str(PENDING), help="the listed misses, miss:char:second_KIND rows")
+        p.add_argument("--pending", default=str(PENDING),
+                       help=f"the listed misses: miss:char:second_KIND rows, and {LOAD_ROW} for load")
     a = ap.parse_args(argv)
     try:
         listed = pending_misses(a.pending).get(miss_key(a.what))
-        ok = {"kit": kit, "hand": hand, "setup": setup, "step": step}[a.what](a)
+        ok = {"kit": kit, "hand": hand, "setup": setup, "step": step, "load": load}[a.what](a)
     except (SecondError, NgspiceError, run.CharError, liberty.LibertyError, specmod.SpecError,
             program.ProgramError) as e:
         # an error is never a listed miss
