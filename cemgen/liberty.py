@@ -224,6 +224,7 @@ def _cell(c: _Check, cell: dict, p: str) -> str:
         c.expr(v, "function", q, [*inputs, *stored])
         three = c.expr(v, "three_state", q, list(inputs), required=False)
         c.field(v, "capacitance", q, required=three is not None, least=0)
+        c.field(v, "max_capacitance", q, required=False, above=0)
 
     # LEAKAGE
     for k, x in enumerate(c.items(cell, "leakage", p, empty=False)):
@@ -257,6 +258,15 @@ def _cell(c: _Check, cell: dict, p: str) -> str:
                 c.err(q + slew, f"missing; a {kind} arc that gives {delay} needs {slew} too")
         for t in POWERS:
             c.table(a, t, q, N_SLEWS, N_LOADS)
+
+    # MAX CAPACITANCE: every table of the pin reaches it
+    for pin, v in outputs.items():
+        last = [a["loads"][-1] for a in cell["arcs"] if a["output"] == pin]
+        if "max_capacitance" in v and not last:
+            c.err(f"{p}outputs.{pin}.max_capacitance", "expected no max_capacitance on an output without arcs")
+        if "max_capacitance" in v and last and v["max_capacitance"] > min(last) * (1 + 1e-9):
+            c.err(f"{p}outputs.{pin}.max_capacitance",
+                  f"expected at most {num(min(last))} pF, the last load of its tables, got {num(v['max_capacitance'])}")
 
     # CONSTRAINTS: setup and hold may be negative
     for k, x in enumerate(c.items(cell, "constraints", p, required=False)):
@@ -404,8 +414,8 @@ def _cell_lines(top: dict, cell: dict) -> list[str]:
         if "capacitance" in v:
             lines.append(f"      capacitance : {num(v['capacitance'])};")
         if arcs:
-            # least last load, so that every table of the pin reaches it
-            lines.append(f"      max_capacitance : {num(min(a['loads'][-1] for a in arcs))};")
+            # at most the least last load, so that every table of the pin reaches it
+            lines.append(f"      max_capacitance : {num(v.get('max_capacitance', min(a['loads'][-1] for a in arcs)))};")
         for a in arcs:
             lines += ["      timing () {", f'        related_pin : "{a["related"]}";',
                       f"        timing_sense : {a['sense']};", f"        timing_type : {a['type']};"]

@@ -14,11 +14,13 @@ KIT = "ihp-sg13g2"
 HALVES = ("lower", "upper")
 NAME_RE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 
-TOP_KEYS = ("name", "about", "kit", "inputs", "outputs", "function", "reference", "stage", "sizing", "layout")
+TOP_KEYS = ("name", "about", "kit", "inputs", "outputs", "function", "reference", "stage", "sizing", "layout",
+            "liberty")
 FUNCTION_KEYS = ("latch", "three_state")     # reserved in [function], so never output names
 STAGE_KEYS = ("out", "pull_down", "pull_up", "float_when", "pass", "keeper", "order", "half", "drive", "group")
 SIZING_KEYS = ("wn_ref", "wp_ref", "drive", "shrink")
 PASS_KEYS = ("from", "on", "on_n")
+LIBERTY_KEYS = ("max_capacitance",)
 LATCH_KEYS = ("q", "data", "enable")
 
 # RESERVED NAMES
@@ -111,6 +113,7 @@ class Spec:
     source: str                        # folder/file, e.g. cells/NAME.toml
     latches: list[model.Latch] = field(default_factory=list)
     three_state: dict[str, Expr] = field(default_factory=dict)   # output -> when it is high impedance
+    max_capacitance: float | None = None     # pF on every output; None: the largest load of the tables
 
     def inner(self) -> list[str]:
         """Stage outputs that are not cell outputs."""
@@ -317,10 +320,15 @@ def load(path) -> Spec:
     )
     layout = r.table(top, "layout", required=False) or {}
 
+    # LIBERTY
+    lt = r.table(top, "liberty", required=False) or {}
+    r.keys(lt, LIBERTY_KEYS, "liberty.")
+    max_capacitance = r.number(lt, "max_capacitance", "liberty.", required=False)
+
     return Spec(name=name, about=about, kit=kit, inputs=inputs, outputs=outputs, function=function,
                 reference=reference, stages=stages, sizing=sizing, layout=layout, path=path,
                 source=f"{path.parent.name}/{path.name}" if path.parent.name else path.name,
-                latches=latches, three_state=three)
+                latches=latches, three_state=three, max_capacitance=max_capacitance)
 
 
 def _shrink(r: _Reader, st: dict) -> dict[str, float]:

@@ -88,32 +88,69 @@ Setup and hold
 --------------
 
 - Setup: D moves to the new value s before WE falls (50% to 50%) and the latch must keep it. Hold: D
-  leaves the written value h after WE falls and the latch must keep the written value. One window
-  (lo stores the old value, hi the new) gives both: setup is hi and hold of the same edge is -lo, at
-  each point of the kit's 4x4 constraint grid.
-- Each run holds one cell with both bits, each bit with its own offset, at all 16 points. Every
-  offset is a whole multiple of 2 ps. Two runs try the ends of each window (widened up to twice where
-  an end stores the wrong value), then up to 11 halvings at the grid point below the middle take it
-  to one 2 ps step, 13 runs in all.
-- Warm start: each search first tries the windows of lib/cemgen_CORNER.lib (``--prior``, default
-  lib; ``none`` runs cold), rounded outward to the grid. A window whose ends both store right is
-  halved as usual, in 2 runs where it is one step; one whose end stores the wrong value starts
-  again from the cold window, 2 runs more than a cold search at most. A Liberty file that cannot
-  be read stops the run.
-- The two bits are not independent: at cem_lat2rd_1's slow WE ramps, D1's boundary moves by one
-  2 ps step with whether D0 in the same run stores its new value (point (0,2), D0 rising, D1
-  falling). A warm search from a cold result so moved 2 of 32 windows by one step; a warm search
-  from that result then took 2 runs and moved none.
-- So the committed Liberty must be a fixed point, or ``[[rebuilt]]`` fails on the next CI run. For
-  this commit: run A (cold), run B (warm from the old committed Liberty), run C (warm from B; some
-  windows moved by one step) and a warm run of the eight searches from C, which moved none. After a
+  leaves the written value h after WE falls and the latch must keep the written value. Liberty gives
+  both without a load axis and for one pin at a time, so each entry must hold at every load that
+  Liberty allows on the outputs and whatever the other bit does.
+- One search a data pin and direction, at all 16 points of the kit's 4x4 constraint grid, runs
+  copies of the cell that share every source. The other data pin moves either way at the same
+  instant or stands at either level, and every output carries the least load of the delay tables
+  (1 fF times the drive) or max_capacitance: eight copies. Setup is the least offset at which every
+  copy stores the new value; hold is minus the greatest at which every copy keeps the old one. Each
+  copy's latch is read at its q: the output pin Q0 of cem_lat2_1, the inner net q0 of cem_lat2rd_1
+  (so a 0.3 pF read bitline adds no settle).
+- Searched and checked copies. The four in which the other bit moves the same way or stands at the
+  new value are bisected. Each of the other four must then store the new value at the setup and keep
+  the old one at minus the hold (two runs); a point where one does not is bisected again with all
+  eight. In searches of 2026-12-21 before this scheme (each bit at its own offset, 1 fF, typ and
+  slow, cem_lat2rd_1's D0 falling), the first two set all 32 entries but three setups, at (2,0) and
+  (3,0), where moving the other way or standing at the old value came out one 2 ps step later.
+- Which copy sets an entry (run E): in cem_lat2rd_1 at (0,3), typical, D0 falling, the other bit
+  falling with it sets the setup, 18 ps; standing at 0 with 0.3 pF on RBL sets the hold, 14 ps (6 ps
+  in the Liberty before this). In cem_lat2_1 the load sets both: at (0,0), typical, D0 rising, setup
+  130 ps at 23.4 fF on Q against 68 ps at 1 fF, and hold -66 ps at 1 fF.
+- Two windows a point: every (past it every copy stores the new value; its high end is the setup)
+  and some (past it some copy does; its low end is minus the hold). They are one window while each
+  run finds the copies agreeing. Every offset is a whole multiple of 2 ps. Two runs try the ends of
+  a window (widened up to twice where an end stores the wrong value), then halvings at the grid
+  point below the middle take it to one 2 ps step; every first, then some. One bisection may use 34
+  runs.
+- Warm start: each search first tries lib/cemgen_CORNER.lib (``--prior``, default lib; ``none``
+  runs cold), rounded outward to the grid. A point's prior stands where all eight copies store the
+  new value at the setup and keep the old one at minus the hold, and, where the two lie more than a
+  step apart, some searched copy keeps the old value a step below the setup and some stores the new
+  one a step above minus the hold (the checked copies are tried there only where no searched one
+  does). That is 2 runs of eight copies and 2 of four; a point whose prior does not stand is
+  bisected. A Liberty file that cannot be read stops the run.
+- The committed Liberty must be a fixed point, or ``[[rebuilt]]`` fails on the next CI run. After a
   change to a latch cell: ``make update-views``, then ``make char`` again; commit when the second
   Liberty equals the first.
-- The plan names staggered copies of the cell in one run plus a refining run. We measured that on
-  cem_lat2rd_1 at typ: 16 copies and three rounds took 597 s for one search, 8 copies 140 s, and
-  bisection of one cell 48 s, because each copy's edge shortens the steps of the whole circuit.
+- Copies that share every edge cost about their number in single runs (five copies of
+  cem_lat2rd_1 took 4.4 times one, 2026-12-21). Staggered copies, each at its own offset, cost
+  more: on cem_lat2rd_1 at typ, 16 copies and three rounds took 597 s for one search, 8 copies
+  140 s, and bisection of one cell 48 s, because each copy's edge shortens the steps of the whole
+  circuit.
 - Largest step: a quarter of the faster ramp, 2 to 10 ps. At 50 ps one setup entry came out 4.5 ps
-  short of the value at 1 to 10 ps (doc/char_checks.rst).
+  short of the value at 1 to 10 ps (doc/char_checks.rst). At 7.5 ps, the step at the fastest
+  ramps, cem_lat2_1's D0 rising at (0,0) (23.4 fF, D1 rising with it) stored the new value at
+  130 ps, where a run at a 1 or 2 ps step stored it only from 132 ps: an entry may lie up to one
+  grid step early against a finer step, inside the brief's 5% or 2 ps.
+
+max_capacitance of cem_lat2_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+cem_lat2_1's keeper is a clocked inverter fed from the output pin Q. When WE falls before the output
+inverter has carried the new value across the keeper's threshold, the keeper drives the old value
+back into the stored node, so the setup a bit needs grows with Q's load. At (0,0), typical, D0
+rising: 68 ps at 1 fF, 130 ps at 23.4 fF, 194 ps at 39 fF (searches of 2026-12-21).
+
+A circuit whose stored node does not see Q needs one more inverter a bit, or a transmission-gate
+write, whose D node leaves four odd nodes in each half's nFET row and so a diffusion break. Either
+way the lower half needs a seventh column: 9 sites or more, against the 8 sites (30.84 um²) of the
+cell's area goal. We keep the circuit, take every entry at the least load and at max_capacitance,
+and set max_capacitance of Q0 and Q1 to 23.4 fF (``[liberty]`` in cells/cem_lat2_1.toml), the
+specification's load of a drive-1 cell, at which its delay limits are set. The delay tables still
+run to 0.3 pF. cem_lat2rd_1's read bitlines keep 0.3 pF: their load reaches the latch only through
+the read driver.
 
 Pins, leakage and energy
 ------------------------
@@ -141,65 +178,57 @@ Budget and progress
 The architecture's budget bounds projected time, not a bare count, because CPU-s per point-edge vary
 about tenfold between kinds of job (design review T5). Each job has a kind (calibrate, logic, data,
 enable, three_state, pins, constraint, constraint_warm) and a count of point-edges: a measured slot
-at a table point; a constraint run at a grid point (both bits move in it); for pins, each operating
+at a table point; a constraint run of one copy of the cell at a grid point; for pins, each operating
 point, input edge and three-state swing; for calibrate, the measured slots of its one point. The
 projection is the sum over jobs of point-edges times the measured CPU-s per point-edge of the job's
 corner and kind, from cemgen/char/rates.toml. The cap is 25 minutes of 2 cores, 3,000 CPU-s.
 ``python3 -m cemgen.char --count`` prints the jobs, point-edges and projection and fails above the
 cap before any run; ``make char`` does the same first.
 
-- A setup and hold search counts as constraint_warm, at its prior's 2 runs a point, when the
-  committed Liberty holds a window for every point and pin of it; else as constraint, at the most
-  runs a search may use (19). A warm search whose cell has changed falls back to a cold one, which
-  the projection does not foresee: it costs at most a cold search more, 30 to 60 CPU-s per
-  cem_lat2rd_1 search and corner (run A).
+- A setup and hold search counts as constraint_warm when the committed Liberty holds a window for
+  every point of its pin and direction: 2 runs of all eight copies and 2 of the four searched ones a
+  point. Else it counts as constraint: the most runs a bisection may use (34) of the four searched
+  copies and 2 runs of the four checked ones. A prior that does not stand, or a checked copy that
+  disagrees, costs a bisection more, which the projection does not foresee.
 - rates.toml is written by ``--rates-out FILE --run-name NAME``: the kind's CPU-s over its
   point-edges in that run, with the run's name; kinds the run did not measure keep their entries.
   CPU-s are each ngspice run's own (wait4), summed per job in the thread that ran it. Each run
-  writes build/char/jobs.csv; the committed ones are doc/runs/char-jobs-A.csv (cold, every kind but
-  constraint_warm) and doc/runs/char-jobs-D.csv (warm, the rest).
+  writes build/char/jobs.csv; the committed ones are doc/runs/char-jobs-E.csv (cold) and
+  doc/runs/char-jobs-G.csv (warm).
 - Progress: a line as each job ends, with jobs done of all, point-edges done of all, CPU-s so far,
   seconds since the start, the job and its own CPU-s. Calibrations start first, then the other jobs
   in order of projected cost, the costliest first, so that the last job to end is a short one.
 
-Runs that set the rates (2026-12-21, this machine, Xeon 2.0 GHz, one thread a core):
+Runs that set the rates (2026-12-21, this machine, Xeon 2.0 GHz, one thread a core, 6 ngspice runs
+at once on cores 2-7):
 
 .. list-table::
    :header-rows: 1
 
    * - run
      - setup and hold
-     - runs at once
      - wall (s)
      - CPU-s
      - by kind (CPU-s)
-   * - A
-     - cold (``--prior none``)
-     - 6
-     - 349
-     - 1,911
-     - constraint 957, enable 281, data 213, three_state 211, logic 146, calibrate 70, pins 33
-   * - D
-     - warm, from a fixed point
-     - 4
-     - 222
-     - 876
-     - three_state 203, enable 197, data 171, logic 130, constraint_warm 123, pins 32, calibrate 20
+   * - E
+     - cold (``--prior none``), the four searched copies only
+     - 1,214
+     - 6,668
+     - constraint 6,253, enable 106, three_state 106, data 95, logic 72, calibrate 18, pins 17
+   * - G
+     - warm, from run F's Liberty (a fixed point)
+     - 461
+     - 2,701
+     - constraint_warm 2,169, enable 155, three_state 137, data 118, logic 85, pins 21, calibrate 15
 
-Run A still had a second calibration point at (0,0) and a floor from it, which D does not; its
-delay kinds are not in rates.toml, only its cold constraint rate. The release before this took
-about 3,700 CPU-s (the issue's profile) and 1,810 s of the 2-core CI run at cf77e94.
+Run E had no checked copies yet; rates.toml keeps only its cold constraint rate, and run G's for
+every other kind. Run F (warm from E, with the checked copies and an earlier warm start that
+bisected a point again wherever the copies disagreed by more than a step) took 6,491 CPU-s; its
+Liberty is the one committed, and G reproduced it.
 
-In the 2-core CI run at 2735641 (a clean clone with an empty HOME under ``taskset -c 0,1``;
-doc/runs/ci-times.csv) the ``make char`` stage took 460.6 s: cemgen.char 768 CPU-s against 876
-projected, then Liberty, the two delay bench decks at once (about 33 s), Verilog and the second
-calculations (about 6 s). Every warm search reproduced the committed windows, and signoff's
-rebuilt check passed on lib/. The whole .ci/run took 1,100 s.
-
-Where the time still goes (run D): cem_lat2rd_1 takes 61% of the CPU-s, its three-state program
-alone 23%; the latches' three delay programs together 65%; the eight warm setup and hold searches
-14%. In cem_lat2rd_1's RE session at typical (before the floor), 52% of the time points fell at the
-least load, where the largest step is 3 ps and the slots are long because of the input ramp.
+Where the time goes (run G): the 16 setup and hold searches take 80% of the CPU-s, cem_lat2rd_1's
+1,358 and cem_lat2_1's 810. A warm search runs each point in up to 24 single-copy runs: 2 of all
+eight copies and, where a window is wider than a step, 2 of the four searched ones.
 
 Projections of ``--count`` with these rates (release 2 and 3 cells are not drawn, so release 2 is
 counted from stand-in specs in tests/cases/char/: cem_lat2rd_1 and cem_a22oi_rd_1 at drive 2, cem_wdrv_2
@@ -214,28 +243,27 @@ at drive 4, an AND2 for cem_wldec2_1):
      - of the 3,000 cap
    * - release 1
      - warm (CI)
-     - 876
-     - 0.29
+     - 2,701
+     - 0.90
    * - release 1
      - cold
-     - 1,710
-     - 0.57
+     - 6,454
+     - 2.15
    * - releases 1 and 2
      - warm, cem_lat2rd_2 cold (not yet in lib/)
-     - 1,924
-     - 0.64
+     - 6,057
+     - 2.02
    * - releases 1 and 2
      - cold
-     - 2,759
-     - 0.92
+     - 9,811
+     - 3.27
 
-Release 3 has no programs yet (cem_rom4_1_pPPPP's open-drain bitlines and cem_camb_1's logic
-input beside a latch are listed misses). Estimated from the programs they will need, at these rates: the ROM about 20 CPU-s a corner
-(one input, 98 point-edges a corner plus pins) and cem_camb_1 about half of cem_lat2_1 (data, enable
-and constraint kinds) plus its S and S_N programs, about 150 CPU-s warm and 350 cold for both
-corners. All eleven warm then come to about 2,100 CPU-s (17.5 minutes of 2 cores), and all eleven
-cold to about 3,130, over the cap: a first characterisation of every cell at once, outside CI, does
-not fit 25 minutes of 2 cores.
+Releases 1 and 2 do not fit the cap, warm or cold: one more two-bit latch adds about 1,400 CPU-s
+of searches warm (cem_lat2rd_1's in run G) and 3,400 cold (in run E, without checked copies). tests/test_char.py's
+``test_release_2_within_budget`` stands as a listed miss. A cold characterisation of release 1
+alone, outside CI, takes ``--cap`` above its projection. Release 3 has no programs yet
+(cem_rom4_1_pPPPP's open-drain bitlines and cem_camb_1's logic input beside a latch are listed
+misses).
 
 Delay bench
 -----------

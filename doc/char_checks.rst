@@ -204,8 +204,8 @@ Setup entry against two transients
 (1, 0): D0 516.36 ps and WE 18.6 ps. We chose unequal slews on purpose. A data edge placed by its start
 rather than its 50% point would then be 430 ps off, while equal slews would cancel such an error. It
 runs two plain transients of the extracted cell at typ, written apart from ``cemgen.char.constraint``.
-WE is high from the start and falls, D1 is held at 0, each output carries 1 fF (as in the
-characterisation's runs), and the maximum step is 5 ps. Q0 is read 2 ns after the last edge and
+WE is high from the start and falls, D1 is held at 0, each output carries 1 fF (the least load of
+the characterisation's copies), and the maximum step is 5 ps. Q0 is read 2 ns after the last edge and
 must be within a quarter supply of a rail.
 
 - D0 crosses 50% s before WE does: Q0 must store 1. This says the entry is safe.
@@ -224,8 +224,9 @@ Results
 
 Runs of 2026-12-20 on the working tree at 2e32252, with cemgen/char/ not yet committed, ngspice-45,
 IHP SG13G2 models from $PDK_ROOT. The run folders are under build/char/second/. The last
-two rows are from the ``make char`` run of the same day, on the Liberty it wrote, after the
-constraint runs' largest step came down to 10 ps. The four ``hand`` rows are from the run of
+two rows are from the ``make update-views`` run of 2026-12-21, on the Liberty of the worst-case
+search (doc/char.rst, section "Setup and hold"); the entry is now taken at 23.4 fF on Q, and at
+1 fF the cell stores from 196 ps (a search of 2026-12-21 at 1 fF alone, not kept). The four ``hand`` rows are from the run of
 2026-12-21 in section "Hand RC estimate", on the extracted cem_a22oi_rd_1 of that day.
 
 .. list-table::
@@ -316,20 +317,20 @@ constraint runs' largest step came down to 10 ps. The four ``hand`` rows are fro
      - pass
      - ``setup --lib tests/cases/second/lat2_setup_typ.lib``
    * - lat2_1 D0 setup at (1, 0), at s
-     - s = 175.1 ps (make char)
+     - s = 264.0 ps (make char)
      - Q0 stores 1, must store 1
      - none
      - pass
      - ``setup``
-   * - lat2_1 D0 setup at (1, 0), 52.5 ps later
-     - s - 52.5 = 122.6 ps
+   * - lat2_1 D0 setup at (1, 0), 79.2 ps later
+     - s - 79.2 = 184.8 ps
      - Q0 stores 0, must store 0
      - none
      - pass
      - ``setup``
 
 Every command is ``python3 -m cemgen.char.second`` with the sub-command shown, run on 2026-12-20
-(the ``hand`` rows on 2026-12-21).
+(the ``hand`` rows and the last two on 2026-12-21).
 
 The setup miss is real. We bisected the same plain deck at several maximum steps. D0 must lead WE
 by 171.8 to 172.0 ps at 1, 2, 5 and 10 ps steps, by 171.0 ps at 20 ps, and by 167.4 ps at 50 ps.
@@ -338,8 +339,8 @@ run with ``STEP_PS`` set to 5 gives 175.1 ps at (1, 0), within its 3.3 ps window
 boundary. At other points the entry moves by up to 11 ps either way: D1 at (3, 1) goes from 273.7
 to 262.3 ps, and D0 at (2, 0) from 240.8 to 246.6 ps. So the 50 ps step of the constraint runs put
 this entry 3.5 ps on the unsafe side. Those bisections and the 5 ps search were one-off scripts,
-not kept. cemgen.char.constraint now takes a quarter of the faster ramp, 2 to 10 ps, and on the
-Liberty of that run the entry is 175.1 ps and both transients pass (the last two rows).
+not kept. cemgen.char.constraint then took a quarter of the faster ramp, 2 to 10 ps, and on the
+Liberty of that run the entry was 175.1 ps and both transients passed.
 
 What was not run here: ``signoff run``; its arcs check re-simulates every setup and hold at one grid
 point on its own.
@@ -362,16 +363,35 @@ grid point (0, 0) (D0 and WE 18.6 ps), and cem_lat2rd_1's D0 hold_falling fall_c
   46 ns per pF of load after the last edge (4.6 RC at 10 ns per pF; the calibrations of 2026-12-21
   gave 6.8 for RBL and 5.8 for Q0 at typ), with a largest step of 2 ps. The output must show the
   written value before D0 moves, or the run tells nothing.
-- The tolerance: our run takes a finer step than the constraint search's (7.5 ps at the fastest
-  ramps), which may move a boundary by a fraction of the search's 2 ps grid.
+- The tolerance: our run takes a finer step than the constraint search's. With D1 rising with it at
+  23.4 fF, the search's 7.5 ps step at (0,0) stores D0 at 130 ps, a 1 or 2 ps step only from 132 ps
+  (doc/char.rst, section "Setup and hold").
 
-That is 48 transients (about 70 s on 2 cores). The row miss:char:constraints_at_output_load of
-signoff/pending lists the case while it fails.
+That is 48 transients (about 70 s on 2 cores).
 
-Run of 2026-12-21 (``taskset -c 0,1 python3 -m cemgen.char.second load --lib-dir lib -j 2``, on the
-extracted netlists of 2745273 and its lib/): 44 of 48 miss. cem_lat2_1 misses in all 32 at both
-corners (table 68 and 72 ps at typ, 106 and 112 ps at slow). cem_lat2rd_1's hold (6 ps at typ,
--10 ps at slow) holds only with D1 falling with D0, at both loads and corners.
+On the Liberty committed before the worst-case search (lib/ at 2745273, ``taskset -c 0,1 python3 -m
+cemgen.char.second load --lib-dir lib -j 2``, 2026-12-21), 44 of 48 missed. cem_lat2_1 missed in all
+32 at both corners (entries 68 and 72 ps at typ, 106 and 112 ps at slow), and cem_lat2rd_1's hold
+(6 ps at typ, -10 ps at slow) held only with D1 falling with D0.
+
+On the Liberty of this commit (``make update-views`` of 2026-12-21, which runs ``load``), all 48
+pass:
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - typ (ps)
+     - slow (ps)
+   * - cem_lat2_1 D0 setup_falling rise_constraint at (0, 0)
+     - 130
+     - 202
+   * - cem_lat2_1 D0 setup_falling fall_constraint at (0, 0)
+     - 118
+     - 182
+   * - cem_lat2rd_1 D0 hold_falling fall_constraint at (0, 3)
+     - 14
+     - 2
 
 Step rule
 ---------

@@ -579,3 +579,21 @@ Rows of issue 15: the first sizes that make every delay row hold, and the loop t
      - Not mended in this issue: cem_lat2rd_1 is committed at its first size, where the arcs pass
        (``signoff run --only`` of 2026-12-21 on a copy of the tree), and its loop record stays.
      - listed miss miss:char:hold_glitch_at_rbl with tests/cases/size/lat2rd_kept.toml.
+
+Setup and hold at the loads Liberty allows
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 30 32
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - Searched at 1 fF: cem_lat2_1 D0 needed 130 ps at 23.4 fF against 68.
+     - blocker
+     - Worst over loads and the other bit; Q max_capacitance 23.4 fF.
+     - ``cemgen.char.second load``

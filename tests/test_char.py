@@ -13,7 +13,7 @@ from cemgen.char import bench, constraint, deck, ngspice, program, run, tables
 from cemgen.char.constraint import ConstraintError
 from cemgen.char.ngspice import SLOW, TYP, NgspiceError
 from cemgen.char.program import COMB, DISABLE, EDGE, ENABLE, ProgramError, Z
-from helpers import CELLS, ROOT, case
+from helpers import CELLS, ROOT, case, variant
 
 def cell(name: str) -> program.Cell:
     return program.Cell(spec.load(ROOT / "cells" / f"{name}.toml"))
@@ -160,6 +160,14 @@ def test_count_command_fails_on_a_garbled_rates_file(tmp_path):
 def test_new_cell_within_budget():
     # a release 2 cell: the a22oi at drive 2 adds 24 point-edges a point at each corner
     got = count_command(cells=[*CELLS, case("char/cem_a22oi_rd_2.toml")])
+    assert got.returncode == 0, got.stderr
+    assert projected(got.stdout) <= run.CAP_CPU_S
+
+
+def test_release_2_within_budget():
+    # releases 1 and 2 from stand-ins; cem_lat2rd_2 is not in lib/, so its searches count cold
+    stand_ins = [case(f"char/{n}.toml") for n in ("cem_lat2rd_2", "cem_a22oi_rd_2", "cem_wdrv_4", "cem_wldec2_1")]
+    got = count_command(cells=[*CELLS, *stand_ins])
     assert got.returncode == 0, got.stderr
     assert projected(got.stdout) <= run.CAP_CPU_S
 
@@ -661,3 +669,58 @@ def test_energy_takes_one_cv2_for_each_rising_load():
     # two outputs, one rising and one falling: one load charged, the rest shared
     assert energy_case(1, 2) == pytest.approx((1.2 - 0.012 - cv2) / 2)
     assert energy_case(2, 2) == pytest.approx((1.2 - 0.012 - 2 * cv2) / 2)
+
+
+# MAX CAPACITANCE: on the tables' load axis, scaled by the drive
+LAT2_MAX = "max_capacitance = 0.0234       # pF"
+
+
+def capped(tmp_path, name: str, value: str | None) -> program.Cell:
+    """A release cell with [liberty] max_capacitance set to value, or without the table."""
+    path = ROOT / "cells" / f"{name}.toml"
+    text = path.read_text()
+    if LAT2_MAX in text:
+        text = text.replace("[liberty]\n", "").replace(LAT2_MAX, "")
+    if value is not None:
+        text += f"\n[liberty]\nmax_capacitance = {value}\n"
+    out = tmp_path / f"{name}.toml"
+    out.write_text(text)
+    return program.Cell(spec.load(out))
+
+
+@pytest.mark.parametrize("name, value, want", [
+    ("cem_lat2_1", "0.001", 0.001), ("cem_lat2_1", "0.0234", 0.0234), ("cem_lat2_1", "0.3", 0.3),
+    # drive 2: the loads run from 0.002 to 0.6 pF
+    ("cem_wdrv_2", "0.002", 0.002), ("cem_wdrv_2", "0.6", 0.6), ("cem_wdrv_2", "0.3001", 0.3001)])
+def test_max_capacitance_inside_the_loads(tmp_path, name, value, want):
+    assert run.max_capacitance(capped(tmp_path, name, value)) == want
+
+
+@pytest.mark.parametrize("name, value, ends", [
+    ("cem_lat2_1", "0.000999", "0.001 to 0.3 pF"), ("cem_lat2_1", "0.300001", "0.001 to 0.3 pF"),
+    ("cem_wdrv_2", "0.001999", "0.002 to 0.6 pF"), ("cem_wdrv_2", "0.600001", "0.002 to 0.6 pF")])
+def test_max_capacitance_outside_the_loads(tmp_path, name, value, ends):
+    c = capped(tmp_path, name, value)
+    with pytest.raises(run.CharError, match=re.escape(f"{c.sp.path}: liberty.max_capacitance {float(value):g} pF "
+                                                      f"lies outside the tables' loads, {ends}")):
+        run.max_capacitance(c)
+    with pytest.raises(run.CharError, match="liberty.max_capacitance"):
+        run.constraint_loads(c)
+
+
+@pytest.mark.parametrize("name, want", [("cem_lat2_1", 0.3), ("cem_lat2rd_1", 0.3), ("cem_wdrv_2", 0.6)])
+def test_max_capacitance_absent_is_the_largest_load(tmp_path, name, want):
+    c = capped(tmp_path, name, None)
+    assert c.sp.max_capacitance is None
+    assert run.max_capacitance(c) == pytest.approx(want)
+    assert run.constraint_loads(c) == pytest.approx((want / 300, want))
+
+
+def test_constraint_loads():
+    assert run.constraint_loads(cell("cem_lat2_1")) == (0.001, 0.0234)
+    assert run.constraint_loads(cell("cem_lat2rd_1")) == (0.001, 0.3)
+
+
+def test_constraint_loads_once_at_the_least_load(tmp_path):
+    assert run.constraint_loads(capped(tmp_path, "cem_lat2_1", "0.001")) == (0.001,)
+    assert run.constraint_loads(capped(tmp_path, "cem_wdrv_2", "0.002")) == (0.002,)

@@ -181,6 +181,51 @@ def test_max_capacitance_least_last_load(tmp_path, order):
     assert "      max_capacitance : 0.5;" in pin_text(text, "cem_wdrv_2", "X")
 
 
+def test_max_capacitance_from_the_json(tmp_path):
+    top = small()
+    top["cells"][1]["outputs"]["RBL0"]["max_capacitance"] = 0.039
+    top["cells"][0]["outputs"]["X"]["max_capacitance"] = 0.0468
+    out, text = build(tmp_path, top)
+    assert "      max_capacitance : 0.039;" in pin_text(text, "cem_lat2rd_1", "RBL0")
+    # absent: the least last load, as before
+    assert "      max_capacitance : 0.3;" in pin_text(text, "cem_lat2rd_1", "RBL1")
+    assert "      max_capacitance : 0.0468;" in pin_text(text, "cem_wdrv_2", "X")
+    pins = liberty.read(out)["cem_lat2rd_1"].pins
+    assert pins["RBL0"].attrs["max_capacitance"] == "0.039" and pins["RBL1"].attrs["max_capacitance"] == "0.3"
+
+
+@pytest.mark.parametrize("short", [0, 1], ids=["first_arc_short", "second_arc_short"])
+@pytest.mark.parametrize("value, ok", [(0.25, True), (0.250001, False), (0.249, True)])
+def test_max_capacitance_at_most_the_least_last_load(tmp_path, capsys, short, value, ok):
+    # RBL0's arcs end at 0.3 pF but one at 0.25 pF, first or second
+    top = small()
+    top["cells"][1]["arcs"][short]["loads"][-1] = 0.25
+    top["cells"][1]["outputs"]["RBL0"]["max_capacitance"] = value
+    src = write_json(tmp_path, top)
+    out = tmp_path / "x.lib"
+    assert liberty.main([str(src), "-o", str(out)]) == (0 if ok else 1)
+    err = capsys.readouterr().err
+    if ok:
+        assert f"      max_capacitance : {liberty.num(value)};" in pin_text(out.read_text(), "cem_lat2rd_1", "RBL0")
+    else:
+        assert (f"char_small.json: cells[1].outputs.RBL0.max_capacitance: expected at most 0.25 pF, the last load "
+                f"of its tables, got 0.250001") in err, err
+        assert not out.exists()
+
+
+@pytest.mark.parametrize("value, ok", [(0.3, True), (0.300001, False)])
+def test_max_capacitance_checked_at_load(tmp_path, value, ok):
+    top = small()
+    top["cells"][1]["outputs"]["RBL1"]["max_capacitance"] = value
+    src = write_json(tmp_path, top)
+    if ok:
+        assert liberty.load(src)["cells"][1]["outputs"]["RBL1"]["max_capacitance"] == value
+        return
+    with pytest.raises(liberty.LibertyError) as e:
+        liberty.load(src)
+    assert e.value.key == "cells[1].outputs.RBL1.max_capacitance" and str(e.value).startswith(f"{src}: "), e.value
+
+
 def test_numbers():
     assert liberty.num(0.123456789) == "0.123457"
     assert liberty.num(-0.0) == "0"
@@ -333,6 +378,17 @@ BAD = {
     "negative_leakage": (setitem((*LAT, "leakage", 2, "value"), -0.5),
                          "cells[1].leakage[2].value: expected a number of 0"),
     "no_cells": (setitem(("cells",), []), "cells: expected a non-empty list"),
+    "max_capacitance_past_last_load": (setitem((*LAT, "outputs", "RBL0", "max_capacitance"), 0.300001),
+                                       "cells[1].outputs.RBL0.max_capacitance: expected at most 0.3 pF, the last "
+                                       "load of its tables, got 0.300001"),
+    "zero_max_capacitance": (setitem((*LAT, "outputs", "RBL0", "max_capacitance"), 0),
+                             "cells[1].outputs.RBL0.max_capacitance: expected a number above 0"),
+    "negative_max_capacitance": (setitem((*LAT, "outputs", "RBL0", "max_capacitance"), -0.039),
+                                 "cells[1].outputs.RBL0.max_capacitance: expected a number above 0"),
+    "string_max_capacitance": (setitem((*LAT, "outputs", "RBL0", "max_capacitance"), "0.039"),
+                               "cells[1].outputs.RBL0.max_capacitance: expected a finite"),
+    "nan_max_capacitance": (setitem((*LAT, "outputs", "RBL0", "max_capacitance"), math.nan),
+                            "cells[1].outputs.RBL0.max_capacitance: expected a finite"),
 }
 
 
@@ -355,6 +411,8 @@ GOOD = {
     "slews_barely_rising": setitem(("slews", 3), 0.1740001),
     "disable_one_edge": delitem((*LAT, "arcs", 3, "cell_fall")),
     "no_latches_key": delitem(("cells", 0, "latches")),
+    "max_capacitance_at_last_load": setitem((*LAT, "outputs", "RBL0", "max_capacitance"), 0.3),
+    "max_capacitance_least": setitem((*LAT, "outputs", "RBL0", "max_capacitance"), 1e-06),
 }
 
 

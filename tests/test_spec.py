@@ -292,3 +292,45 @@ def test_pass_float_when_kind(tmp_path):
     p = variant(tmp_path, "pass.toml", "t_pass", {'on_n = "S" }': 'on_n = "S" }\nfloat_when = "S"'})
     st = spec.load(p).stages[1]
     assert st.kind == model.PASS and fmt(st.float_when) == "S"
+
+
+# LIBERTY: max_capacitance in pF
+MAX_CAP = "max_capacitance = 0.0234       # pF"
+
+
+def test_liberty_max_capacitance_read(tmp_path):
+    assert spec.load(LAT2).max_capacitance == 0.0234
+    assert spec.load(LAT2RD).max_capacitance is None
+    p = variant(tmp_path, "nand2.toml", "t_nand2", {"drive = 1": "drive = 1\n\n[liberty]\nmax_capacitance = 0.039"})
+    assert spec.load(p).max_capacitance == 0.039
+    p = variant(tmp_path, "nand2.toml", "t_nand2", {"drive = 1": "drive = 1\n\n[liberty]\n"})
+    assert spec.load(p).max_capacitance is None
+
+
+@pytest.mark.parametrize("edits, key, words", [
+    ({MAX_CAP: MAX_CAP + "\nmax_transition = 2.5"}, "liberty.max_transition", ["unknown key", "max_capacitance"]),
+    ({MAX_CAP: "max_capacitance = -0.0234"}, "liberty.max_capacitance", ["positive number", "-0.0234"]),
+    ({MAX_CAP: "max_capacitance = 0"}, "liberty.max_capacitance", ["positive number", "0"]),
+    ({MAX_CAP: "max_capacitance = 0.0"}, "liberty.max_capacitance", ["positive number"]),
+    ({MAX_CAP: 'max_capacitance = "0.0234"'}, "liberty.max_capacitance", ["positive number", "'0.0234'"]),
+    ({MAX_CAP: "max_capacitance = true"}, "liberty.max_capacitance", ["positive number", "True"]),
+    ({MAX_CAP: "max_capacitance = [0.0234]"}, "liberty.max_capacitance", ["positive number"]),
+    ({MAX_CAP: "max_capacitance = inf"}, "liberty.max_capacitance", ["finite"]),
+    ({MAX_CAP: "max_capacitance = nan"}, "liberty.max_capacitance", ["finite"]),
+    ({"[liberty]\n": "[liberty.q0]\n"}, "liberty.q0", ["unknown key"]),
+])
+def test_liberty_max_capacitance_refused(tmp_path, edits, key, words):
+    p = variant(tmp_path, LAT2, "cem_lat2_1", edits)
+    with pytest.raises(spec.SpecError) as e:
+        spec.load(p)
+    msg = str(e.value)
+    assert e.value.key == key and f"{p}: {key}: " in msg, msg
+    for w in words:
+        assert w in msg, msg
+
+
+def test_liberty_not_a_table(tmp_path):
+    p = variant(tmp_path, "nand2.toml", "t_nand2", {'reference = "none"': 'reference = "none"\nliberty = 0.0234'})
+    with pytest.raises(spec.SpecError) as e:
+        spec.load(p)
+    assert e.value.key == "liberty" and "table" in str(e.value)

@@ -20,10 +20,10 @@ module cem_lat2_1 (D0, D1, WE, Q0, Q1);
     (posedge WE => (Q0 : D0)) = (0.244, 0.240);
     (D1 => Q1) = (0.247, 0.216);
     (posedge WE => (Q1 : D1)) = (0.236, 0.233);
-    $setup(D0, negedge WE, 0.668);
-    $hold(negedge WE, D0, 0.074);
-    $setup(D1, negedge WE, 0.652);
-    $hold(negedge WE, D1, 0.078);
+    $setup(D0, negedge WE, 0.738);
+    $hold(negedge WE, D0, 0.080);
+    $setup(D1, negedge WE, 0.720);
+    $hold(negedge WE, D1, 0.082);
   endspecify
 endmodule
 `endcelldefine

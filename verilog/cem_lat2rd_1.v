@@ -25,10 +25,10 @@ module cem_lat2rd_1 (D0, D1, WE, RE, RBL0, RBL1);
     (D1 => RBL1) = (0.300, 0.314);
     (posedge WE => (RBL1 : D1)) = (0.293, 0.327);
     (RE => RBL1) = (0.229, 0.156, 0.000, 0.229, 0.079, 0.156);
-    $setup(D0, negedge WE, 0.714);
-    $hold(negedge WE, D0, 0.006);
-    $setup(D1, negedge WE, 0.702);
-    $hold(negedge WE, D1, 0.008);
+    $setup(D0, negedge WE, 0.716);
+    $hold(negedge WE, D0, 0.014);
+    $setup(D1, negedge WE, 0.704);
+    $hold(negedge WE, D1, 0.016);
   endspecify
 endmodule
 `endcelldefine

@@ -90,26 +90,31 @@ def plan(specs, corners, runs: Path, extracted: Path, prior=run.ROOT / "lib"):
                               pins.count(cell), PINS))
             if not cell.latches:
                 continue
-            # one search a pair of data directions gives setup and hold of both
-            for new in _directions(cell):
-                tag = "".join(str(v) for v in new.values())
-                start = _prior(cells, lib, cell, new)
-                # both bits move in each run, so a run at a point is one point-edge, as in a delay slot.
-                # A search with a prior of every point and pin counts the prior's two runs; where the
-                # cell has changed it falls back and costs a cold search more (doc/char.rst, "Budget").
-                points = len(constraint.CONSTRAINT_SLEWS) ** 2
-                warm = len(start) == points and all(set(v) == set(new) for v in start.values())
-                kind, tries = (WARM, constraint.PRIOR_RUNS) if warm else (CONSTRAINT, constraint.runs_most())
-                works.append(Work((CONSTRAINT, corner.name, cell.name, tag),
-                                  _constraint(cell, netlist, corner, new, folder / f"{CONSTRAINT}_{tag}", start),
-                                  tries * points, kind))
+            # one search a data pin and direction, in copies of the cell: the other data pins moving
+            # with it or still, at the least load and at max_capacitance (doc/char.rst, "Setup and hold")
+            loads = run.constraint_loads(cell)
+            for d in cell.data:
+                for b in (1, 0):
+                    group, check = constraint.copies(cell, d, b, loads)
+                    start = _prior(cells, lib, cell, {d: b})
+                    # a run at a point is one point-edge a copy. A search whose prior covers every point
+                    # counts the prior's ends with every copy and a step inside each with the searched ones;
+                    # a cold one, a bisection of the searched copies and two runs of the checked ones. A
+                    # prior that does not stand, or a checked copy that disagrees, costs more (doc/char.rst,
+                    # "Budget")
+                    points = len(constraint.CONSTRAINT_SLEWS) ** 2
+                    warm = len(start) == points and all(d in v for v in start.values())
+                    if warm:
+                        kind, runs_of = WARM, constraint.PRIOR_RUNS * (2 * len(group) + len(check))
+                    else:
+                        kind, runs_of = CONSTRAINT, constraint.runs_most() * len(group) + 2 * len(check)
+                    windows = {k: v[d] for k, v in start.items()}
+                    works.append(Work((CONSTRAINT, corner.name, cell.name, f"{d}{b}"),
+                                      _constraint(cell, netlist, corner, d, b, group, check,
+                                                  folder / f"{CONSTRAINT}_{d}{b}", cals[(corner.name, cell.name)],
+                                                  windows),
+                                      runs_of * points, kind))
     return works
-
-
-def _directions(cell) -> list[dict[str, int]]:
-    """Each data pin rises in one run and falls in the other; the bits go opposite ways."""
-    datas = [x.data for x in cell.latches]
-    return [{d: (k + n) % 2 for n, d in enumerate(datas)} for k in (1, 0)]
 
 
 def _calibrate(cell, corner, extracted, folder):
@@ -144,11 +149,13 @@ def _pins(cell, netlist, corner, folder):
     return go
 
 
-def _constraint(cell, netlist, corner, new, folder, prior=None):
+def _constraint(cell, netlist, corner, pin, new, group, check, folder, cal, prior=None):
     def go():
         ports = run.subckt_ports(netlist, cell.name)
         stage_ns = 0.5 if corner.vdd >= 1.2 else 0.8
-        return new, constraint.search(cell, ports, netlist, corner, new, folder, stage_ns, prior)
+        found = constraint.search(cell, ports, netlist, corner, pin, new, group, folder, stage_ns, prior, cal(),
+                                  check)
+        return {pin: new}, {k: {pin: v} for k, v in found.items()}
     return go
 
 
@@ -271,7 +278,7 @@ def corner_json(specs, corner, results, lefs: Path) -> dict:
                            "clock": pin in cell.enables}
         outputs = {}
         for o in cell.outputs:
-            entry = {"function": _function(cell, o)}
+            entry = {"function": _function(cell, o), "max_capacitance": run.max_capacitance(cell)}
             if o in sp.three_state:
                 entry["three_state"] = _expr(sp.three_state[o])
                 q = [abs(values[f"q{e}_{o.lower()}"]) / corner.vdd * 1e12 for e in ("rise", "fall")]

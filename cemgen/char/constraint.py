@@ -1,24 +1,31 @@
-"""Setup and hold of latch data against the enable's falling edge, from one bisection on a 2 ps grid.
+"""Setup and hold of latch data against the enable's falling edge, each the worst over copies of the
+cell, from a bisection on a 2 ps grid.
 
 A data edge from the old value a to the new value b crosses 50% x ns before the enable falls (50% to
-50%). The latch stores b where x is large and a where x is small, so one boundary gives both entries
-of that edge: setup is the least x tried that stores b (the window's high end), and hold of the same
-edge (data leaves the written a after the enable falls) is minus the greatest x tried that stores a
-(minus the window's low end). One search runs one pair of data directions; each pin's other direction
-comes from the second search.
+50%). The latch stores b where x is large and a where x is small. One search moves one data pin to b
+in copies of the cell that share every source: the other data pins move either way at the same
+instant or stand at either level, and every output carries the least load of the tables or
+max_capacitance. Setup is the least x tried at which every copy stores b; hold of the same edge (data
+leaves the written a after the enable falls) is minus the greatest x tried at which every copy keeps a.
+Each copy's latch is read at its q: an output pin, or a net inside the copy.
 
-One cell holds both bits, each with its own data edge, so one run tries one offset of each bit at each
-grid point still open. Every offset is a whole number of GRID_PS steps and a window is kept in steps.
-Each window first has its low and then its high end tried (widened where an end stores the wrong
-value), then is halved at the floor of its mean until it is one step; a point leaves the runs once
-the windows of all its bits are done. A boundary where the stored value changes once so ends in the
-one grid cell that holds it, whatever the first window.
+So each point has two windows: every (the boundary past which every copy stores b) and some (past which
+some copy does). They are one window while each run finds the copies agreeing; after a run in which
+they disagree, every is halved to one step first, then some. Every offset is a whole number of GRID_PS
+steps. A window first has its low and then its high end tried (widened where an end stores the wrong
+value), then is halved at the floor of its mean until it is one step; a point leaves the runs once both
+its windows are done.
 
-A prior window (from the committed Liberty) is rounded outward to the grid and tried first, ends then
-halvings; where one of its ends stores the wrong value it falls back to the cold first window.
+Searched and checked copies: the searched ones (the other data pins moving the same way or standing
+at b) are bisected; each checked one (moving the other way or standing at a) must then store b at hi
+and keep a at lo, and a point where one does not is bisected again with all the copies.
 
-Staggered copies of the cell in one run cost more: every copy's edge shortens the steps of the whole
-circuit, so a run of n copies costs about n squared single runs.
+A prior (the committed Liberty's setup and hold, rounded outward to the grid) stands where every copy
+stores b at hi and keeps a at lo and, where it is wider than a step, some copy keeps a one step below hi
+and some copy stores b one step above lo. A point whose prior does not stand is bisected.
+
+Copies that share every edge cost about their number in single runs. Staggered copies, each at its
+own offset, cost more: every copy's edge shortens the steps of the whole circuit.
 """
 from __future__ import annotations
 
@@ -28,12 +35,12 @@ from pathlib import Path
 
 from .. import liberty
 from . import ngspice
-from .deck import CONSTRAINT_SLEWS, OFF_GRID, RAMP, node
+from .deck import CALIBRATION_RC, CONSTRAINT_SLEWS, OFF_GRID, RAMP, node
 from .ngspice import Corner
 
 GRID_PS = 2         # every offset tried is a whole multiple; a final window is one step
 WIDEN = 2           # widenings of one window at most
-PRIOR_RUNS = 2      # both ends of a prior that stores the wrong value
+PRIOR_RUNS = 2      # a prior's ends with every copy, then a step inside each with the searched copies
 # largest step: a quarter of the faster ramp, at most 10 ps; at 50 ps one setup came out 4.5 ps short
 STEP_PS = (2.0, 10.0)
 REACH_NS = 0.4      # a latch's own delay, either side of the ramps
@@ -55,8 +62,7 @@ class Trial:
 @dataclass(frozen=True)
 class Window:
     """Offsets about one boundary, in steps of GRID_PS. An end counts as known once a run has tried
-    it: lo stored the old value, hi the new one. A prior window falls back to the cold one where an
-    end stores the wrong value."""
+    it: lo stored the old value, hi the new one. prior marks a window read from a Liberty file."""
     lo: int
     hi: int
     lo_known: bool = False
@@ -124,16 +130,10 @@ def pick(w: Window) -> int:
     return (w.lo + w.hi) // 2
 
 
-def told(w: Window, new: bool, cold: Window | None = None) -> Window:
+def told(w: Window, new: bool) -> Window:
     """The window after its pick stored the new value (new) or the old one. An end that stores the
-    wrong value gives a window twice as wide beyond it, with that end known; for a prior window it
-    gives cold, the point's first window with both ends untried."""
+    wrong value gives a window twice as wide beyond it, with that end known."""
     x, width = pick(w), w.hi - w.lo
-    wrong = (not w.lo_known and new) or (w.lo_known and not w.hi_known and not new)
-    if wrong and w.prior:
-        if cold is None:
-            raise ConstraintError(f"the prior window ({ns(w.lo):.6g}, {ns(w.hi):.6g}) ns has no cold window")
-        return cold
     if not w.lo_known:
         if new:
             return Window(x - 2 * width, x, False, True, w.widened + 1)
@@ -156,11 +156,12 @@ def halvings(width: int) -> int:
 
 
 def runs_most() -> int:
-    """Runs of one search at most: both ends of a prior that fails, then the cold search: both ends,
-    an end again after each widening, and the halvings of the widest window widened WIDEN times."""
+    """Runs of one bisection at most: for each of a point's two windows, both ends, an end again after
+    each widening, and the halvings of the widest window widened WIDEN times. A search adds the runs of
+    its prior (up to six), two runs of its checked copies, and a second bisection where they disagree."""
     widest = max(w.hi - w.lo for w in (first_window(d / RAMP, e / RAMP) for d in CONSTRAINT_SLEWS
                                        for e in CONSTRAINT_SLEWS))
-    return PRIOR_RUNS + 2 + WIDEN + halvings(widest * 2 ** WIDEN)
+    return 2 * (2 + WIDEN + halvings(widest * 2 ** WIDEN))
 
 
 # PRIOR
@@ -215,49 +216,110 @@ def prior_of(cells: dict[str, liberty.Cell] | None, path: Path, cell, new: dict[
     return got
 
 
+# COPIES
+@dataclass(frozen=True)
+class Copy:
+    """One instance of the cell in a session: what each other data pin does while the searched pin
+    moves (moves to 1 or to 0 at the same instant, or stands at 0 or 1), and the load on every
+    output (pF)."""
+    others: tuple[tuple[str, str], ...]
+    load: float
+
+    def label(self) -> str:
+        return ", ".join([*(f"{d} {MOTION[c]}" for d, c in self.others), f"{self.load * 1e3:g} fF"])
+
+
+MOTION = {"rise": "rises with it", "fall": "falls with it", "0": "at 0", "1": "at 1"}
+
+
+def conditions(new: int) -> tuple[tuple[str, ...], tuple[str, ...]]:
+    """What each other data pin does while the searched pin moves to new, as (searched, checked):
+    searched, moving the same way at the same instant or standing at new, which set the entries in
+    our runs; checked at the ends of each final window, moving the other way or standing at the old
+    value (doc/char.rst, "Setup and hold")."""
+    return (("rise", "1"), ("fall", "0")) if new else (("fall", "0"), ("rise", "1"))
+
+
+def copies(cell, pin: str, new: int, loads) -> tuple[list[Copy], list[Copy]]:
+    """The copies of one search, (searched, checked): each condition of the other data pins, all alike,
+    at each load."""
+    if pin not in cell.data:
+        raise ConstraintError(f"{cell.name}: {pin} is not a latch's data pin ({', '.join(cell.data)})")
+    others = [d for d in cell.data if d != pin]
+    loads = sorted(set(loads))
+    if not loads or any(not c > 0 for c in loads):
+        raise ConstraintError(f"{cell.name}: expected loads above 0 pF, got {loads}")
+    if not others:
+        return [Copy((), c) for c in loads], []
+    return tuple([Copy(tuple((d, how) for d in others), c) for how in hows for c in loads]
+                 for hows in conditions(new))
+
+
+def storage_node(cell, pin: str, ports: list[str], k: int) -> str:
+    """The node that shows a pin's latch in copy k: its q, an output port or a net inside the copy."""
+    q = next(x.q for x in cell.latches if x.data == pin)
+    return f"{node(q)}_k{k}" if q in ports else f"xk{k}.{node(q)}"
+
+
 # DECK
-def deck(cell, ports: list[str], netlist: str, corner: Corner, new: dict[str, int], trials: list[Trial],
-         stage_ns: float, scale: float = 1.0) -> tuple[str, list[str]]:
-    """One session: the open grid points of one pair of data directions, each data pin at its own
-    offset. Returns the deck and the names its log must hold."""
+def deck(cell, ports: list[str], netlist: str, corner: Corner, pin: str, new: int, group: list[Copy],
+         trials: list[Trial], stage_ns: float, scale: float = 1.0, rc: float = CALIBRATION_RC
+         ) -> tuple[str, list[str]]:
+    """One session: the open grid points of one data pin moving to new, in every copy of group at
+    once. A pin that moves with it crosses 50% at the same instant. Each copy's latch q is read at the
+    end; where q is an output port, the end leaves 4.6 RC of the largest load (rc in ns per pF, from
+    the cell's calibration). Returns the deck and the names its log must hold."""
     en = cell.enables[0]
-    datas = list(new)
-    shown = {x.data: next(o for o in cell.outputs if x.data in cell.support(o)) for x in cell.latches}
     fixed = cell.enabled()
     vdd = corner.vdd
-    lines = [f"{cell.name} setup and hold at {corner.name}, data to {' '.join(f'{d}={v}' for d, v in new.items())}: "
-             f"{len(trials)} points, written by cemgen.char",
+    settle = 4.6 * rc * max(c.load for c in group) if next(x.q for x in cell.latches if x.data == pin) in ports else 0.0
+    lines = [f"{cell.name} setup and hold at {corner.name}, {pin}={new}, {len(group)} copies: {len(trials)} points, "
+             "written by cemgen.char",
              ngspice.header(corner), ngspice.OPTIONS, f".include {netlist}",
-             ".param dramp=0.1n eramp=0.1n tfall=2n " + " ".join(f"off_{node(d)}=0" for d in datas),
-             "vdd vdd 0 'vdd'"]
-    for pin, v in fixed.items():
-        lines.append(f"v{node(pin)} {node(pin)} 0 {vdd if v else 0:g}")
+             ".param dramp=0.1n eramp=0.1n tfall=2n off=0", "vdd vdd 0 'vdd'"]
+    for p, v in fixed.items():
+        lines.append(f"v{node(p)} {node(p)} 0 {vdd if v else 0:g}")
     # the enable: high from the start, falls with its 50% point at tfall
     lines.append(f"v{node(en)} {node(en)} 0 pwl(0 'vdd' 'tfall-eramp/2' 'vdd' 'tfall+eramp/2' 0)")
-    for d in datas:
-        a, b = _v(1 - new[d]), _v(new[d])
-        at = f"tfall-off_{node(d)}"
-        lines.append(f"v{node(d)} {node(d)} 0 pwl(0 {a} '{at}-dramp/2' {a} '{at}+dramp/2' {b})")
-    pins = {p: node(p) for p in ports}
-    pins.update(VDD="vdd", VSS="0")
-    lines.append(f"xdut {' '.join(pins[p] for p in ports)} {cell.name}")
-    lines += [f"c{node(out)} {node(out)} 0 1f" for out in cell.outputs]
+    movers = {pin: (node(pin), new)}
+    for c in group:
+        for d, how in c.others:
+            if how in ("rise", "fall"):
+                movers[f"{d}_{how}"] = (f"{node(d)}_{how}", int(how == "rise"))
+    for src, b in movers.values():
+        lines.append(f"v{src} {src} 0 pwl(0 {_v(1 - b)} 'tfall-off-dramp/2' {_v(1 - b)} 'tfall-off+dramp/2' {_v(b)})")
+    for k, c in enumerate(group):
+        how = dict(c.others)
+        nets = []
+        for p in ports:
+            if p == pin or p == en or p in fixed:
+                nets.append(node(p))
+            elif p in how:
+                nets.append({"0": "0", "1": "vdd"}.get(how[p], f"{node(p)}_{how[p]}"))
+            elif p in cell.outputs:
+                nets.append(f"{node(p)}_k{k}")
+            elif p in ("VDD", "VSS"):
+                nets.append("vdd" if p == "VDD" else "0")
+            else:
+                raise ConstraintError(f"{cell.name}: port {p} is no input, output or supply of the spec")
+        lines.append(f"xk{k} {' '.join(nets)} {cell.name}")
+        lines += [f"c{node(o)}_k{k} {node(o)}_k{k} 0 {c.load * 1e3:.6g}f" for o in cell.outputs]
     lines.append(".control")
     names = []
     for t in trials:
         dramp, eramp = CONSTRAINT_SLEWS[t.i] / RAMP, CONSTRAINT_SLEWS[t.j] / RAMP
-        # every ramp starts after 0.3 ns; the stop leaves the last edge one and a half stage times to settle
-        offs = [t.off[d] for d in datas]
-        early, late = max(offs), -min(offs)
-        tfall = 0.3 + max(eramp / 2, max(0.0, early) + dramp / 2)
-        stop = tfall + max(eramp / 2, max(0.0, late) + dramp / 2) + 1.5 * stage_ns
-        lines += [f"alterparam dramp={dramp:.6g}n", f"alterparam eramp={eramp:.6g}n", f"alterparam tfall={tfall:.6g}n"]
-        lines += [f"alterparam off_{node(d)}={t.off[d]:.9g}n" for d in datas]
+        # every ramp starts after 0.3 ns; the stop leaves the last edge one and a half stage times, and
+        # where the latch's q is an output, 4.6 RC of its load
+        off = t.off[pin]
+        tfall = 0.3 + max(eramp / 2, max(0.0, off) + dramp / 2)
+        stop = tfall + max(eramp / 2, max(0.0, -off) + dramp / 2) + 1.5 * stage_ns + settle
+        lines += [f"alterparam dramp={dramp:.6g}n", f"alterparam eramp={eramp:.6g}n", f"alterparam tfall={tfall:.6g}n",
+                  f"alterparam off={off:.9g}n"]
         step = min(STEP_PS[1], max(STEP_PS[0], min(dramp, eramp) * 1000 / 4)) * scale * OFF_GRID
         lines += ["reset", f"tran 10p {stop:.9g}n 0 {step:.3g}p"]
-        for d in datas:
-            name = f"v{t.i}{t.j}_{node(d)}"
-            lines.append(f"meas tran {name} find v({node(shown[d])}) at={stop - 0.01:.6g}n")
+        for k in range(len(group)):
+            name = f"v{t.i}{t.j}_k{k}"
+            lines.append(f"meas tran {name} find v({storage_node(cell, pin, ports, k)}) at={stop - 0.01:.6g}n")
             lines.append(f'echo "{name} = $&{name}"')
             names.append(name)
         lines.append("destroy all")
@@ -270,73 +332,149 @@ def _v(v: int) -> str:
 
 
 def stores_new(new: int, level: float, vdd: float) -> bool:
-    """Whether an output that shows its bit ended at the new value; between the rails is an error."""
+    """Whether a latch q ended at the new value; between the rails is an error."""
     if abs(level - vdd / 2) < 0.25 * vdd:
-        raise ConstraintError(f"an output ends at {level:.3g} V, between the rails")
+        raise ConstraintError(f"a latch ends at {level:.3g} V, between the rails")
     return (level > vdd / 2) == bool(new)
 
 
 # SEARCH
-def search(cell, ports, netlist: Path, corner: Corner, new: dict[str, int], folder: Path, stage_ns: float,
-           prior: dict[tuple[int, int], dict[str, tuple[float, float]]] | None = None
-           ) -> dict[tuple[int, int], dict[str, tuple[float, float]]]:
-    """One pair of data directions (new: the value each data pin moves to) at every 4x4 point: the
-    final window (lo, hi) in ns per data pin, lo storing the old value and hi the new one, each a
-    whole number of GRID_PS. prior: a window (lo, hi) ns to try first per point and pin, as
-    prior_of reads it from a Liberty file or as a search returns it."""
+@dataclass(frozen=True)
+class Pair:
+    """The two windows of one point: every is the boundary past which every copy stores the new value
+    (its hi is the setup), some the boundary past which some copy does (its lo is minus the hold).
+    While every run has found the copies agreeing, both are one window."""
+    every: Window
+    some: Window
+
+
+def pair_done(p: Pair) -> bool:
+    return done(p.every) and done(p.some)
+
+
+def pair_pick(p: Pair) -> int:
+    """The offset to try next: every's pick until it is done, then some's."""
+    return pick(p.every) if not done(p.every) else pick(p.some)
+
+
+def pair_told(p: Pair, x: int, every: bool, some: bool) -> Pair:
+    """The pair after a run at x in which every copy (every) or some copy (some) stored the new value;
+    each window that picks x takes its own answer."""
+    e, s = p.every, p.some
+    if not done(e) and pick(e) == x:
+        e = told(e, every)
+    if not done(s) and pick(s) == x:
+        s = told(s, some)
+    return Pair(e, s)
+
+
+def search(cell, ports, netlist: Path, corner: Corner, pin: str, new: int, group: list[Copy], folder: Path,
+           stage_ns: float, prior: dict[tuple[int, int], tuple[float, float]] | None = None,
+           rc: float = CALIBRATION_RC, check: list[Copy] = ()) -> dict[tuple[int, int], tuple[float, float]]:
+    """One data pin moving to new, in every copy of group and check, at every 4x4 point: (lo, hi) ns per
+    point, lo the greatest offset tried at which every copy kept the old value (minus the hold) and hi
+    the least at which every copy stored the new one (the setup), each a whole number of GRID_PS.
+
+    prior: a window (lo, hi) ns per point, as prior_of reads it from a Liberty file, rounded outward to
+    the grid. It stands where every copy stores the new value at hi and keeps the old one at lo, and,
+    where it is wider than a step, some copy keeps the old value one step below hi and some copy stores
+    the new one a step above lo (group's copies tried first, then check's).
+
+    A point without a prior, or whose prior does not stand, is bisected with group's copies; each copy
+    of check must then store the new value at hi and keep the old one at lo (two runs), and a point
+    where one does not is bisected again from its cold window with group and check together."""
     n = len(CONSTRAINT_SLEWS)
     keys = [(i, j) for i in range(n) for j in range(n)]
     cold = {k: first_window(CONSTRAINT_SLEWS[k[0]] / RAMP, CONSTRAINT_SLEWS[k[1]] / RAMP) for k in keys}
-    what = f"{cell.name} {' '.join(f'{d}={v}' for d, v in new.items())} at {corner.name}"
-    win = {}
-    for k in keys:
-        for d in new:
-            p = (prior or {}).get(k, {}).get(d)
-            try:
-                win[(k, d)] = cold[k] if p is None else prior_window(*p, cold[k])
-            except ConstraintError as e:
-                raise ConstraintError(f"{what}, point ({k[0]},{k[1]}) {d}: {e}") from None
-    most = runs_most()
+    what = f"{cell.name} {pin}={new} at {corner.name}"
+    every = [*group, *check]
+    win = {k: Pair(cold[k], cold[k]) for k in keys}
+    start = {}
+    for k, p in (prior or {}).items():
+        try:
+            w = prior_window(*p, cold[k])
+        except ConstraintError as e:
+            raise ConstraintError(f"{what}, point ({k[0]},{k[1]}): {e}") from None
+        if w.prior:
+            start[k] = w
     ngspice.prepare(folder)
-    runs = 0
-    while live := [k for k in keys if not all(done(win[(k, d)]) for d in new)]:
-        if runs == most:
-            (i, j), d = next(key for key in win if not done(win[key]))
-            w = win[((i, j), d)]
-            raise ConstraintError(f"{what}, point ({i},{j}) {d}: the window ({ns(w.lo):.6g}, {ns(w.hi):.6g}) ns is "
-                                  f"still open after {most} runs, the most a search may use; {folder}")
-        trials = [Trial(i, j, {d: ns(_offset(win[((i, j), d)])) for d in new}) for (i, j) in live]
-        path, log = folder / f"run{runs}.sp", folder / f"run{runs}.log"
-        values = _run(cell, ports, netlist, corner, new, trials, stage_ns, path, log)
-        runs += 1
+    runs = [0]
+
+    def session(copies_, offsets: dict[tuple[int, int], int]) -> dict[tuple[int, int], list[bool]]:
+        trials = [Trial(i, j, {pin: ns(x)}) for (i, j), x in offsets.items()]
+        path, log = folder / f"run{runs[0]}.sp", folder / f"run{runs[0]}.log"
+        values = _run(cell, ports, netlist, corner, pin, new, copies_, trials, stage_ns, path, log, rc)
+        runs[0] += 1
+        got = {}
         for t in trials:
-            for d in new:
-                key = ((t.i, t.j), d)
-                if done(win[key]):
-                    continue
+            got[(t.i, t.j)] = []
+            for k, c in enumerate(copies_):
                 try:
-                    got = stores_new(new[d], values[f"v{t.i}{t.j}_{node(d)}"], corner.vdd)
+                    got[(t.i, t.j)].append(stores_new(new, values[f"v{t.i}{t.j}_k{k}"], corner.vdd))
                 except ConstraintError as e:
-                    raise ConstraintError(f"{log}: point ({t.i},{t.j}) {d} at {t.off[d]:.6g} ns: {e}") from None
-                w = told(win[key], got, cold[(t.i, t.j)])
-                if w.widened > WIDEN:
-                    raise ConstraintError(f"{what}, point ({t.i},{t.j}) {d}: {t.off[d]:.6g} ns stores the "
-                                          f"{'new' if got else 'old'} value; after {WIDEN} widenings the window "
-                                          f"({ns(win[key].lo):.6g}, {ns(win[key].hi):.6g}) ns holds no boundary; "
-                                          f"{folder}")
+                    raise ConstraintError(f"{log}: point ({t.i},{t.j}) {pin} at {t.off[pin]:.6g} ns, copy {k} "
+                                          f"({c.label()}): {e}") from None
+        return got
+
+    def stand(points: dict[tuple[int, int], Window]) -> set[tuple[int, int]]:
+        """The points whose prior stands, in up to six runs."""
+        ok = set(points)
+        for end, want_new in (("hi", True), ("lo", False)):
+            if ok:
+                got = session(every, {k: getattr(points[k], end) for k in ok})
+                ok = {k for k in ok if (all(got[k]) if want_new else not any(got[k]))}
+        # a step inside each end, where the window is wider than a step: some copy must differ
+        for inside, want_new in ((lambda w: w.hi - 1, False), (lambda w: w.lo + 1, True)):
+            left = {k for k in ok if not narrow(points[k])}
+            for copies_ in (group, check):
+                if not left or not copies_:
+                    continue
+                got = session(copies_, {k: inside(points[k]) for k in left})
+                left = {k for k in left if not (any(got[k]) if want_new else not all(got[k]))}
+            ok -= left
+        return ok
+
+    def bisect(copies_):
+        most, first = runs_most(), runs[0]
+        while live := [k for k in keys if not pair_done(win[k])]:
+            if runs[0] - first == most:
+                (i, j) = live[0]
+                w = win[(i, j)].every if not done(win[(i, j)].every) else win[(i, j)].some
+                raise ConstraintError(f"{what}, point ({i},{j}): the window ({ns(w.lo):.6g}, {ns(w.hi):.6g}) ns "
+                                      f"is still open after {most} runs, the most a search may use; {folder}")
+            got = session(copies_, {k: pair_pick(win[k]) for k in live})
+            for key in live:
+                x = pair_pick(win[key])
+                w = pair_told(win[key], x, all(got[key]), any(got[key]))
+                for old, now in ((win[key].every, w.every), (win[key].some, w.some)):
+                    if now.widened > WIDEN:
+                        raise ConstraintError(f"{what}, point ({key[0]},{key[1]}): after {WIDEN} widenings the "
+                                              f"window ({ns(old.lo):.6g}, {ns(old.hi):.6g}) ns holds no boundary "
+                                              f"({ns(x):.6g} ns tried last); {folder}")
                 win[key] = w
-    return {k: {d: (ns(win[(k, d)].lo), ns(win[(k, d)].hi)) for d in new} for k in keys}
+
+    stood = stand(start)
+    for k in stood:
+        w = replace(start[k], lo_known=True, hi_known=True)
+        win[k] = Pair(replace(w, lo=w.hi - 1), replace(w, hi=w.lo + 1)) if not narrow(w) else Pair(w, w)
+    bisect(group)
+    todo = [k for k in keys if k not in stood]
+    if check and todo:
+        at_hi = session(check, {k: win[k].every.hi for k in todo})
+        at_lo = session(check, {k: win[k].some.lo for k in todo})
+        failed = [k for k in todo if not all(at_hi[k]) or any(at_lo[k])]
+        for k in failed:
+            win[k] = Pair(cold[k], cold[k])
+        if failed:
+            bisect(every)
+    return {k: (ns(win[k].some.lo), ns(win[k].every.hi)) for k in keys}
 
 
-def _offset(w: Window) -> int:
-    """A bit that is done moves at its high end, which stored the new value."""
-    return w.hi if done(w) else pick(w)
-
-
-def _run(cell, ports, netlist, corner, new, trials, stage_ns, path: Path, log: Path) -> dict[str, float]:
+def _run(cell, ports, netlist, corner, pin, new, group, trials, stage_ns, path: Path, log: Path,
+         rc: float = CALIBRATION_RC) -> dict[str, float]:
     """One session, again with a shorter largest step where ngspice stops on a collapsed step."""
     for n, scale in enumerate(ngspice.RETRY_STEPS):
-        text, names = deck(cell, ports, str(netlist), corner, new, trials, stage_ns, scale)
+        text, names = deck(cell, ports, str(netlist), corner, pin, new, group, trials, stage_ns, scale, rc)
         path.write_text(text)
         try:
             return ngspice.run(path, log, names)

@@ -142,6 +142,24 @@ def within(items, rates, cap: float = CAP_CPU_S) -> float:
     return total
 
 
+def max_capacitance(cell: program.Cell) -> float:
+    """pF that Liberty allows on each output: the spec's, else the largest load of the tables. It must
+    lie on the tables' load axis."""
+    loads = [c * cell.drive for c in deckmod.LOADS]
+    got = cell.sp.max_capacitance
+    if got is None:
+        return loads[-1]
+    if not loads[0] <= got <= loads[-1] + 1e-12:
+        raise CharError(f"{cell.sp.path}: liberty.max_capacitance {got:g} pF lies outside the tables' loads, "
+                        f"{loads[0]:g} to {loads[-1]:g} pF")
+    return got
+
+
+def constraint_loads(cell: program.Cell) -> tuple[float, ...]:
+    """The loads of the setup and hold copies: the least of the tables and max_capacitance."""
+    return tuple(sorted({deckmod.LOADS[0] * cell.drive, max_capacitance(cell)}))
+
+
 def calibrate(cell: program.Cell, corner: Corner, ports, netlist: Path, folder: Path) -> float:
     """RC per pF of the slowest output edge of a cell, which sets the slots: one run of all its
     programs in a row at the largest load and the specification's slew, with slots long enough for

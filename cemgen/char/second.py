@@ -544,7 +544,7 @@ def setup_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, pin: 
     pins = {p: node(p) for p in ports}
     pins.update(VDD="vdd", VSS="0")
     lines.append(f"xdut {' '.join(pins[p] for p in ports)} {cell}")
-    # 1 fF on each output, as the characterisation's constraint runs
+    # 1 fF on each output, the least load of the characterisation's constraint copies
     lines += [f"c{node(o)} {node(o)} 0 1f" for o in outputs]
     lines += [f".tran 1p {stop:.6g}n 0 5p",
               *(f".meas tran {o.lower()}_{k} find v({node(o)}) at={t:.6g}n"

@@ -120,7 +120,11 @@ bits. The keeper is drawn at the least contacted width, 0.30 um (design review B
 start at 0.55 um, so that four channel tracks stay free, except the WE inverter at 0.825 um; the area
 loop then kept the write stack's nFETs at 0.44 um (doc/area_loop.rst). The keeper reads the output pin Q, which saves an
 inverter a bit; sg13g2_dlhq_1 buffers its output instead, so here a heavy disturbance on Q reaches the
-stored node.
+stored node, and the setup a bit needs grows with Q's load. Liberty therefore allows Q0 and Q1 at most
+23.4 fF (max_capacitance), and each setup and hold entry is the worst at 1 fF and at 23.4 fF, with
+the other bit moving either way or standing at either level. A stored node that Q cannot reach needs a
+seventh column in the lower half, 9 sites against the 8 of the area goal (doc/char.rst, section
+"Setup and hold"). cem_lat2rd_1's entries are the worst at 1 fF and 0.3 pF on RBL.
 
 cem_lat2rd_1 adds, per bit, a clocked inverter from X that drives RBL = Q while RE is 1. Its enable
 devices sit next to RBL, so that RBL in three-state sees no inner node, and the stack is tapered: pFETs
