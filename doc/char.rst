@@ -98,6 +98,8 @@ Setup and hold
   copy stores the new value; hold is minus the greatest at which every copy keeps the old one. Each
   copy's latch is read at its q: the output pin Q0 of cem_lat2_1, the inner net q0 of cem_lat2rd_1
   (so a 0.3 pF read bitline adds no settle).
+- Not covered: the other bit moving at any instant but the same one, and more than two data pins
+  (each other pin then takes the same condition in a copy, not every combination).
 - Searched and checked copies. The four in which the other bit moves the same way or stands at the
   new value are bisected. Each of the other four must then store the new value at the setup and keep
   the old one at minus the hold (two runs); a point where one does not is bisected again with all
@@ -225,6 +227,12 @@ Run E had no checked copies yet; rates.toml keeps only its cold constraint rate,
 every other kind. Run F (warm from E, with the checked copies and an earlier warm start that
 bisected a point again wherever the copies disagreed by more than a step) took 6,491 CPU-s; its
 Liberty is the one committed, and G reproduced it.
+
+In the 2-core CI run at ed615fa (a clean clone with an empty HOME under ``taskset -c 0,1``;
+doc/runs/ci-times.csv) the ``make char`` stage took 1,375.3 s: cemgen.char 2,571 CPU-s against 2,701
+projected, then Liberty, the delay bench decks, Verilog and the second calculations. Every prior
+stood, and signoff's rebuilt check passed on lib/. The stages summed to 1,909.3 s (31 min 51 s for
+the whole .ci/run).
 
 Where the time goes (run G): the 16 setup and hold searches take 80% of the CPU-s, cem_lat2rd_1's
 1,358 and cem_lat2_1's 810. A warm search runs each point in up to 24 single-copy runs: 2 of all
