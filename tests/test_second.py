@@ -594,11 +594,15 @@ def test_max_load_fails(c, pin, message):
         second.max_load(c, "x.lib", pin)
 
 
+def load_cases_of(e: second.Entry):
+    return second.load_cases(spec.load(ROOT / "cells" / f"{e.cell}.toml"), second.read_cell(LOAD_LIB, e.cell), LOAD_LIB)
+
+
 def test_load_cases_of_the_case():
-    assert second.load_cases(LAT2_SETUP_RISE, LOAD_LIB) == [
+    assert load_cases_of(LAT2_SETUP_RISE) == [
         ("spec load", {"Q0": pytest.approx(0.0234), "Q1": pytest.approx(0.0234)}),
         ("max_capacitance", {"Q0": 0.0234, "Q1": 0.039})]
-    assert second.load_cases(LAT2RD_HOLD_FALL, LOAD_LIB) == [
+    assert load_cases_of(LAT2RD_HOLD_FALL) == [
         ("spec load", {"RBL0": pytest.approx(0.0234), "RBL1": pytest.approx(0.0234)}),
         ("max_capacitance", {"RBL0": 0.039, "RBL1": 0.0648})]
 

@@ -255,9 +255,14 @@ def copies(cell, pin: str, new: int, loads) -> tuple[list[Copy], list[Copy]]:
                  for hows in conditions(new))
 
 
+def latch_q(cell, pin: str) -> str:
+    """The q of the latch that takes pin."""
+    return next(x.q for x in cell.latches if x.data == pin)
+
+
 def storage_node(cell, pin: str, ports: list[str], k: int) -> str:
     """The node that shows a pin's latch in copy k: its q, an output port or a net inside the copy."""
-    q = next(x.q for x in cell.latches if x.data == pin)
+    q = latch_q(cell, pin)
     return f"{node(q)}_k{k}" if q in ports else f"xk{k}.{node(q)}"
 
 
@@ -272,7 +277,8 @@ def deck(cell, ports: list[str], netlist: str, corner: Corner, pin: str, new: in
     en = cell.enables[0]
     fixed = cell.enabled()
     vdd = corner.vdd
-    settle = 4.6 * rc * max(c.load for c in group) if next(x.q for x in cell.latches if x.data == pin) in ports else 0.0
+    settle = 4.6 * rc * max(c.load for c in group) if latch_q(cell, pin) in ports else 0.0
+    read = [storage_node(cell, pin, ports, k) for k in range(len(group))]
     lines = [f"{cell.name} setup and hold at {corner.name}, {pin}={new}, {len(group)} copies: {len(trials)} points, "
              "written by cemgen.char",
              ngspice.header(corner), ngspice.OPTIONS, f".include {netlist}",
@@ -317,9 +323,9 @@ def deck(cell, ports: list[str], netlist: str, corner: Corner, pin: str, new: in
                   f"alterparam off={off:.9g}n"]
         step = min(STEP_PS[1], max(STEP_PS[0], min(dramp, eramp) * 1000 / 4)) * scale * OFF_GRID
         lines += ["reset", f"tran 10p {stop:.9g}n 0 {step:.3g}p"]
-        for k in range(len(group)):
+        for k, at in enumerate(read):
             name = f"v{t.i}{t.j}_k{k}"
-            lines.append(f"meas tran {name} find v({storage_node(cell, pin, ports, k)}) at={stop - 0.01:.6g}n")
+            lines.append(f"meas tran {name} find v({at}) at={stop - 0.01:.6g}n")
             lines.append(f'echo "{name} = $&{name}"')
             names.append(name)
         lines.append("destroy all")

@@ -713,11 +713,9 @@ def _v(v: int) -> str:
     return "'vdd'" if v else "0"
 
 
-def load_cases(e: Entry, lib) -> list[tuple[str, dict[str, float]]]:
-    """The loads of one entry: each output at the specification's load (23.4 fF times the drive), then
-    each at the max_capacitance that the Liberty gives it."""
-    sp = specmod.load(CELLS / f"{e.cell}.toml")
-    c = read_cell(lib, e.cell)
+def load_cases(sp: specmod.Spec, c: liberty.Cell, lib) -> list[tuple[str, dict[str, float]]]:
+    """The loads of one cell: each output at the specification's load (23.4 fF times the drive), then
+    each at the max_capacitance that its Liberty cell c (read from lib) gives it."""
     spec_load = LOADS[SPEC_LOAD] * sp.sizing.drive
     return [("spec load", {o: spec_load for o in sp.outputs}),
             ("max_capacitance", {o: max_load(c, lib, o) for o in sp.outputs})]
@@ -733,7 +731,8 @@ def load_check(e: Entry, corner: Corner, lib: Path, extracted: Path, runs: Path)
     latch = next((x for x in sp.latches if x.data == e.pin), None)
     if latch is None:
         raise SecondError(f"{sp.path}: no latch takes {e.pin}")
-    value, data_slew, en_slew = entry_value(read_cell(lib, e.cell), lib, e, latch.enable)
+    c = read_cell(lib, e.cell)
+    value, data_slew, en_slew = entry_value(c, lib, e, latch.enable)
     shown_out = next(o for o in cell.outputs if e.pin in cell.support(o))
     netlist = Path(extracted).resolve() / f"{e.cell}.spice"
     ports = run.subckt_ports(netlist, e.cell)
@@ -743,7 +742,7 @@ def load_check(e: Entry, corner: Corner, lib: Path, extracted: Path, runs: Path)
     x, want = (value + tol, 1 - old) if setup else (-(value + tol), old)
     others = [d for d in cell.data if d != e.pin]
     got = []
-    for tag, loads in load_cases(e, lib):
+    for tag, loads in load_cases(sp, c, lib):
         for how in LOAD_OTHERS:
             fixed = {**{d: how for d in others}, **cell.enabled()}
             folder = (runs / "load" / corner.name /
