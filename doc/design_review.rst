@@ -399,6 +399,11 @@ review of the cemgen plan", section "Third review").
        no more than half of the tolerance. tests/test_second.py covers its arithmetic and readers.
        A disable delay read on an inner net is not covered: listed miss
        test_disable_events_step_follows_the_gate_net.
+   * - energy row
+     - The pending row said lib/ held no negative energy; the Liberty files hold 40 and 32 entries.
+     - minor
+     - The row names where they lie.
+     - A count over the negative values in lib/ at f4c5c29.
 
 
 Gates on both halves
