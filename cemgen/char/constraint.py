@@ -448,9 +448,9 @@ def search(cell, ports, netlist: Path, corner: Corner, pin: str, new: int, group
                 w = win[(i, j)].every if not done(win[(i, j)].every) else win[(i, j)].some
                 raise ConstraintError(f"{what}, point ({i},{j}): the window ({ns(w.lo):.6g}, {ns(w.hi):.6g}) ns "
                                       f"is still open after {most} runs, the most a search may use; {folder}")
-            got = session(copies_, {k: pair_pick(win[k]) for k in live})
-            for key in live:
-                x = pair_pick(win[key])
+            picks = {k: pair_pick(win[k]) for k in live}
+            got = session(copies_, picks)
+            for key, x in picks.items():
                 w = pair_told(win[key], x, all(got[key]), any(got[key]))
                 for old, now in ((win[key].every, w.every), (win[key].some, w.some)):
                     if now.widened > WIDEN:

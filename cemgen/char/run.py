@@ -144,7 +144,7 @@ def within(items, rates, cap: float = CAP_CPU_S) -> float:
 
 def max_capacitance(cell: program.Cell) -> float:
     """pF that Liberty allows on each output: the spec's, else the largest load of the tables. It must
-    lie on the tables' load axis."""
+    lie within the tables' loads."""
     loads = [c * cell.drive for c in deckmod.LOADS]
     got = cell.sp.max_capacitance
     if got is None:

@@ -506,18 +506,7 @@ def hand(a) -> bool:
 # SETUP
 def setup_entry(path, cell: str, pin: str, related: str, point: tuple[int, int]) -> tuple[float, float, float]:
     """One rise_constraint value of a setup_falling entry and its two slews (ns)."""
-    c = read_cell(path, cell)
-    found = [x for x in c.constraints if x.pin == pin and x.related == related and x.type == "setup_falling"]
-    if len(found) != 1:
-        raise SecondError(f"{path}: {cell} has {len(found)} setup_falling entries of {pin} against {related}, "
-                          f"expected one")
-    t = found[0].tables.get("rise_constraint")
-    if t is None:
-        raise SecondError(f"{path}: {cell} {pin} setup_falling has no rise_constraint")
-    i, j = point
-    if i >= len(t.index_1) or j >= len(t.index_2):
-        raise SecondError(f"{path}: {cell} {pin} rise_constraint has no point ({i},{j})")
-    return t.values[i][j], t.index_1[i], t.index_2[j]
+    return entry_value(read_cell(path, cell), path, Entry(cell, pin, "setup_falling", "rise", point), related)
 
 
 def setup_shift(s: float) -> float:
